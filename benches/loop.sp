@@ -1,0 +1,40 @@
+carvest regulator loop gain, opened at the amplifier input
+.param vdd=2.0 iload=0
+.param rload={iload > 0 ? 1.2/iload : 1e12}
+.include benches/loads.spice
+
+vsup vstore 0 dc {vdd}
+xstore vstore 0 storage20p
+
+* the regulator's own wiring, with a series injection from fb into the amplifier
+xref vstore 0 vref nbias reference
+xamp vstore 0 vref inn gate nbias amplifier
+vinject inn fb dc 0 ac 1
+xfol vstore vrail gate nbias 0 follower
+xdiv vrail 0 fb pgsense trim0 trim1 trim2 trim3 divider
+xcmp vstore vrail 0 pgsense vref nbias pg comparator
+cw_vref vref 0 5f
+cw_nbias nbias 0 8f
+cw_gate gate 0 5f
+cw_fb fb 0 3f
+cw_pgsense pgsense 0 3f
+cw_vrail vrail 0 10f
+
+rload vrail 0 {rload}
+xload vrail 0 load5p
+rtrim0 trim0 0 10k
+rtrim1 trim1 0 10k
+rtrim2 trim2 0 10k
+rtrim3 trim3 0 10k
+
+.control
+set num_threads=1
+ac dec 20 100 100meg
+let ratio = -v(fb)/v(inn)
+let real_part = real(ratio)
+let imag_part = imag(ratio)
+set wr_vecnames
+set wr_singlescale
+wrdata loop.txt real_part imag_part
+.endc
+.end

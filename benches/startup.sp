@@ -1,0 +1,28 @@
+carvest start-up and brown-out of the regulator
+.param vdd=2.0 iload=0
+.param rload={iload > 0 ? 1.2/iload : 1e12}
+.include spice/regulator.spice
+.include benches/loads.spice
+
+* 0 to 1.8 V in 1 us through 10 kohm, held, then a slow fall for the brown-out
+vramp supply 0 pwl(0 0 1u 1.8 80u 1.8 280u 0.8)
+rsup supply vstore 10k
+xstore vstore 0 storage20p
+
+xreg vstore 0 vrail pg trim0 trim1 trim2 trim3 regulator
+rload vrail 0 {rload}
+xload vrail 0 load5p
+rtrim0 trim0 0 10k
+rtrim1 trim1 0 10k
+rtrim2 trim2 0 10k
+rtrim3 trim3 0 10k
+
+.control
+set num_threads=1
+save v(vstore) v(vrail) v(pg)
+tran 20n 280u 0 100n uic
+set wr_vecnames
+set wr_singlescale
+wrdata startup.txt v(vstore) v(vrail) v(pg)
+.endc
+.end

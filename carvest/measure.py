@@ -1,0 +1,206 @@
+"""Waveform measurements shared by the Carvest testbenches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _trace(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or y.ndim != 1 or len(t) != len(y):
+        raise MeasureError("time and value must be 1-D and of one length")
+    if len(t) < 2:
+        raise MeasureError("a trace needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("trace holds NaN or infinity")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time must not run backwards")
+    return t, y
+
+
+def crossing(t, y, level, edge="rise", after=0.0):
+    """First time after `after` at which y crosses `level` on the given edge, or None."""
+    t, y = _trace(t, y)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    sign = 1.0 if edge == "rise" else -1.0
+    d = sign * (y - level)
+    for k in range(1, len(t)):
+        if t[k] < after:
+            continue
+        if d[k - 1] < 0 <= d[k]:
+            frac = -d[k - 1] / (d[k] - d[k - 1])
+            tc = t[k - 1] + frac * (t[k] - t[k - 1])
+            if tc >= after:
+                return float(tc)
+    return None
+
+
+def settle_time(t, y, target, band, after=0.0):
+    """Time after `after` from which y stays within target +- band to the end, or None."""
+    t, y = _trace(t, y)
+    if not band > 0:
+        raise MeasureError("band must be positive")
+    inside = np.abs(y - target) <= band
+    if not inside[-1]:
+        return None
+    window = t >= after
+    if not np.any(window):
+        raise MeasureError("no samples after the start time")
+    outside = np.nonzero(window & ~inside)[0]
+    if len(outside) == 0:
+        return float(after)
+    k = outside[-1]
+    # interpolate the entry between the last sample outside and the first inside
+    level = target + band if y[k] > target else target - band
+    frac = (level - y[k]) / (y[k + 1] - y[k])
+    return float(t[k] + frac * (t[k + 1] - t[k]))
+
+
+def window_mean(t, y, t0, t1):
+    """Time average of y over [t0, t1], trapezoidal on the simulator's own steps."""
+    t, y = _trace(t, y)
+    if not t1 > t0:
+        raise MeasureError("window must have positive length")
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError("window lies outside the trace")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    values = np.interp(grid, t, y)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return float(area / (t1 - t0))
+
+
+def line_through(points):
+    """Least-squares line current = (voc - v) / r through (v, current) points."""
+    v = np.array([p[0] for p in points], dtype=float)
+    i = np.array([p[1] for p in points], dtype=float)
+    if len(v) < 2 or not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise MeasureError("a source fit needs two finite points or more")
+    if v.max() - v.min() < 0.020:
+        raise MeasureError("fit points lie under 20 mV apart")
+    slope, intercept = np.polyfit(v, i, 1)
+    if not slope < 0:
+        raise MeasureError("fitted output resistance is not positive")
+    r = -1.0 / slope
+    voc = intercept * r
+    return float(voc), float(r)
+
+
+def secant_preset(points, step=0.1, lowest=0.3, highest=5.0):
+    """Next preset of a zero search on net current, from the runs so far."""
+    if not points:
+        raise MeasureError("no runs to step from")
+    v, i = points[-1]
+    if len(points) == 1 or points[-2][1] == i:
+        guess = v + (step if i > 0 else -step)
+    else:
+        v0, i0 = points[-2]
+        guess = v - i * (v - v0) / (i - i0)
+        # a secant step may overshoot on a bent curve; keep it within four steps
+        guess = min(max(guess, v - 4 * step), v + 4 * step)
+    return float(min(max(guess, lowest), highest))
+
+
+def bracket(points, tolerance=0.010):
+    """The pair of runs that brackets the zero most tightly, if within tolerance."""
+    best = None
+    for a in points:
+        for b in points:
+            if a[0] < b[0] and a[1] > 0 >= b[1]:
+                width = b[0] - a[0]
+                if best is None or width < best[1][0] - best[0][0]:
+                    best = (a, b)
+    if best is None or best[1][0] - best[0][0] > tolerance:
+        return None
+    return best
+
+
+def settled_output(points):
+    """Settled voltage and output resistance from runs that bracket the zero.
+
+    Uses every run within 60 mV of the bracket for the slope, which must span 20 mV."""
+    pair = bracket(points, tolerance=float("inf"))
+    if pair is None:
+        raise MeasureError("the runs do not bracket zero net current")
+    (va, ia), (vb, ib) = pair
+    root = va - ia * (vb - va) / (ib - ia)
+    near = [p for p in points if abs(p[0] - root) <= 0.060]
+    _, r = line_through(near)
+    lo = min(p[0] for p in near)
+    hi = max(p[0] for p in near)
+    if not lo <= root <= hi:
+        raise MeasureError("crossing lies outside the presets")
+    return float(root), float(r)
+
+
+def pick_trim(codes, rails, target=1.20):
+    """Code whose rail lies nearest the target; a tie goes to the code nearer zero."""
+    if len(codes) != len(rails) or not codes:
+        raise MeasureError("codes and rails must pair up")
+    if not all(math.isfinite(r) for r in rails):
+        raise MeasureError("a rail value is not finite")
+    ranked = sorted(zip(codes, rails), key=lambda cr: (abs(cr[1] - target), abs(cr[0])))
+    return ranked[0][0]
+
+
+def step_max_pct(codes, rails, nominal=1.20):
+    """Largest rail step between neighbouring codes, in percent of the nominal rail."""
+    if len(codes) != len(rails) or len(codes) < 2:
+        raise MeasureError("need two codes or more")
+    order = sorted(zip(codes, rails))
+    if any(b[0] - a[0] != 1 for a, b in zip(order, order[1:])):
+        raise MeasureError("codes must be consecutive")
+    steps = [abs(b[1] - a[1]) for a, b in zip(order, order[1:])]
+    return 100.0 * max(steps) / nominal
+
+
+def worst_error_pct(rails, nominal=1.20):
+    """Largest rail error from nominal, in percent, over every operating point."""
+    if not rails:
+        raise MeasureError("no rail values")
+    if not all(math.isfinite(r) for r in rails):
+        raise MeasureError("a rail value is not finite")
+    return 100.0 * max(abs(r - nominal) for r in rails) / nominal
+
+
+def loop_figures(freq, gain):
+    """Phase margin (deg), unity-gain frequency (Hz) and gain margin (dB) of a loop gain T(f).
+
+    T is the complex return ratio, positive at low frequency for negative feedback."""
+    f = np.asarray(freq, dtype=float)
+    g = np.asarray(gain, dtype=complex)
+    if f.ndim != 1 or len(f) != len(g) or len(f) < 3:
+        raise MeasureError("frequency and gain must be 1-D and of one length")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(g))):
+        raise MeasureError("loop data holds NaN or infinity")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency must rise")
+    mag = np.abs(g)
+    if mag[0] <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(g)))
+    if abs(phase[0]) > 90.0:
+        raise MeasureError("loop gain is positive feedback at the lowest frequency")
+    below = np.nonzero(mag < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls below unity")
+    k = below[0]
+    lf = np.log10(f[k - 1:k + 1])
+    lm = np.log10(mag[k - 1:k + 1])
+    frac = -lm[0] / (lm[1] - lm[0])
+    ugf = 10 ** (lf[0] + frac * (lf[1] - lf[0]))
+    phase_at = phase[k - 1] + frac * (phase[k] - phase[k - 1])
+    pm = 180.0 + phase_at
+    gm = None
+    for j in range(1, len(f)):
+        if phase[j - 1] > -180.0 >= phase[j]:
+            fr = (-180.0 - phase[j - 1]) / (phase[j] - phase[j - 1])
+            m = np.log10(mag[j - 1]) + fr * (np.log10(mag[j]) - np.log10(mag[j - 1]))
+            gm = -20.0 * m
+            break
+    return float(pm), float(ugf), (None if gm is None else float(gm))

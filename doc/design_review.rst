@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete cases
+through it at the worst corner. Each fault below was shown with a failing case. The table keeps the
+case, its severity, the fix taken into the design and the row or run that covers it. A second
+reading of the plan added the cases R1 to R3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Start-up from 0 to 1.8 V in 1 us with the pass gate discharged. A subthreshold input pair
+       slews at 2nUT·2πfc/β whatever its bias, so a loop crossing at 25 kHz needs 60 to 140 us.
+       The rail pole had been placed at 95 kHz, but bleed and divider current put it near 300 kHz.
+     - high
+     - Loop crossing near 100 kHz, a slew aid in the amplifier that is off in regulation, and the
+       pass gate held low until the bias is valid.
+     - ``startup_rail`` and ``startup_pg`` at every corner and at 0 and 2 uA. ``peak_mv`` is
+       printed by the startup bench.
+   * - 2
+     - ``limiter_vmult`` at +3 dBm unloaded. At the clamp two presets relax to one level within a
+       few cycles, so a straight line through them finds no crossing, or one near 43 V.
+     - high
+     - The net current into storage is taken with the limiter and regulator inside. The settled
+       output is found by secant steps on the preset, and read directly where two presets relax
+       to one level. Fits on points under 20 mV apart, with a resistance that is not positive, or
+       with a crossing outside the presets fail the run.
+     - ``limiter_vmult`` at every corner. Unit tests of the search and fit (``tests/test_measure.py``)
+       on a bent source, in both orders, and on degenerate and garbled points.
+   * - 3
+     - A reference whose start-up circuit never fires on a 1 ms ramp is "within 2% of its final
+       value" at once, so ``settle_us`` reads 0. A stuck core draws 0.1 uA and passes ``quiescent``.
+     - high
+     - ``reframp`` settles into a band around the vref that the same corner reaches after a 1 us
+       ramp, and prints nothing when that vref is out of range or the slow one never enters the
+       band. ``quiescent`` prints its current only with vref and the rail in range.
+     - The planted fault ``no_startup`` removes the start-up device and must fail
+       ``reference_slow_start``. Unit tests in ``tests/test_post.py`` cover stuck references.
+   * - 4
+     - Trim switches at the bottom of the divider only raise the rail, step from 0.65% to 3.8%,
+       and move the power-good trip point from 88.8% to 95.9% of the rail with the code.
+     - high
+     - Trim section at the top of the divider, binary segments of 1.0% shorted by pfet_01v8
+       switches, offset binary from one rail-powered inverter on the sign bit, so the power-good
+       ratio does not depend on the code.
+     - ``rail`` prints ``step_max_pct`` over the 16 codes. ``function_pg`` at every corner with the
+       corner's code.
+   * - 5
+     - ``rail_error`` at ff_hot and ss_cold after a 27 C trim. A PTAT vref in the PMOS window
+       drifts +14% at 70 C.
+     - high
+     - vref near 1.0 V in the NMOS window, set near the NMOS gate voltage extrapolated to 0 K, and
+       NMOS input pairs.
+     - ``rail_error`` at every corner and in mismatch. ``rail`` prints ``vref_drift_pct`` from 0 to
+       70 C.
+   * - 6
+     - ``model_agreement`` at -10 dBm. Linear interpolation in dBm or in watts between -14 and
+       -8 dBm is 7% to 17% off before any other error.
+     - medium
+     - The model's multiplier is the fitted law n(Vi - Vd) with Vi proportional to 10^(P/20).
+     - The law's fit is unit-tested on synthetic points (``tests/test_law.py``).
+       ``model_agreement`` waits for the model.
+   * - 7
+     - ``quiescent`` at 3.3 V with the top level in the bench, whose limiter sinks tens of uA.
+     - medium
+     - A ``regulator`` level without the limiter for every regulator-only bench.
+     - ``quiescent`` at 1.6, 2.0 and 3.3 V.
+   * - 8
+     - At +3 dBm with storage at 3.3 V, a comparator core from storage would drive 01v8 gates
+       beyond their rating.
+     - medium
+     - g5v0d10v5 open drain against a current-limited pull-up to the rail, then 01v8 inverters
+       from the rail.
+     - ``sense`` prints ``lv_gate_max``, the highest voltage on any 01v8 gate of the chain.
+   * - 9
+     - ``sensitivity_rail`` judged on an untrimmed rail at a corner 6% low.
+     - medium
+     - One trim search, run first by every RF bench per corner and sample, whose code is printed
+       and applied.
+     - ``sense`` and ``rail`` print ``code``.
+   * - 10
+     - One CI run over its CPU budget at 60 to 90 s per RF run.
+     - medium
+     - The search's last run is the whole-chain run, and only storage is preset, since the
+       regulator's nodes take their settled values from the operating point at that storage
+       voltage.
+     - The README records the CPU time of one RF run and the wall time of one CI run.
+   * - R1
+     - Regulating at -10 dBm, the carrier steps to +3 dBm and storage rises 1.7 V at 0.3 V/us.
+       The Miller capacitor drags the pass gate up and the rail towards 2.6 V.
+     - high
+     - See the open items.
+     - Open, listed in ``signoff/pending``.
+   * - R2
+     - A power-good output stuck high follows the rail through two inverters and passes
+       ``function_pg`` and ``startup_pg``.
+     - high
+     - The startup bench prints ``t_pg_us`` only when power-good rose with the rail above 90% of
+       its final value and fell between 84% and 90% as storage ramps down afterwards.
+     - ``startup_pg`` at every corner. Unit tests in ``tests/test_post.py`` with a power-good that
+       follows the rail and one that falls late.
+   * - R3
+     - The fitted source already carries the regulator's draw and is then loaded by the regulator
+       again, so a chain settling at 1.65 V is judged near 1.45 V.
+     - high
+     - The regulator's draw, swept over storage voltage in the same bench, is added back to each
+       run's net current before the source of the multiplier and limiter is fitted.
+     - ``sensitivity_rail`` and ``rail_error``. Unit test in ``tests/test_chain.py``.

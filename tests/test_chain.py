@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+from carvest import chain, measure
+
+NETLIST = """
+* inverter pair
+.subckt pair in out vdd vss
+xp mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xn mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ second stage
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends pair
+.subckt core a b vss
+xhv b a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+xinv b y a vss pair
+.ends core
+.subckt carvest rf vss vstore
+xc rf vstore vss core
+.ends carvest
+"""
+
+
+def test_trim_bits_are_twos_complement():
+    assert chain.trim_bits(0) == [0, 0, 0, 0]
+    assert chain.trim_bits(-8) == [0, 0, 0, 1]
+    assert chain.trim_bits(7) == [1, 1, 1, 0]
+    assert chain.trim_bits(-1) == [1, 1, 1, 1]
+    with pytest.raises(ValueError):
+        chain.trim_bits(8)
+
+
+def test_gate_nets_follow_the_hierarchy_to_ports():
+    nets = chain.gate_nets_01v8(NETLIST)
+    # the first inverter's gate is port `in`, bound to `b` of core, bound to `vstore` at the top
+    assert nets == ["vstore", "xchip.xc.xinv.mid"]
+
+
+def test_gate_nets_need_the_top_cell():
+    with pytest.raises(measure.MeasureError):
+        chain.gate_nets_01v8(NETLIST, top="nokit")
+
+
+def test_fitted_source_adds_the_regulator_draw_back():
+    # multiplier and limiter alone: 2.4 V behind 100 kohm; regulator and load take 3.3 uA
+    draw = (np.linspace(1.0, 3.4, 121), np.full(121, 3.3e-6))
+    runs = [{"vstore": v, "current": (2.4 - v) / 100e3 - 3.3e-6} for v in (2.04, 2.07, 2.10)]
+    voc, r = chain.fitted_source(runs, draw, 2.07)
+    assert voc == pytest.approx(2.4, rel=1e-6)
+    assert r == pytest.approx(100e3, rel=1e-6)
+
+
+def test_fitted_source_leaves_out_distant_runs():
+    draw = (np.linspace(1.0, 3.4, 121), np.zeros(121))
+    runs = [{"vstore": v, "current": (2.0 - v) / 50e3} for v in (1.90, 1.96, 2.02)]
+    runs.append({"vstore": 1.2, "current": 1e-3})  # far from the settled point, not on the line
+    voc, r = chain.fitted_source(runs, draw, 1.96)
+    assert voc == pytest.approx(2.0, rel=1e-6)
+    assert r == pytest.approx(50e3, rel=1e-6)
+
+
+def test_load_resistance_for_no_load_is_open():
+    assert chain.load_resistance(0) >= 1e12
+    assert chain.load_resistance(2e-6) == pytest.approx(600e3)

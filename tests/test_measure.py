@@ -1,0 +1,279 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from carvest import measure
+from carvest.ngspice import SimulationError, printed, read_table
+
+CASES = Path(__file__).parent / "cases"
+
+
+# crossings
+
+def test_crossing_rise_and_fall_of_a_known_ramp():
+    t = np.linspace(0, 10e-6, 101)
+    y = np.where(t < 5e-6, t / 5e-6, 2 - t / 5e-6)  # up to 1 V at 5 us, back to 0 at 10 us
+    assert measure.crossing(t, y, 0.25, "rise") == pytest.approx(1.25e-6, rel=1e-6)
+    assert measure.crossing(t, y, 0.25, "fall") == pytest.approx(8.75e-6, rel=1e-6)
+
+
+def test_crossing_after_skips_earlier_edges():
+    t = np.linspace(0, 4, 401)
+    y = np.sin(2 * np.pi * t)
+    assert measure.crossing(t, y, 0.0, "rise", after=0.5) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_crossing_absent_gives_none():
+    t = np.linspace(0, 1, 11)
+    assert measure.crossing(t, 0.2 * t, 0.5, "rise") is None
+    assert measure.crossing(t, t, 0.5, "fall") is None
+
+
+@pytest.mark.parametrize("t, y", [
+    ([0, 1, 2], [0, 1]),
+    ([0], [0]),
+    ([0, 1, 2], [0, float("nan"), 1]),
+    ([0, 2, 1], [0, 1, 2]),
+])
+def test_crossing_rejects_garbled_traces(t, y):
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(t, y, 0.5)
+
+
+def test_crossing_rejects_unknown_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.crossing([0, 1], [0, 1], 0.5, "up")
+
+
+# settling
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 50e-6, 5001)
+    tau = 5e-6
+    y = 1.2 * (1 - np.exp(-t / tau))
+    expected = -tau * math.log(0.02)  # 19.56 us into a 2% band
+    assert measure.settle_time(t, y, 1.2, 0.024) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settle_time_counts_the_last_entry_after_ringing():
+    t = np.linspace(0, 10, 10001)
+    y = 1 + np.exp(-t) * np.cos(2 * np.pi * t)
+    answer = measure.settle_time(t, y, 1.0, 0.05)
+    tail = t >= answer
+    assert np.all(np.abs(y[tail] - 1) <= 0.05 + 1e-9)
+    assert np.any(np.abs(y[t < answer - 0.01] - 1) > 0.05)
+
+
+def test_settle_time_none_when_it_ends_outside():
+    t = np.linspace(0, 1, 11)
+    assert measure.settle_time(t, t, 0.2, 0.05) is None
+
+
+def test_settle_time_needs_a_positive_band():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0, 1], [1, 1], 1, 0)
+
+
+# means
+
+def test_window_mean_of_a_sine_and_an_offset():
+    t = np.linspace(0, 3e-9, 3001)
+    y = 0.7 + np.sin(2 * np.pi * 1e9 * t)
+    assert measure.window_mean(t, y, 1e-9, 3e-9) == pytest.approx(0.7, abs=1e-5)
+
+
+def test_window_mean_of_a_ramp_on_uneven_steps():
+    t = np.array([0.0, 0.1, 0.5, 0.6, 2.0])
+    assert measure.window_mean(t, 3 * t, 0.0, 2.0) == pytest.approx(3.0)
+    assert measure.window_mean(t, 3 * t, 0.5, 2.0) == pytest.approx(3.75)
+
+
+def test_window_mean_outside_trace_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean([0, 1], [0, 1], 0.5, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean([0, 1], [0, 1], 0.5, 0.5)
+
+
+# source fit
+
+def _source(voc, r, volts):
+    return [(v, (voc - v) / r) for v in volts]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_line_through_recovers_a_thevenin_source(order):
+    points = _source(2.3, 80e3, [1.70, 1.76, 1.83, 1.90])[::order]
+    voc, r = measure.line_through(points)
+    assert voc == pytest.approx(2.3, rel=1e-9)
+    assert r == pytest.approx(80e3, rel=1e-9)
+
+
+def test_line_through_rejects_close_points_and_negative_resistance():
+    with pytest.raises(measure.MeasureError):
+        measure.line_through(_source(2.0, 50e3, [1.80, 1.81]))
+    with pytest.raises(measure.MeasureError):
+        measure.line_through([(1.8, -1e-6), (1.9, 1e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.line_through([(1.8, 1e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.line_through([(1.8, float("nan")), (1.9, 1e-6)])
+
+
+def test_secant_converges_on_a_bent_source():
+    def current(v):
+        return 4e-6 * (1 - math.exp((v - 2.05) / 0.4))  # zero at 2.05 V
+
+    points = [(1.6, current(1.6))]
+    for _ in range(8):
+        if measure.bracket(points, 0.010):
+            break
+        v = measure.secant_preset(points)
+        points.append((v, current(v)))
+    root, r = measure.settled_output(points)
+    assert root == pytest.approx(2.05, abs=2e-3)
+    assert r == pytest.approx(0.4 / 4e-6, rel=0.15)
+
+
+def test_secant_first_step_goes_the_way_of_the_current():
+    assert measure.secant_preset([(1.8, 1e-6)]) == pytest.approx(1.9)
+    assert measure.secant_preset([(1.8, -1e-6)]) == pytest.approx(1.7)
+
+
+def test_bracket_needs_opposite_signs_in_order():
+    assert measure.bracket([(1.80, 1e-6), (1.85, 2e-7)]) is None
+    assert measure.bracket([(1.80, -1e-6), (1.805, 1e-6)]) is None  # current rising with voltage
+    pair = measure.bracket([(1.805, -1e-7), (1.80, 1e-7), (1.7, 2e-6)])
+    assert pair == ((1.80, 1e-7), (1.805, -1e-7))
+
+
+def test_settled_output_fails_without_a_bracket():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_output([(1.8, 1e-6), (1.9, 5e-7)])
+
+
+def test_settled_output_fails_on_points_under_20_mv():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_output([(1.800, 1e-7), (1.805, -1e-7)])
+
+
+# trim
+
+def test_pick_trim_nearest_in_both_orders():
+    codes = [-2, -1, 0, 1]
+    rails = [1.17, 1.183, 1.195, 1.207]
+    assert measure.pick_trim(codes, rails) == 0
+    assert measure.pick_trim(codes[::-1], rails[::-1]) == 0
+
+
+def test_pick_trim_tie_goes_to_the_code_nearer_zero():
+    assert measure.pick_trim([-3, 2], [1.19, 1.21]) == 2
+    assert measure.pick_trim([2, -3], [1.21, 1.19]) == 2
+
+
+def test_pick_trim_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.pick_trim([0, 1], [1.2])
+    with pytest.raises(measure.MeasureError):
+        measure.pick_trim([0, 1], [1.2, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.pick_trim([], [])
+
+
+def test_step_max_finds_the_largest_step_in_any_order():
+    codes = list(range(-8, 8))
+    rails = [1.2 * (1 + 0.01 * c) for c in codes]
+    rails[10] += 0.006  # one step of 1.5% and the next of 0.5%
+    assert measure.step_max_pct(codes, rails) == pytest.approx(1.5, rel=1e-6)
+    assert measure.step_max_pct(codes[::-1], rails[::-1]) == pytest.approx(1.5, rel=1e-6)
+
+
+def test_step_max_needs_consecutive_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.step_max_pct([0, 2], [1.2, 1.22])
+
+
+def test_worst_error_is_the_largest_either_side():
+    assert measure.worst_error_pct([1.19, 1.23, 1.20]) == pytest.approx(2.5)
+    assert measure.worst_error_pct([1.23, 1.19, 1.14]) == pytest.approx(5.0)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error_pct([])
+
+
+# loop
+
+def _two_pole(f, dc=1000.0, p1=100.0, p2=300e3):
+    s = 1j * f
+    return dc / ((1 + s / p1) * (1 + s / p2))
+
+
+def test_loop_figures_of_a_two_pole_loop():
+    f = np.logspace(0, 8, 801)
+    pm, ugf, gm = measure.loop_figures(f, _two_pole(f))
+    # unity near 100 kHz; the second pole at 300 kHz leaves about 72 degrees
+    w = ugf
+    expected = 180 - math.degrees(math.atan(w / 100.0) + math.atan(w / 300e3))
+    assert abs(_two_pole(np.array([ugf]))[0]) == pytest.approx(1.0, rel=0.01)
+    assert pm == pytest.approx(expected, abs=0.5)
+    assert 60 < pm < 80
+    assert gm is None
+
+
+def test_loop_figures_gain_margin_with_a_third_pole():
+    f = np.logspace(0, 9, 901)
+    def third(x):
+        return _two_pole(x) / (1 + 1j * x / 200e3)
+
+    pm, ugf, gm = measure.loop_figures(f, third(f))
+    fine = np.logspace(3, 7, 400001)
+    mag = np.abs(third(fine))
+    phase = np.degrees(np.unwrap(np.angle(third(fine))))
+    f_unity = fine[np.argmin(np.abs(mag - 1))]
+    f_180 = fine[np.argmin(np.abs(phase + 180))]
+    assert ugf == pytest.approx(f_unity, rel=0.01)
+    assert pm == pytest.approx(180 + np.interp(f_unity, fine, phase), abs=0.5)
+    assert gm == pytest.approx(-20 * np.log10(np.interp(f_180, fine, mag)), abs=0.2)
+    assert 0 < gm < 20
+
+
+def test_loop_figures_sign_slip_is_caught():
+    f = np.logspace(0, 8, 801)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(f, -_two_pole(f))
+
+
+def test_loop_figures_rejects_garbled_input():
+    f = np.logspace(0, 8, 801)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(f[::-1], _two_pole(f))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(f, 0.5 * np.ones_like(f))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(f[:2], _two_pole(f[:2]))
+
+
+# tables
+
+def test_read_table_of_a_wrdata_file():
+    data = read_table(CASES / "table_ok.txt")
+    assert list(data) == ["time", "v(vrail)", "v(pg)"]
+    assert data["v(vrail)"][2] == pytest.approx(1.19)
+
+
+def test_read_table_rejects_a_short_row():
+    with pytest.raises(SimulationError):
+        read_table(CASES / "table_short_row.txt")
+
+
+def test_read_table_rejects_a_missing_file():
+    with pytest.raises(SimulationError):
+        read_table(CASES / "no_such_table.txt")
+
+
+def test_printed_takes_the_last_value_and_fails_when_absent():
+    text = "rail = 1.1\nrail = 1.2\nother = 3\n"
+    assert printed(text, "rail") == pytest.approx(1.2)
+    with pytest.raises(SimulationError):
+        printed(text, "vmult")

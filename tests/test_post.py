@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from carvest import measure, post
+
+
+def _startup_trace(pg_follows_rail=False, fall_at=0.87):
+    t = np.linspace(0, 280e-6, 28001)
+    rail = np.clip(1.2 * (1 - np.exp(-(t - 2e-6) / 4e-6)), 0, None)
+    down = t > 80e-6
+    rail[down] = 1.2 - 0.002e6 * (t[down] - 80e-6)  # falls 2 mV/us in the brown-out
+    rail = np.clip(rail, 0, None)
+    if pg_follows_rail:
+        pg = rail.copy()
+    else:
+        # rises once the rail passes 92%, falls when it passes the given fraction on the way down
+        pg = np.zeros_like(t)
+        up = np.nonzero(rail >= 0.92 * 1.2)[0][0]
+        fall = np.nonzero(down & (rail <= fall_at * 1.2))[0][0]
+        pg[up + 20:fall + 20] = rail[up + 20:fall + 20]
+    return {"time": t, "v(vrail)": rail, "v(pg)": pg}
+
+
+def test_startup_known_answers():
+    figures = post.startup(_startup_trace())
+    expected = 2e-6 - 4e-6 * np.log(0.02)
+    assert figures["t_rail_us"] == pytest.approx(expected * 1e6, abs=0.05)
+    assert figures["pg_rise_pct"] == pytest.approx(92.2, abs=0.5)
+    assert figures["pg_fall_pct"] == pytest.approx(86.6, abs=0.5)
+    assert figures["t_pg_us"] > figures["t_rail_us"] - 10
+    assert figures["peak_mv"] == pytest.approx(0, abs=1)
+
+
+def test_startup_pg_stuck_high_gives_no_pg_time():
+    figures = post.startup(_startup_trace(pg_follows_rail=True))
+    assert "t_pg_us" not in figures
+    assert figures["pg_rise_pct"] < 60
+
+
+def test_startup_pg_late_to_fall_gives_no_pg_time():
+    figures = post.startup(_startup_trace(fall_at=0.70))
+    assert "t_pg_us" not in figures
+
+
+def test_startup_rail_off_nominal_gives_no_rail_time():
+    trace = _startup_trace()
+    trace["v(vrail)"] = 0.8 * trace["v(vrail)"]
+    assert "t_rail_us" not in post.startup(trace)
+
+
+def _reframp_trace(slow_starts=True, fast_starts=True):
+    t = np.linspace(0, 1.1e-3, 11001)
+    fast = np.full_like(t, 1.0 if fast_starts else 0.02)
+    slow = np.where(t < 1.03e-3, 0.02, 1.0) if slow_starts else np.full_like(t, 0.02)
+    current = np.full_like(t, -80e-9)
+    return {"time": t, "v(xfast.vref)": fast, "v(xslow.vref)": slow, "i(vref)": current}
+
+
+def test_reframp_settles_after_the_ramp():
+    figures = post.reframp(_reframp_trace())
+    assert figures["settle_us"] == pytest.approx(30, abs=0.2)
+    assert figures["iref_na"] == pytest.approx(80)
+
+
+def test_reframp_stuck_references_give_nothing():
+    assert "settle_us" not in post.reframp(_reframp_trace(slow_starts=False))
+    assert "settle_us" not in post.reframp(_reframp_trace(slow_starts=False, fast_starts=False))
+
+
+def _quiescent_trace(vref=1.0, rail=1.2):
+    t = np.linspace(0, 150e-6, 1501)
+    return {"time": t, "v(vrail)": np.full_like(t, rail), "v(xreg.vref)": np.full_like(t, vref),
+            "i(vsup)": np.full_like(t, -1.3e-6)}
+
+
+def test_quiescent_current_and_its_conditions():
+    assert post.quiescent(_quiescent_trace())["iq_ua"] == pytest.approx(1.3)
+    assert "iq_ua" not in post.quiescent(_quiescent_trace(vref=0.05))
+    assert "iq_ua" not in post.quiescent(_quiescent_trace(rail=0.4))
+
+
+def test_loop_figures_from_a_table():
+    f = np.logspace(1, 8, 141)
+    gain = 1000 / ((1 + 1j * f / 100) * (1 + 1j * f / 300e3))
+    figures = post.loop({"frequency": f, "real_part": gain.real, "imag_part": gain.imag})
+    assert figures["dc_gain_db"] == pytest.approx(60 - 10 * np.log10(1.01), abs=1e-3)
+    assert figures["ugf_khz"] == pytest.approx(95.3, rel=0.02)
+    assert 70 < figures["pm_deg"] < 75
+
+
+def test_loop_missing_column_fails():
+    with pytest.raises(KeyError):
+        post.loop({"frequency": np.logspace(1, 8, 10), "real_part": np.ones(10)})
+
+
+def test_startup_garbled_trace_fails():
+    trace = _startup_trace()
+    trace["v(vrail)"][100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        post.startup(trace)
