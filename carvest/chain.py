@@ -169,13 +169,16 @@ def gate_nets_01v8(netlist_text, top="carvest", path="xchip", ground="vss"):
     return sorted(found)
 
 
-def rf_deck(env, pin_dbm, iload, code, preset, gates, table):
+def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table):
     """The whole chain from a 50 ohm source through the L-match, storage preset by .ic."""
     match = lmatch.BOARD
     amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
     period = 1 / CARRIER
     step = period / 40
     saved = " ".join(["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates])
+    # stage k of n sits near k/n of storage in steady state
+    count = max(stages, default=0) + 1
+    stage_presets = " ".join(f"v(xchip.xmult.n{k})={preset * k / count:.5f}" for k in stages)
     return f"""* carvest whole chain at {pin_dbm} dBm
 {ngspice.header_at(env['header'])}
 {_includes(env)}
@@ -191,7 +194,7 @@ vist vstore storage dc 0
 rload vrail 0 {load_resistance(iload):.6g}
 {_mim('cload', 'vrail', '0', LOAD_UNITS)}
 {_trim_pins(code)}
-.ic v(vstore)={preset:.5f} v(storage)={preset:.5f}
+.ic v(vstore)={preset:.5f} v(storage)={preset:.5f} {stage_presets}
 .control
 set num_threads=1
 save {saved}
@@ -204,10 +207,10 @@ wrdata {table} {saved}
 """
 
 
-def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates):
+def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages):
     """One 400-cycle run: mean net current into storage and means of the last 100 cycles."""
     table = f"{name}.txt"
-    ngspice.run(rf_deck(env, pin_dbm, iload, code, preset, gates, table), folder, name)
+    ngspice.run(rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table), folder, name)
     data = ngspice.read_table(Path(folder) / table)
     t = data["time"]
     t1 = t[-1]
@@ -223,30 +226,48 @@ def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates):
     return result
 
 
+def stage_nodes(netlist_text, cell="multiplier"):
+    """Stage nodes n1 .. n(k) of the multiplier, whose presets scale with storage."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text)
+    if body is None:
+        raise ngspice.SimulationError(f"no subcircuit {cell} in the netlist")
+    found = set()
+    for line in body.group(1).splitlines():
+        words = line.split("$")[0].split()
+        if words and not words[0].startswith(("*", ".")):
+            found.update(int(w[1:]) for w in words[1:] if re.fullmatch(r"n\d+", w.lower()))
+    return sorted(found)
+
+
 def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=8):
     """Settled multiplier output by secant steps on the storage preset.
 
     Returns the runs made and the settled point; the last run starts at that point."""
-    gates = gate_nets_01v8(Path(env["netlist"]).read_text() + "\n" +
-                           (ROOT / "spice" / "regulator.spice").read_text() + "\n" +
-                           (ROOT / "spice" / "carvest.spice").read_text())
+    text = "\n".join([Path(env["netlist"]).read_text(),
+                      (ROOT / "spice" / "regulator.spice").read_text(),
+                      (ROOT / "spice" / "carvest.spice").read_text()])
+    gates = gate_nets_01v8(text)
+    stages = stage_nodes(text)
+
+    def run(name, preset):
+        return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages)
+
     made = []
     preset = first
     for k in range(runs):
-        made.append(rf_run(env, folder, f"rf{k}", pin_dbm, iload, code, preset, gates))
-        points = [(r["vstore"], r["current"]) for r in made]
+        made.append(run(f"rf{k}", preset))
+        points = [(r["preset"], r["current"]) for r in made]
         if len(made) >= 2:
             a, b = made[-2], made[-1]
             if abs(a["preset"] - b["preset"]) >= 0.05 and abs(a["vstore"] - b["vstore"]) <= 0.010:
                 # both presets relaxed to one level within the run: a clamp, read directly
                 direct = 0.5 * (a["vstore"] + b["vstore"])
-                final = rf_run(env, folder, "rf_final", pin_dbm, iload, code, direct, gates)
+                final = run("rf_final", direct)
                 return made, {"vmult": final["vstore"], "rout": None, "final": final,
                               "direct": True}
-            pair = measure.bracket(points, tolerance=0.010)
-            if pair is not None:
+            if measure.bracket(points, tolerance=0.010) is not None:
                 vmult, rout = measure.settled_output(points)
-                final = rf_run(env, folder, "rf_final", pin_dbm, iload, code, vmult, gates)
+                final = run("rf_final", vmult)
                 return made, {"vmult": vmult, "rout": rout, "final": final, "direct": False}
         preset = measure.secant_preset(points)
         # keep the next preset off a point already run, so the bracket can tighten
@@ -261,8 +282,8 @@ def fitted_source(made, draw, vmult, span=0.080):
     The regulator's draw at each run's storage voltage is added back to the net current,
     so the regulator is not counted twice when it is later fed from this source."""
     volts, amps = draw
-    points = [(r["vstore"], r["current"] + float(np.interp(r["vstore"], volts, amps)))
-              for r in made if abs(r["vstore"] - vmult) <= span]
+    points = [(r["preset"], r["current"] + float(np.interp(r["preset"], volts, amps)))
+              for r in made if abs(r["preset"] - vmult) <= span]
     return measure.line_through(points)
 
 

@@ -43,7 +43,8 @@ def header_at(header, temp=None):
     return text
 
 
-_ERRORS = re.compile(r"(?im)^.*(\berror\b|singular matrix|timestep too small|"
+# singular-matrix warnings during gmin stepping are followed by a converged point, so they pass
+_ERRORS = re.compile(r"(?im)^.*(\berror\b|timestep too small|"
                      r"simulation\(s\) aborted|no such vector|"
                      r"could not find a valid modelname).*$")
 

@@ -44,7 +44,7 @@ def test_gate_nets_need_the_top_cell():
 def test_fitted_source_adds_the_regulator_draw_back():
     # multiplier and limiter alone: 2.4 V behind 100 kohm; regulator and load take 3.3 uA
     draw = (np.linspace(1.0, 3.4, 121), np.full(121, 3.3e-6))
-    runs = [{"vstore": v, "current": (2.4 - v) / 100e3 - 3.3e-6} for v in (2.04, 2.07, 2.10)]
+    runs = [{"preset": v, "current": (2.4 - v) / 100e3 - 3.3e-6} for v in (2.04, 2.07, 2.10)]
     voc, r = chain.fitted_source(runs, draw, 2.07)
     assert voc == pytest.approx(2.4, rel=1e-6)
     assert r == pytest.approx(100e3, rel=1e-6)
@@ -52,11 +52,24 @@ def test_fitted_source_adds_the_regulator_draw_back():
 
 def test_fitted_source_leaves_out_distant_runs():
     draw = (np.linspace(1.0, 3.4, 121), np.zeros(121))
-    runs = [{"vstore": v, "current": (2.0 - v) / 50e3} for v in (1.90, 1.96, 2.02)]
-    runs.append({"vstore": 1.2, "current": 1e-3})  # far from the settled point, not on the line
+    runs = [{"preset": v, "current": (2.0 - v) / 50e3} for v in (1.90, 1.96, 2.02)]
+    runs.append({"preset": 1.2, "current": 1e-3})  # far from the settled point, not on the line
     voc, r = chain.fitted_source(runs, draw, 1.96)
     assert voc == pytest.approx(2.0, rel=1e-6)
     assert r == pytest.approx(50e3, rel=1e-6)
+
+
+def test_stage_nodes_of_the_multiplier():
+    text = """.subckt multiplier rf vstore vss
+xd1 rf rf n1 vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9
+xd2 n1 n1 n2 vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 $ n7 in a comment is no node
+xd3 n2 n2 vstore vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9
+.ends multiplier
+.subckt other a n9
+.ends other"""
+    assert chain.stage_nodes(text) == [1, 2]
+    with pytest.raises(Exception):
+        chain.stage_nodes(text, cell="nokit")
 
 
 def test_load_resistance_for_no_load_is_open():
