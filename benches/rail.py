@@ -25,11 +25,8 @@ def main():
         tag = f"p{pin_dbm:+d}_i{iload * 1e6:g}".replace("+", "p").replace("-", "m")
         sub = Path(folder) / tag
         made, settled = chain.settle(env, sub, pin_dbm, iload, code, first=chain.first_preset(pin_dbm))
-        if settled["direct"]:
-            source, resistance = settled["vmult"], 1.0
-        else:
-            draw = chain.regulator_draw(env, sub, "draw", code, iload)
-            source, resistance = chain.fitted_source(made, draw, settled["vmult"])
+        draw = chain.regulator_draw(env, sub, "draw", code, iload)
+        source, resistance = chain.fitted_source(made, draw, settled["vmult"])
         point = chain.regulator_point(env, sub, "rail", code, iload, source, resistance)
         found[(pin_dbm, iload)] = point["rail"]
         print(f"rail_{tag} = {point['rail']:.5f}")

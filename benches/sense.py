@@ -22,14 +22,11 @@ def main():
     made, settled = chain.settle(env, folder, pin_dbm, iload, code, first=chain.first_preset(pin_dbm))
     print(f"vmult = {settled['vmult']:.5f}")
     print(f"rf_runs = {len(made) + 1}")
-    if settled["direct"]:
-        source, resistance = settled["vmult"], 1.0
-    else:
-        print(f"rout_kohm = {settled['rout'] / 1e3:.4g}")
-        draw = chain.regulator_draw(env, folder, "draw", code, iload)
-        source, resistance = chain.fitted_source(made, draw, settled["vmult"])
-        print(f"source_voc = {source:.5f}")
-        print(f"source_kohm = {resistance / 1e3:.4g}")
+    print(f"rout_kohm = {settled['rout'] / 1e3:.4g}")
+    draw = chain.regulator_draw(env, folder, "draw", code, iload)
+    source, resistance = chain.fitted_source(made, draw, settled["vmult"])
+    print(f"source_voc = {source:.5f}")
+    print(f"source_kohm = {resistance / 1e3:.4g}")
 
     point = chain.regulator_point(env, folder, "rail", code, iload, source, resistance)
     print(f"rail = {point['rail']:.5f}")

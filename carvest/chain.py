@@ -51,17 +51,26 @@ def _includes(env):
     ])
 
 
-def regulator_deck(env, control, code=0, iload=0.0, vsource=2.0, rsource=1.0, temp=None):
-    """The regulator alone, fed from an ideal storage voltage through a source resistance."""
+SETTLE = 150e-6  # regulator-alone transients, long enough for the reference and loop
+TAIL = 10e-6
+
+
+def regulator_deck(env, control, code=0, iload=0.0, supply="dc 2.0", rsource=1.0, temp=None,
+                   storage=True):
+    """The regulator alone, fed from a storage source through a source resistance.
+
+    Bench parts follow the regulator, so that a mismatch sample draws the same regulator
+    in every deck of one bench run."""
+    store = _mim("cstore", "vstore", "0", STORAGE_UNITS) if storage else ""
     return f"""* carvest regulator alone
 {ngspice.header_at(env['header'], temp)}
 {_includes(env)}
-vsup supply 0 dc {vsource}
-rsup supply vstore {rsource}
-{_mim('cstore', 'vstore', '0', STORAGE_UNITS)}
+vsup supply 0 {supply}
+rsup supply vstore {max(rsource, 1.0):.6g}
 xreg vstore 0 vrail pg trim0 trim1 trim2 trim3 regulator
 rload vrail 0 {load_resistance(iload):.6g}
 {_mim('cload', 'vrail', '0', LOAD_UNITS)}
+{store}
 {_trim_pins(code)}
 .control
 set num_threads=1
@@ -71,61 +80,87 @@ set num_threads=1
 """
 
 
-def _op_print(tag, nodes):
-    lines = ["op"]
-    for node in nodes:
-        safe = re.sub(r"\W", "_", node)
-        lines.append(f"let {tag}_{safe} = v({node})")
-        lines.append(f'echo "{tag}_{safe} = $&{tag}_{safe}"')
-    return "\n".join(lines)
+def _ramp(volts):
+    return f"pwl(0 0 1u {volts:.6g})"
+
+
+def _tail_mean(tag, node):
+    return (f"meas tran {tag} avg v({node}) from={SETTLE - TAIL:.6g} to={SETTLE:.6g}\n"
+            f'echo "{tag} = $&{tag}"')
 
 
 def _plausible_rail(value):
     if not 0.2 < value < 3.5:
-        raise ngspice.SimulationError(f"regulator operating point gives a rail of {value} V")
+        raise ngspice.SimulationError(f"regulator settles to a rail of {value} V")
     return value
 
 
 def trim_search(env, folder):
-    """Rail at every code, regulator alone at 27 C and the corner's storage voltage."""
+    """Rail at every code, regulator alone at 27 C from the corner's storage voltage.
+
+    Each code is a transient from a ramped supply, since a plain operating point of this
+    regulator can land on a false solution."""
     control = []
     for code in TRIM_CODES:
         for bit, value in enumerate(trim_bits(code)):
             control.append(f"alter rtrimup{bit} = {'10k' if value else '1e12'}")
             control.append(f"alter rtrimdn{bit} = {'1e12' if value else '10k'}")
-        control.append(_op_print(f"code{code + 8}", ["vrail"]))
+        control.append(f"tran 0.5u {SETTLE:.6g} 0 0.5u uic")
+        control.append(_tail_mean(f"code{code + 8}_vrail", "vrail"))
     deck = regulator_deck(env, "\n".join(control), code=0, iload=TRIM_LOAD,
-                          vsource=env["vdd"], temp=27)
-    text = ngspice.run(deck, env["folder"] if folder is None else folder, "trim")
+                          supply=_ramp(env["vdd"]), temp=27)
+    text = ngspice.run(deck, folder, "trim")
     rails = [_plausible_rail(ngspice.printed(text, f"code{c + 8}_vrail")) for c in TRIM_CODES]
     return TRIM_CODES, rails
 
 
-def regulator_point(env, folder, name, code, iload, vsource, rsource=1.0, temp=None):
-    """Settled rail, power-good and reference of the regulator from a given source."""
-    control = _op_print("dc", ["vrail", "pg", "vstore", "xreg.vref"])
-    deck = regulator_deck(env, control, code=code, iload=iload, vsource=vsource,
-                          rsource=max(rsource, 1.0), temp=temp)
+def regulator_point(env, folder, name, code, iload, vsource, rsource=1.0, temp=None, state=False):
+    """Settled rail, power-good and reference of the regulator from a given source.
+
+    With state set, every node's settled voltage is returned too, to preset the chain."""
+    control = [f"tran 0.5u {SETTLE:.6g} 0 0.5u uic"]
+    for tag, node in (("rail", "vrail"), ("pg", "pg"), ("vstore", "vstore"), ("vref", "xreg.vref")):
+        control.append(_tail_mean(f"dc_{tag}", node))
+    if state:
+        control += ["set filetype=ascii", f"write {name}.raw"]
+    deck = regulator_deck(env, "\n".join(control), code=code, iload=iload,
+                          supply=_ramp(vsource), rsource=rsource, temp=temp)
     text = ngspice.run(deck, folder, name)
-    return {
-        "rail": _plausible_rail(ngspice.printed(text, "dc_vrail")),
-        "pg": ngspice.printed(text, "dc_pg"),
-        "vstore": ngspice.printed(text, "dc_vstore"),
-        "vref": ngspice.printed(text, "dc_xreg_vref"),
-    }
+    point = {tag: ngspice.printed(text, f"dc_{tag}") for tag in ("rail", "pg", "vstore", "vref")}
+    _plausible_rail(point["rail"])
+    if state:
+        point["state"] = ngspice.last_point(Path(folder) / f"{name}.raw")
+    return point
 
 
-def regulator_draw(env, folder, name, code, iload, low=1.0, high=3.4):
-    """Current the regulator and its load take from storage, swept over storage voltage."""
-    control = (f"dc vsup {low} {high} 0.02\n"
+def regulator_draw(env, folder, name, code, iload, low=1.4, high=3.4):
+    """Current the regulator and its load take from storage, on a slow storage ramp."""
+    ramp = f"pwl(0 0 5u {low} 100u {low} 1.1m {high})"
+    control = ("save v(vstore) i(vsup)\n"
+               "tran 1u 1.1m 0 2u uic\n"
                "set wr_vecnames\nset wr_singlescale\n"
-               "wrdata draw.txt v(vstore) i(vsup)")
-    deck = regulator_deck(env, control, code=code, iload=iload, rsource=1.0)
+               f"wrdata {name}.txt v(vstore) i(vsup)")
+    # no storage here, so the ramp's displacement current does not count as draw
+    deck = regulator_deck(env, control, code=code, iload=iload, supply=ramp, storage=False)
     ngspice.run(deck, folder, name)
-    table = ngspice.read_table(Path(folder) / "draw.txt")
-    volts = table["v(vstore)"]
-    amps = -table["i(vsup)"]
-    return volts, amps
+    table = ngspice.read_table(Path(folder) / f"{name}.txt")
+    keep = table["time"] >= 100e-6
+    return table["v(vstore)"][keep], -table["i(vsup)"][keep]
+
+
+def nodesets(state, chip="xchip"):
+    """.nodeset values for the chain from a settled regulator-alone run."""
+    lines = []
+    for name, value in state.items():
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if not match or "#" in match.group(1):
+            continue
+        node = match.group(1)
+        if node.startswith("xreg."):
+            lines.append(f"v({chip}.{node})={value:.6g}")
+        elif node in ("vrail", "pg"):
+            lines.append(f"v({node})={value:.6g}")
+    return ".nodeset " + " ".join(lines) if lines else ""
 
 
 def gate_nets_01v8(netlist_text, top="carvest", path="xchip", ground="vss"):
@@ -169,8 +204,14 @@ def gate_nets_01v8(netlist_text, top="carvest", path="xchip", ground="vss"):
     return sorted(found)
 
 
-def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table):
-    """The whole chain from a 50 ohm source through the L-match, storage preset by .ic."""
+def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", hold=False):
+    """The whole chain from a 50 ohm source through the L-match, storage preset by .ic.
+
+    With hold set, the storage is a 2 nF MIM that keeps the preset within a few mV over the
+    run, so that the mean current is the net current at that storage voltage. The limiter's
+    gate settles over microseconds, and on 20 pF the storage would move under it."""
+    store = ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
+             else _mim("cstore", "storage", "0", STORAGE_UNITS))
     match = lmatch.BOARD
     amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
     period = 1 / CARRIER
@@ -190,11 +231,12 @@ rcoil coil rf {match['r']:.6g}
 cmatch rf 0 {match['c']:.6g}
 xchip rf 0 vstore vrail pg trim0 trim1 trim2 trim3 carvest
 vist vstore storage dc 0
-{_mim('cstore', 'storage', '0', STORAGE_UNITS)}
+{store}
 rload vrail 0 {load_resistance(iload):.6g}
 {_mim('cload', 'vrail', '0', LOAD_UNITS)}
 {_trim_pins(code)}
 .ic v(vstore)={preset:.5f} v(storage)={preset:.5f} {stage_presets}
+{guess}
 .control
 set num_threads=1
 save {saved}
@@ -207,10 +249,14 @@ wrdata {table} {saved}
 """
 
 
-def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages):
+def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=True):
     """One 400-cycle run: mean net current into storage and means of the last 100 cycles."""
     table = f"{name}.txt"
-    ngspice.run(rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table), folder, name)
+    # the regulator's settled state at this storage voltage guides the chain's operating point
+    settled = regulator_point(env, folder, f"{name}_reg", code, iload, preset, state=True)
+    guess = nodesets(settled["state"])
+    deck = rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess, hold)
+    ngspice.run(deck, folder, name)
     data = ngspice.read_table(Path(folder) / table)
     t = data["time"]
     t1 = t[-1]
@@ -239,7 +285,7 @@ def stage_nodes(netlist_text, cell="multiplier"):
     return sorted(found)
 
 
-def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=8):
+def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12):
     """Settled multiplier output by secant steps on the storage preset.
 
     Returns the runs made and the settled point; the last run starts at that point."""
@@ -249,31 +295,30 @@ def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=8):
     gates = gate_nets_01v8(text)
     stages = stage_nodes(text)
 
-    def run(name, preset):
-        return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages)
+    def run(name, preset, hold=True):
+        return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold)
 
     made = []
     preset = first
     for k in range(runs):
         made.append(run(f"rf{k}", preset))
         points = [(r["preset"], r["current"]) for r in made]
-        if len(made) >= 2:
-            a, b = made[-2], made[-1]
-            if abs(a["preset"] - b["preset"]) >= 0.05 and abs(a["vstore"] - b["vstore"]) <= 0.010:
-                # both presets relaxed to one level within the run: a clamp, read directly
-                direct = 0.5 * (a["vstore"] + b["vstore"])
-                final = run("rf_final", direct)
-                return made, {"vmult": final["vstore"], "rout": None, "final": final,
-                              "direct": True}
-            if measure.bracket(points, tolerance=0.010) is not None:
-                vmult, rout = measure.settled_output(points)
-                final = run("rf_final", vmult)
-                return made, {"vmult": vmult, "rout": rout, "final": final, "direct": False}
+        pair = measure.bracket(points, tolerance=0.010)
+        if pair is not None:
+            # the slope wants runs 20 mV apart or more around the crossing
+            near = [p for p in points if abs(p[0] - pair[0][0]) <= 0.060]
+            if max(p[0] for p in near) - min(p[0] for p in near) < 0.020:
+                made.append(run(f"rf{k + 1}", pair[0][0] - 0.030))
+                points = [(r["preset"], r["current"]) for r in made]
+            vmult, rout = measure.settled_output(points)
+            final = run("rf_final", vmult, hold=False)
+            return made, {"vmult": vmult, "rout": rout, "final": final}
         preset = measure.secant_preset(points)
         # keep the next preset off a point already run, so the bracket can tighten
         if any(abs(preset - p[0]) < 0.004 for p in points):
             preset += 0.005 if made[-1]["current"] > 0 else -0.005
-    raise ngspice.SimulationError(f"no settled output after {runs} runs at {pin_dbm} dBm")
+    raise ngspice.SimulationError(f"no settled output after {runs} runs at {pin_dbm} dBm: "
+                                  + ", ".join(f"{p:.4f} V {i * 1e6:+.3f} uA" for p, i in points))
 
 
 def fitted_source(made, draw, vmult, span=0.080):
@@ -289,4 +334,4 @@ def fitted_source(made, draw, vmult, span=0.080):
 
 def first_preset(pin_dbm):
     """Starting storage voltage of the search, near the clamp at high input power."""
-    return 3.1 if pin_dbm >= 0 else 1.9
+    return 2.9 if pin_dbm >= 0 else 1.9

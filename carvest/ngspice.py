@@ -88,6 +88,27 @@ def read_table(path):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
+def last_point(path):
+    """Every vector's value at the last point of an ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path} is no ASCII raw file") from None
+    values = [line for line in lines[values_at:] if line.strip()]
+    if len(values) < count or len(values) % count:
+        raise SimulationError(f"{path} ends inside a point")
+    last = values[-count:]
+    numbers = [float(last[0].split()[1])] + [float(v) for v in last[1:]]
+    return dict(zip(names, numbers))
+
+
 def printed(text, name):
     """The value of a `name = number` line in a log, or raise."""
     found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)

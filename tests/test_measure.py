@@ -137,6 +137,30 @@ def test_secant_converges_on_a_bent_source():
     assert r == pytest.approx(0.4 / 4e-6, rel=0.15)
 
 
+def test_search_on_a_clamp_knee_is_quick():
+    def current(v):
+        # multiplier falling gently, limiter rising steeply, zero near 3.206 V
+        return 25e-6 - 8e-6 * (v - 2.9) - 1e-9 * math.exp((v - 2.9) / 0.03)
+
+    root = 2.9 + 0.03 * math.log((25e-6 - 8e-6 * 0.306) / 1e-9)
+    points = [(2.9, current(2.9))]
+    for _ in range(11):
+        if measure.bracket(points, 0.010):
+            break
+        v = measure.secant_preset(points)
+        points.append((v, current(v)))
+    assert measure.bracket(points, 0.010) is not None
+    assert len(points) <= 9
+    found, r = measure.settled_output(points + [(root - 0.03, current(root - 0.03))])
+    assert found == pytest.approx(root, abs=3e-3)
+
+
+def test_bracketed_step_stays_inside_the_bracket():
+    points = [(3.0, 20e-6), (3.4, -140e-6), (3.05, 19e-6)]
+    v = measure.secant_preset(points)
+    assert 3.05 < v < 3.4
+
+
 def test_secant_first_step_goes_the_way_of_the_current():
     assert measure.secant_preset([(1.8, 1e-6)]) == pytest.approx(1.9)
     assert measure.secant_preset([(1.8, -1e-6)]) == pytest.approx(1.7)

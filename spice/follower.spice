@@ -1,0 +1,19 @@
+* follower
+.subckt follower vstore vrail gate nbias vss
+
+* pass device
+xpa vstore gate vrail vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 4x w=50, vgs under 0.30 V at 2.35 uA at ss and 0 C
+xpb vstore gate vrail vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xpc vstore gate vrail vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xpd vstore gate vrail vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* bleed
+xba vrail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x unit, 100 nA
+xbb vrail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbc vrail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd vrail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire estimates
+cw_gate gate vss 5f
+cw_vrail vrail vss 10f
+.ends follower

@@ -1,0 +1,151 @@
+import math
+
+import numpy as np
+import pytest
+
+from carvest import law
+
+
+def synthetic(n, vd, amplitudes):
+    return [n * (vi - vd) for vi in amplitudes]
+
+
+# known law
+
+@pytest.mark.parametrize("n, vd", [(3, 0.21), (5, 0.34), (7, 0.12), (9, 0.47)])
+def test_recovers_vd(n, vd):
+    amplitudes = [0.5, 0.7, 0.9, 1.1]
+    found, residual = law.fit_vd(amplitudes, synthetic(n, vd, amplitudes), n)
+    assert found == pytest.approx(vd, abs=1e-9)
+    assert residual < 1e-9
+
+
+def test_wrong_n_leaves_residual():
+    # a slope error shows in the residual, so a doubled n cannot pass as a good fit
+    amplitudes = [0.5, 0.7, 0.9, 1.1]
+    outputs = synthetic(5, 0.3, amplitudes)
+    _, good = law.fit_vd(amplitudes, outputs, 5)
+    _, bad = law.fit_vd(amplitudes, outputs, 9)
+    assert good < 1e-9
+    assert bad > 0.1
+
+
+def test_negative_vd_keeps_its_sign():
+    amplitudes = [0.3, 0.4, 0.5]
+    vd, _ = law.fit_vd(amplitudes, synthetic(3, -0.05, amplitudes), 3)
+    assert vd == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_noisy_points_fit_within_noise():
+    rng = np.random.default_rng(7)
+    amplitudes = np.linspace(0.5, 1.0, 6)
+    outputs = 5 * (amplitudes - 0.25) + rng.normal(0, 0.01, amplitudes.size)
+    vd, residual = law.fit_vd(amplitudes, outputs, 5)
+    assert vd == pytest.approx(0.25, abs=0.01)
+    assert residual < 0.02
+
+
+# order of points
+
+def test_both_orders_agree():
+    amplitudes = [0.55, 0.8, 0.95, 1.2]
+    outputs = [1.1, 2.3, 3.0, 4.4]
+    forward = law.fit_vd(amplitudes, outputs, 5)
+    backward = law.fit_vd(amplitudes[::-1], outputs[::-1], 5)
+    assert forward == pytest.approx(backward, abs=1e-12)
+    # the mean of vi - vn/n over the four points
+    assert forward[0] == pytest.approx(0.335, abs=1e-9)
+
+
+def test_choose_smallest_n_that_reaches_target():
+    fits = {3: 0.15, 5: 0.2, 7: 0.3, 9: 0.4}
+    n, output = law.choose_n(fits, 0.9, 2.5)
+    assert n == 5
+    assert output == pytest.approx(3.5)
+    assert law.choose_n({9: 0.4, 3: 0.15, 7: 0.3}, 0.9, 2.0)[0] == 3
+
+
+def test_choose_n_counts_fit_error():
+    fits = {3: 0.49, 5: 0.51}
+    assert law.choose_n(fits, 1.09, 1.8)[0] == 3
+    assert law.choose_n(fits, 1.09, 1.8, {3: 0.085, 5: 0.155})[0] == 5
+    with pytest.raises(ValueError):
+        law.choose_n(fits, 1.09, 1.8, {3: math.nan, 5: 0.1})
+
+
+def test_choose_n_fails_when_none_reaches():
+    with pytest.raises(ValueError):
+        law.choose_n({3: 0.5, 5: 0.6}, 0.7, 2.0)
+
+
+# missing or garbled input
+
+@pytest.mark.parametrize("amplitudes, outputs", [
+    ([], []),
+    ([0.5], [1.0]),
+    ([0.5, 0.7, 0.9], [1.0, 2.0]),
+    ([0.5, math.nan, 0.9], [1.0, 2.0, 3.0]),
+    ([0.5, 0.7, 0.9], [1.0, math.inf, 3.0]),
+    ([0.5, 0.7, 0.9], [3.0, 2.0, 1.0]),
+    ([0.5, 0.5, 0.9], [1.0, 1.0, 3.0]),
+    ([0.5, 0.7, 0.9], [1.0, 1.0, 3.0]),
+    ([0.5, 0.7, 0.9], ["1.0", "x", "3.0"]),
+    ([0.5, None, 0.9], [1.0, 2.0, 3.0]),
+    ([-0.5, 0.7, 0.9], [1.0, 2.0, 3.0]),
+    ([[0.5, 0.7], [0.9, 1.1]], [[1.0, 2.0], [3.0, 4.0]]),
+])
+def test_garbled_points_raise(amplitudes, outputs):
+    with pytest.raises(ValueError):
+        law.fit_vd(amplitudes, outputs, 5)
+
+
+@pytest.mark.parametrize("n", [0, 4, -3, 2.0, True, "5"])
+def test_bad_stage_count_raises(n):
+    with pytest.raises(ValueError):
+        law.fit_vd([0.5, 0.7, 0.9], [1.0, 2.0, 3.0], n)
+
+
+# input admittance and match
+
+def test_admittance_of_known_rc():
+    from carvest import lmatch
+    rin, cin, vi = 9.3e3, 14e-15, 1.1
+    omega = 2 * math.pi * lmatch.CARRIER
+    t = np.linspace(0, 120 / lmatch.CARRIER, 120 * 64 + 1)
+    v = vi * np.sin(omega * t)
+    i = v / rin + cin * vi * omega * np.cos(omega * t) + 3e-6
+    found = lmatch.admittance(t, v, i, cycles=100)
+    assert found["rin"] == pytest.approx(rin, rel=1e-3)
+    assert found["cin"] == pytest.approx(cin, rel=1e-3)
+    assert found["vi"] == pytest.approx(vi, rel=1e-3)
+    # current drawn the wrong way round is a sign slip, not a load
+    with pytest.raises(ValueError):
+        lmatch.admittance(t, v, -i, cycles=100)
+
+
+def test_admittance_rejects_garbled_records():
+    from carvest import lmatch
+    t = np.linspace(0, 5 / lmatch.CARRIER, 400)
+    v = np.sin(2 * math.pi * lmatch.CARRIER * t)
+    with pytest.raises(ValueError):
+        lmatch.admittance(t, v, v[:-1])
+    with pytest.raises(ValueError):
+        lmatch.admittance(t[::-1], v, v)
+    bad = v.copy()
+    bad[10] = math.nan
+    with pytest.raises(ValueError):
+        lmatch.admittance(t, v, bad)
+
+
+def test_match_presents_the_source_resistance():
+    from carvest import lmatch
+    rin, cin = 9.28e3, 13.8e-15
+    match = lmatch.design(rin, cin)
+    omega = 2 * math.pi * lmatch.CARRIER
+    load = 1 / complex(1 / rin, omega * (cin + match["c"]))
+    seen = match["r"] + 1j * omega * match["l"] + load
+    assert seen.real == pytest.approx(50.0, rel=1e-6)
+    assert seen.imag == pytest.approx(0.0, abs=1e-4)
+    assert match["r"] == pytest.approx(omega * match["l"] / 30, rel=1e-9)
+    with pytest.raises(ValueError):
+        lmatch.design(40.0, 0.0)
