@@ -28,40 +28,48 @@ xcc d1 cz sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, crossing near 100 kHz
 xrz cz out vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 Mohm
 
 * slew aid
-* a 4x copy of the inn-side current fights one unit sink, so aid stays at vstore and the
-* aid device is off unless inn sits about 70 mV or more below inp
-xd0 aid m vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd1 aid m vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd2 aid m vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd3 aid m vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xds aid nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
-xap out aid vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so the aid alone cannot overshoot the rail
+* a skewed second pair on its own tail sinks from d1 while fb sits well below vref, so the
+* gate slews at the sum of both tails over cc. it fades over the last 100 mV before balance
+* and carries nothing while vref is still low, which a copy of the starved main pair could not do.
+* xgc returns the small share xga keeps at balance to the m side, so the loop has no offset
+xga d1 inp sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgc m inn sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xga, cancels its share at balance
+xgb vstore inn sa vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, about 75 mV of skew
+xds0 sa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x unit, 100 nA
+xds1 sa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds2 sa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xds3 sa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fast pull-down
-* a 2x copy of the inn-side current fights four unit sinks, so dump rises only when inn sits
-* well above inp, as when a vstore step drags the gate up through the output stage
-xu0 dump m vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xu1 dump m vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xk0 dump nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x unit
-xk1 dump nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk2 dump nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xk3 dump nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the mirrored pair is skewed the other way, so dump rises only once fb is about 75 mV above vref.
+* it no longer taps m, whose extra current from xgc would hold xdn half on at ff and 3.3 V
+xea vstore inp sd vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xeb dv inn sd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xes0 sd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x unit
+xes1 sd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xev dv dv vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xu0 dump dv vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xk0 dump nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink, trips at half the tail
 xdn out dump vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate hold
 * hold sits near vstore until the unit sink outruns the native pull-up, which happens only
-* once nbias is close to its final value
+* once nbias is close to its final value. while it is high, xh4 lifts d1 so the output stage
+* is off and xh3 holds the gate at vss without a fight
 xh1 vstore hold hold vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ zero-vgs pull-up, nA
 xh2 hold nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
-xch hold vstore sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ lifts hold with a fast ramp
+xch hold vstore sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ lifts hold with a fast ramp, small so hold falls soon after nbias
+xh4 vstore hold d1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native follower, d1 near vstore
 xh3 out hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 cw_d1 d1 vss 3f
 cw_m m vss 3f
 cw_tail tail vss 2f
-cw_aid aid vss 2f
+cw_sa sa vss 2f
 cw_hold hold vss 2f
 cw_dump dump vss 2f
+cw_sd sd vss 2f
+cw_dv dv vss 2f
 cw_out out vss 5f
 .ends amplifier
