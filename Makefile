@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/carvest.toml
 
-.PHONY: setup build test typical signoff fit clean
+.PHONY: setup build test typical signoff fit plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -25,3 +25,6 @@ fit: build
 
 clean:
 	rm -rf build spec .pytest_cache
+
+plots:
+	$(PYTHON) -m carvest.plots

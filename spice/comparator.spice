@@ -22,7 +22,9 @@ xm4d db db vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd
 * cross-coupled loads
 * the hysteresis is placed below vref because the pgsense tap cannot sit above
 * the fixed string. xm7 against xm4 sets the rising trip and xm6 against xm3
-* the falling trip
+* the falling trip. xm6 places the falling trip only about 18 mV below vref, because on a
+* brown-out vref sags by up to 30 mV and the latch lags the ramp, which together bring the
+* fall down to about 87% of the final rail
 xm7a da db vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7b da db vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7c da db vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,9 +33,7 @@ xm7e da db vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd
 xm7f da db vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow unit, trims the rising trip
 xm6a db da vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6b db da vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6c db da vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6d db da vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6e db da vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow long unit, trims the falling trip
+xm6c db da vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow unit, trims the falling trip
 
 * output stage
 xm8 dc da vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the da diode
