@@ -95,42 +95,66 @@ def _plausible_rail(value):
     return value
 
 
+# res_xhigh_po loses resistance at tens of volts, so ngspice can jump to a false solution
+# with the whole rail domain near 60 V. Such a run is made again once with a finer step and
+# gear integration; a second implausible rail fails the bench.
+STEPS = (("0.5u", ""), ("0.1u", "option method=gear"))
+
+
+def _retried(run_once):
+    for step, option in STEPS[:-1]:
+        try:
+            return run_once(step, option)
+        except ngspice.SimulationError as error:
+            if "regulator settles to a rail" not in str(error):
+                raise
+    return run_once(*STEPS[-1])
+
+
 def trim_search(env, folder):
     """Rail at every code, regulator alone at 27 C from the corner's storage voltage.
 
     Each code is a transient from a ramped supply, since a plain operating point of this
     regulator can land on a false solution."""
-    control = []
-    for code in TRIM_CODES:
-        for bit, value in enumerate(trim_bits(code)):
-            control.append(f"alter rtrimup{bit} = {'10k' if value else '1e12'}")
-            control.append(f"alter rtrimdn{bit} = {'1e12' if value else '10k'}")
-        control.append(f"tran 0.5u {SETTLE:.6g} 0 0.5u uic")
-        control.append(_tail_mean(f"code{code + 8}_vrail", "vrail"))
-    deck = regulator_deck(env, "\n".join(control), code=0, iload=TRIM_LOAD,
-                          supply=_ramp(env["vdd"]), temp=27)
-    text = ngspice.run(deck, folder, "trim")
-    rails = [_plausible_rail(ngspice.printed(text, f"code{c + 8}_vrail")) for c in TRIM_CODES]
-    return TRIM_CODES, rails
+
+    def once(step, option):
+        control = [option] if option else []
+        for code in TRIM_CODES:
+            for bit, value in enumerate(trim_bits(code)):
+                control.append(f"alter rtrimup{bit} = {'10k' if value else '1e12'}")
+                control.append(f"alter rtrimdn{bit} = {'1e12' if value else '10k'}")
+            control.append(f"tran {step} {SETTLE:.6g} 0 {step} uic")
+            control.append(_tail_mean(f"code{code + 8}_vrail", "vrail"))
+        deck = regulator_deck(env, "\n".join(control), code=0, iload=TRIM_LOAD,
+                              supply=_ramp(env["vdd"]), temp=27)
+        text = ngspice.run(deck, folder, "trim")
+        return [_plausible_rail(ngspice.printed(text, f"code{c + 8}_vrail")) for c in TRIM_CODES]
+
+    return TRIM_CODES, _retried(once)
 
 
 def regulator_point(env, folder, name, code, iload, vsource, rsource=1.0, temp=None, state=False):
     """Settled rail, power-good and reference of the regulator from a given source.
 
     With state set, every node's settled voltage is returned too, to preset the chain."""
-    control = [f"tran 0.5u {SETTLE:.6g} 0 0.5u uic"]
-    for tag, node in (("rail", "vrail"), ("pg", "pg"), ("vstore", "vstore"), ("vref", "xreg.vref")):
-        control.append(_tail_mean(f"dc_{tag}", node))
-    if state:
-        control += ["set filetype=ascii", f"write {name}.raw"]
-    deck = regulator_deck(env, "\n".join(control), code=code, iload=iload,
-                          supply=_ramp(vsource), rsource=rsource, temp=temp)
-    text = ngspice.run(deck, folder, name)
-    point = {tag: ngspice.printed(text, f"dc_{tag}") for tag in ("rail", "pg", "vstore", "vref")}
-    _plausible_rail(point["rail"])
-    if state:
-        point["state"] = ngspice.last_point(Path(folder) / f"{name}.raw")
-    return point
+
+    def once(step, option):
+        control = ([option] if option else []) + [f"tran {step} {SETTLE:.6g} 0 {step} uic"]
+        for tag, node in (("rail", "vrail"), ("pg", "pg"), ("vstore", "vstore"),
+                          ("vref", "xreg.vref")):
+            control.append(_tail_mean(f"dc_{tag}", node))
+        if state:
+            control += ["set filetype=ascii", f"write {name}.raw"]
+        deck = regulator_deck(env, "\n".join(control), code=code, iload=iload,
+                              supply=_ramp(vsource), rsource=rsource, temp=temp)
+        text = ngspice.run(deck, folder, name)
+        point = {tag: ngspice.printed(text, f"dc_{tag}") for tag in ("rail", "pg", "vstore", "vref")}
+        _plausible_rail(point["rail"])
+        if state:
+            point["state"] = ngspice.last_point(Path(folder) / f"{name}.raw")
+        return point
+
+    return _retried(once)
 
 
 def regulator_draw(env, folder, name, code, iload, low=1.4, high=3.4):
