@@ -27,8 +27,14 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 0 10k
 
+
 .control
 set num_threads=1
+
+* the divider's res_xhigh_po allows false operating points with fb at kilovolts, which gmin
+* and source stepping can find, so the operating point comes from a 200 us transient start-up
+optran 0 0 0 0.1u 200u 0
+op
 ac dec 20 100 100meg
 let ratio = -v(fb)/v(inn)
 let real_part = real(ratio)

@@ -25,8 +25,7 @@ def main():
         tag = f"p{pin_dbm:+d}_i{iload * 1e6:g}".replace("+", "p").replace("-", "m")
         sub = Path(folder) / tag
         made, settled = chain.settle(env, sub, pin_dbm, iload, code, first=chain.first_preset(pin_dbm))
-        draw = chain.regulator_draw(env, sub, "draw", code, iload)
-        source, resistance = chain.fitted_source(made, draw, settled["vmult"])
+        source, resistance = chain.fitted_source(made, settled["vmult"])
         point = chain.regulator_point(env, sub, "rail", code, iload, source, resistance)
         found[(pin_dbm, iload)] = point["rail"]
         print(f"rail_{tag} = {point['rail']:.5f}")

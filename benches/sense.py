@@ -23,8 +23,7 @@ def main():
     print(f"vmult = {settled['vmult']:.5f}")
     print(f"rf_runs = {len(made) + 1}")
     print(f"rout_kohm = {settled['rout'] / 1e3:.4g}")
-    draw = chain.regulator_draw(env, folder, "draw", code, iload)
-    source, resistance = chain.fitted_source(made, draw, settled["vmult"])
+    source, resistance = chain.fitted_source(made, settled["vmult"])
     print(f"source_voc = {source:.5f}")
     print(f"source_kohm = {resistance / 1e3:.4g}")
 

@@ -55,13 +55,11 @@ SETTLE = 150e-6  # regulator-alone transients, long enough for the reference and
 TAIL = 10e-6
 
 
-def regulator_deck(env, control, code=0, iload=0.0, supply="dc 2.0", rsource=1.0, temp=None,
-                   storage=True):
+def regulator_deck(env, control, code=0, iload=0.0, supply="dc 2.0", rsource=1.0, temp=None):
     """The regulator alone, fed from a storage source through a source resistance.
 
     Bench parts follow the regulator, so that a mismatch sample draws the same regulator
     in every deck of one bench run."""
-    store = _mim("cstore", "vstore", "0", STORAGE_UNITS) if storage else ""
     return f"""* carvest regulator alone
 {ngspice.header_at(env['header'], temp)}
 {_includes(env)}
@@ -70,7 +68,7 @@ rsup supply vstore {max(rsource, 1.0):.6g}
 xreg vstore 0 vrail pg trim0 trim1 trim2 trim3 regulator
 rload vrail 0 {load_resistance(iload):.6g}
 {_mim('cload', 'vrail', '0', LOAD_UNITS)}
-{store}
+{_mim('cstore', 'vstore', '0', STORAGE_UNITS)}
 {_trim_pins(code)}
 .control
 set num_threads=1
@@ -89,9 +87,11 @@ def _tail_mean(tag, node):
             f'echo "{tag} = $&{tag}"')
 
 
-def _plausible_rail(value):
-    if not 0.2 < value < 3.5:
+def _plausible_rail(value, vstore=3.5, fb=None):
+    if not 0.2 < value < vstore + 0.2:
         raise ngspice.SimulationError(f"regulator settles to a rail of {value} V")
+    if fb is not None and not -0.1 < fb < vstore + 0.1:
+        raise ngspice.SimulationError(f"regulator settles to a rail of {value} V with fb at {fb} V")
     return value
 
 
@@ -125,12 +125,18 @@ def trim_search(env, folder):
                 control.append(f"alter rtrimdn{bit} = {'1e12' if value else '10k'}")
             control.append(f"tran {step} {SETTLE:.6g} 0 {step} uic")
             control.append(_tail_mean(f"code{code + 8}_vrail", "vrail"))
+            control.append(_tail_mean(f"code{code + 8}_fb", "xreg.fb"))
         deck = regulator_deck(env, "\n".join(control), code=0, iload=TRIM_LOAD,
                               supply=_ramp(env["vdd"]), temp=27)
         text = ngspice.run(deck, folder, "trim")
-        return [_plausible_rail(ngspice.printed(text, f"code{c + 8}_vrail")) for c in TRIM_CODES]
+        return [_plausible_rail(ngspice.printed(text, f"code{c + 8}_vrail"), env["vdd"],
+                                ngspice.printed(text, f"code{c + 8}_fb")) for c in TRIM_CODES]
 
     return TRIM_CODES, _retried(once)
+
+
+NODES = (("rail", "vrail"), ("pg", "pg"), ("vstore", "vstore"), ("vref", "xreg.vref"),
+         ("fb", "xreg.fb"))
 
 
 def regulator_point(env, folder, name, code, iload, vsource, rsource=1.0, temp=None, state=False):
@@ -140,36 +146,24 @@ def regulator_point(env, folder, name, code, iload, vsource, rsource=1.0, temp=N
 
     def once(step, option):
         control = ([option] if option else []) + [f"tran {step} {SETTLE:.6g} 0 {step} uic"]
-        for tag, node in (("rail", "vrail"), ("pg", "pg"), ("vstore", "vstore"),
-                          ("vref", "xreg.vref")):
+        for tag, node in NODES:
             control.append(_tail_mean(f"dc_{tag}", node))
+        control += [f"meas tran dc_draw avg i(vsup) from={SETTLE - TAIL:.6g} to={SETTLE:.6g}",
+                    'echo "dc_draw = $&dc_draw"']
         if state:
             control += ["set filetype=ascii", f"write {name}.raw"]
         deck = regulator_deck(env, "\n".join(control), code=code, iload=iload,
                               supply=_ramp(vsource), rsource=rsource, temp=temp)
         text = ngspice.run(deck, folder, name)
-        point = {tag: ngspice.printed(text, f"dc_{tag}") for tag in ("rail", "pg", "vstore", "vref")}
-        _plausible_rail(point["rail"])
+        point = {tag: ngspice.printed(text, f"dc_{tag}") for tag, _ in NODES}
+        # current into the regulator and its load, positive from storage
+        point["draw"] = -ngspice.printed(text, "dc_draw")
+        _plausible_rail(point["rail"], point["vstore"], point["fb"])
         if state:
             point["state"] = ngspice.last_point(Path(folder) / f"{name}.raw")
         return point
 
     return _retried(once)
-
-
-def regulator_draw(env, folder, name, code, iload, low=1.4, high=3.4):
-    """Current the regulator and its load take from storage, on a slow storage ramp."""
-    ramp = f"pwl(0 0 5u {low} 100u {low} 1.1m {high})"
-    control = ("save v(vstore) i(vsup)\n"
-               "tran 1u 1.1m 0 2u uic\n"
-               "set wr_vecnames\nset wr_singlescale\n"
-               f"wrdata {name}.txt v(vstore) i(vsup)")
-    # no storage here, so the ramp's displacement current does not count as draw
-    deck = regulator_deck(env, control, code=code, iload=iload, supply=ramp, storage=False)
-    ngspice.run(deck, folder, name)
-    table = ngspice.read_table(Path(folder) / f"{name}.txt")
-    keep = table["time"] >= 100e-6
-    return table["v(vstore)"][keep], -table["i(vsup)"][keep]
 
 
 def nodesets(state, chip="xchip"):
@@ -287,6 +281,7 @@ def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=
     t0 = t1 - MEAN_CYCLES / CARRIER
     result = {
         "preset": preset,
+        "draw": settled["draw"],
         "current": measure.window_mean(t, data["i(vist)"], t0, t1),
         "vstore": measure.window_mean(t, data["v(vstore)"], t0, t1),
         "rail": measure.window_mean(t, data["v(vrail)"], t0, t1),
@@ -345,15 +340,18 @@ def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12):
                                   + ", ".join(f"{p:.4f} V {i * 1e6:+.3f} uA" for p, i in points))
 
 
-def fitted_source(made, draw, vmult, span=0.080):
+def fitted_source(made, vmult, span=0.080):
     """Open-circuit voltage and resistance of the multiplier and limiter alone.
 
-    The regulator's draw at each run's storage voltage is added back to the net current,
-    so the regulator is not counted twice when it is later fed from this source."""
-    volts, amps = draw
-    points = [(r["preset"], r["current"] + float(np.interp(r["preset"], volts, amps)))
+    The regulator's draw at each run's storage voltage, from the regulator-alone run that
+    preset it, is added back to the net current, so the regulator is not counted twice when
+    it is later fed from this source."""
+    points = [(r["preset"], r["current"] + r["draw"])
               for r in made if abs(r["preset"] - vmult) <= span]
-    return measure.line_through(points)
+    voc, resistance = measure.line_through(points)
+    if not voc > vmult:
+        raise measure.MeasureError(f"fitted source of {voc:.4g} V lies below the settled output")
+    return voc, resistance
 
 
 def first_preset(pin_dbm):

@@ -95,16 +95,19 @@ def secant_preset(points, step=0.1, lowest=0.3, highest=5.0):
     """Next preset of a zero search on net current, from the runs so far.
 
     Before the zero is bracketed this is a secant step of at most four steps. Once it is,
-    the step interpolates the three runs nearest the zero, or halves the bracket where the
-    interpolation would land near one of its ends, as it does on the sharp bend of a clamp."""
+    a bracket wider than 50 mV is halved, and a narrower one is interpolated through the
+    three runs nearest the zero."""
     if not points:
         raise MeasureError("no runs to step from")
     pair = bracket(points, tolerance=float("inf"))
     if pair is not None:
         (a, ia), (b, ib) = pair
-        width = b - a
-        guess = a - ia * width / (ib - ia)
-        others = sorted((p for p in points if p not in pair), key=lambda p: min(abs(p[0] - a), abs(p[0] - b)))
+        if b - a > 0.050:
+            # a wide bracket across a clamp knee is halved, since interpolation creeps there
+            return float(0.5 * (a + b))
+        guess = a - ia * (b - a) / (ib - ia)
+        others = sorted((p for p in points if p not in pair),
+                        key=lambda p: min(abs(p[0] - a), abs(p[0] - b)))
         if others:
             c, ic = others[0]
             if len({ia, ib, ic}) == 3:
@@ -113,10 +116,6 @@ def secant_preset(points, step=0.1, lowest=0.3, highest=5.0):
                              + c * ia * ib / ((ic - ia) * (ic - ib)))
                 if a < quadratic < b:
                     guess = quadratic
-        # an interpolation that hugs one end shrinks the bracket too slowly, so bisect instead
-        margin = 0.1 * width if width > 0.030 else 0.0
-        if not a + margin <= guess <= b - margin:
-            guess = 0.5 * (a + b)
         return float(guess)
     v, i = points[-1]
     if len(points) == 1 or points[-2][1] == i:

@@ -26,15 +26,20 @@ def startup(run, out):
         axes[0].plot(t, data["v(vrail)"], label=corner)
         axes[1].plot(t, data["v(pg)"], label=corner)
     axes[0].plot(t, data["v(vstore)"], color="grey", linewidth=0.8, label="vstore (ff_hot)")
-    axes[0].set_ylabel("vrail (V)")
-    axes[1].set_ylabel("pg (V)")
-    axes[1].set_xlabel("time (us)")
     axes[0].legend(fontsize=7, loc="lower right")
-    axes[0].set_title("Start-up and brown-out, 2 uA load, schematic", fontsize=9)
+    _finish(fig, axes, ("vrail (V)", "pg (V)", "time (us)"),
+            "Start-up and brown-out, 2 uA load, schematic", out / "startup.png")
+
+
+def _finish(fig, axes, labels, title, path):
+    axes[0].set_ylabel(labels[0])
+    axes[1].set_ylabel(labels[1])
+    axes[1].set_xlabel(labels[2])
+    axes[0].set_title(title, fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(out / "startup.png", dpi=90)
+    fig.savefig(path, dpi=90)
     plt.close(fig)
 
 
@@ -66,18 +71,11 @@ def loop(run, out):
             label = f"{corner}, {'2 uA' if load != '0' else '0 uA'}"
             axes[0].semilogx(data["frequency"], 20 * np.log10(np.abs(gain)), label=label)
             axes[1].semilogx(data["frequency"], np.degrees(np.unwrap(np.angle(gain))), label=label)
-    axes[0].set_ylabel("loop gain (dB)")
-    axes[1].set_ylabel("phase (deg)")
-    axes[1].set_xlabel("frequency (Hz)")
     axes[0].axhline(0, color="grey", linewidth=0.8)
     axes[1].axhline(-180, color="grey", linewidth=0.8)
     axes[0].legend(fontsize=6, ncol=2)
-    axes[0].set_title("Regulator loop gain, opened at the amplifier input, schematic", fontsize=9)
-    for axis in axes:
-        axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "loop.png", dpi=90)
-    plt.close(fig)
+    _finish(fig, axes, ("loop gain (dB)", "phase (deg)", "frequency (Hz)"),
+            "Regulator loop gain, opened at the amplifier input, schematic", out / "loop.png")
 
 
 def main(argv):

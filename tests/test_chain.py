@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 from carvest import chain, measure
@@ -43,18 +42,18 @@ def test_gate_nets_need_the_top_cell():
 
 def test_fitted_source_adds_the_regulator_draw_back():
     # multiplier and limiter alone: 2.4 V behind 100 kohm; regulator and load take 3.3 uA
-    draw = (np.linspace(1.0, 3.4, 121), np.full(121, 3.3e-6))
-    runs = [{"preset": v, "current": (2.4 - v) / 100e3 - 3.3e-6} for v in (2.04, 2.07, 2.10)]
-    voc, r = chain.fitted_source(runs, draw, 2.07)
+    runs = [{"preset": v, "current": (2.4 - v) / 100e3 - 3.3e-6, "draw": 3.3e-6}
+            for v in (2.04, 2.07, 2.10)]
+    voc, r = chain.fitted_source(runs, 2.07)
     assert voc == pytest.approx(2.4, rel=1e-6)
     assert r == pytest.approx(100e3, rel=1e-6)
 
 
 def test_fitted_source_leaves_out_distant_runs():
-    draw = (np.linspace(1.0, 3.4, 121), np.zeros(121))
-    runs = [{"preset": v, "current": (2.0 - v) / 50e3} for v in (1.90, 1.96, 2.02)]
-    runs.append({"preset": 1.2, "current": 1e-3})  # far from the settled point, not on the line
-    voc, r = chain.fitted_source(runs, draw, 1.96)
+    runs = [{"preset": v, "current": (2.0 - v) / 50e3, "draw": 0.0} for v in (1.90, 1.96, 2.02)]
+    # far from the settled point, not on the line
+    runs.append({"preset": 1.2, "current": 1e-3, "draw": 0.0})
+    voc, r = chain.fitted_source(runs, 1.96)
     assert voc == pytest.approx(2.0, rel=1e-6)
     assert r == pytest.approx(50e3, rel=1e-6)
 
@@ -70,6 +69,12 @@ xd3 n2 n2 vstore vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9
     assert chain.stage_nodes(text) == [1, 2]
     with pytest.raises(Exception):
         chain.stage_nodes(text, cell="nokit")
+
+
+def test_fitted_source_below_the_settled_output_fails():
+    runs = [{"preset": v, "current": (1.5 - v) / 50e3, "draw": -2e-6} for v in (1.90, 1.96, 2.02)]
+    with pytest.raises(measure.MeasureError):
+        chain.fitted_source(runs, 1.96)
 
 
 def test_load_resistance_for_no_load_is_open():
