@@ -96,8 +96,11 @@ reading of the plan added the cases R1 to R3.
      - Regulating at -10 dBm, the carrier steps to +3 dBm and storage rises 1.7 V at 0.3 V/us.
        The Miller capacitor drags the pass gate up and the rail towards 2.6 V.
      - high
-     - See the open items.
-     - Open, listed in ``signoff/pending``.
+     - The amplifier's fast pull-down trips from its own input pair, skewed to fire about 75 mV
+       above vref, and discharges the pass gate. A step from 1.6 to 3.3 V in 5 us still lifts
+       the rail to 1.44 to 1.60 V in the block-level runs of the schematic made while designing.
+     - Open. The transistor bench that steps storage with a limit on the rail peak is not built,
+       and stands in ``signoff/pending`` as ``storage-step``.
    * - R2
      - A power-good output stuck high follows the rail through two inverters and passes
        ``function_pg`` and ``startup_pg``.
