@@ -345,10 +345,12 @@ def fitted_source(made, vmult, span=0.080):
 
     The regulator's draw at each run's storage voltage, from the regulator-alone run that
     preset it, is added back to the net current, so the regulator is not counted twice when
-    it is later fed from this source."""
-    points = [(r["preset"], r["current"] + r["draw"])
-              for r in made if abs(r["preset"] - vmult) <= span]
-    voc, resistance = measure.line_through(points)
+    it is later fed from this source. The source is the tangent at the settled output, so
+    that it holds near a clamp knee too, where a line through every run would bend away."""
+    near = sorted((r for r in made if abs(r["preset"] - vmult) <= span), key=lambda r: r["preset"])
+    _, resistance = measure.line_through([(r["preset"], r["current"] + r["draw"]) for r in near])
+    draw = float(np.interp(vmult, [r["preset"] for r in near], [r["draw"] for r in near]))
+    voc = vmult + draw * resistance
     if not voc > vmult:
         raise measure.MeasureError(f"fitted source of {voc:.4g} V lies below the settled output")
     return voc, resistance

@@ -50,11 +50,12 @@ def test_fitted_source_adds_the_regulator_draw_back():
 
 
 def test_fitted_source_leaves_out_distant_runs():
-    runs = [{"preset": v, "current": (2.0 - v) / 50e3, "draw": 0.0} for v in (1.90, 1.96, 2.02)]
+    runs = [{"preset": v, "current": (2.05 - v) / 50e3 - 1e-6, "draw": 1e-6}
+            for v in (1.96, 2.00, 2.04)]
     # far from the settled point, not on the line
-    runs.append({"preset": 1.2, "current": 1e-3, "draw": 0.0})
-    voc, r = chain.fitted_source(runs, 1.96)
-    assert voc == pytest.approx(2.0, rel=1e-6)
+    runs.append({"preset": 1.2, "current": 1e-3, "draw": 1e-6})
+    voc, r = chain.fitted_source(runs, 2.00)
+    assert voc == pytest.approx(2.05, rel=1e-6)
     assert r == pytest.approx(50e3, rel=1e-6)
 
 
@@ -69,6 +70,17 @@ xd3 n2 n2 vstore vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9
     assert chain.stage_nodes(text) == [1, 2]
     with pytest.raises(Exception):
         chain.stage_nodes(text, cell="nokit")
+
+
+def test_fitted_source_is_the_tangent_at_a_clamp_knee():
+    # net current bends sharply through zero at 2.97 V; the regulator takes 0.76 uA
+    def net(v):
+        return 1e-6 * (5.0 - 400 * (v - 2.95)) if v > 2.95 else 1e-6 * (5.0 - 200 * (v - 2.95))
+
+    runs = [{"preset": v, "current": net(v), "draw": 0.76e-6} for v in (2.90, 2.95, 2.965, 2.972, 3.0)]
+    voc, r = chain.fitted_source(runs, 2.9625)
+    assert voc > 2.9625
+    assert voc == pytest.approx(2.9625 + 0.76e-6 * r, rel=1e-9)
 
 
 def test_fitted_source_below_the_settled_output_fails():
