@@ -78,8 +78,8 @@ set num_threads=1
 """
 
 
-def _ramp(volts):
-    return f"pwl(0 0 1u {volts:.6g})"
+def _ramp(volts, rise="1u"):
+    return f"pwl(0 0 {rise} {volts:.6g})"
 
 
 def _tail_mean(tag, node):
@@ -96,15 +96,15 @@ def _plausible_rail(value, vstore=3.5, fb=None):
 
 
 # res_xhigh_po loses resistance at tens of volts, so ngspice can jump to a false solution
-# with the whole rail domain near 60 V. Such a run is made again once with a finer step and
-# gear integration; a second implausible rail fails the bench.
-STEPS = (("0.5u", ""), ("0.1u", "option method=gear"))
+# with the whole rail domain near 60 V. Such a run is made again with a finer step and gear
+# integration, then with a slower supply ramp; a third implausible rail fails the bench.
+STEPS = (("0.5u", "", "1u"), ("0.1u", "option method=gear", "1u"), ("0.1u", "", "20u"))
 
 
 def _retried(run_once):
-    for step, option in STEPS[:-1]:
+    for step, option, ramp in STEPS[:-1]:
         try:
-            return run_once(step, option)
+            return run_once(step, option, ramp)
         except ngspice.SimulationError as error:
             if "regulator settles to a rail" not in str(error):
                 raise
@@ -117,7 +117,7 @@ def trim_search(env, folder):
     Each code is a transient from a ramped supply, since a plain operating point of this
     regulator can land on a false solution."""
 
-    def once(step, option):
+    def once(step, option, ramp):
         control = [option] if option else []
         for code in TRIM_CODES:
             for bit, value in enumerate(trim_bits(code)):
@@ -127,7 +127,7 @@ def trim_search(env, folder):
             control.append(_tail_mean(f"code{code + 8}_vrail", "vrail"))
             control.append(_tail_mean(f"code{code + 8}_fb", "xreg.fb"))
         deck = regulator_deck(env, "\n".join(control), code=0, iload=TRIM_LOAD,
-                              supply=_ramp(env["vdd"]), temp=27)
+                              supply=_ramp(env["vdd"], ramp), temp=27)
         text = ngspice.run(deck, folder, "trim")
         return [_plausible_rail(ngspice.printed(text, f"code{c + 8}_vrail"), env["vdd"],
                                 ngspice.printed(text, f"code{c + 8}_fb")) for c in TRIM_CODES]
@@ -144,7 +144,7 @@ def regulator_point(env, folder, name, code, iload, vsource, rsource=1.0, temp=N
 
     With state set, every node's settled voltage is returned too, to preset the chain."""
 
-    def once(step, option):
+    def once(step, option, ramp):
         control = ([option] if option else []) + [f"tran {step} {SETTLE:.6g} 0 {step} uic"]
         for tag, node in NODES:
             control.append(_tail_mean(f"dc_{tag}", node))
@@ -153,7 +153,7 @@ def regulator_point(env, folder, name, code, iload, vsource, rsource=1.0, temp=N
         if state:
             control += ["set filetype=ascii", f"write {name}.raw"]
         deck = regulator_deck(env, "\n".join(control), code=code, iload=iload,
-                              supply=_ramp(vsource), rsource=rsource, temp=temp)
+                              supply=_ramp(vsource, ramp), rsource=rsource, temp=temp)
         text = ngspice.run(deck, folder, name)
         point = {tag: ngspice.printed(text, f"dc_{tag}") for tag, _ in NODES}
         # current into the regulator and its load, positive from storage
@@ -305,7 +305,7 @@ def stage_nodes(netlist_text, cell="multiplier"):
 
 
 def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12):
-    """Settled multiplier output by secant steps on the storage preset.
+    """Settled multiplier output by secant and bisection steps on the storage preset.
 
     Returns the runs made and the settled point; the last run starts at that point."""
     text = "\n".join([Path(env["netlist"]).read_text(),

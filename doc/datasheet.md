@@ -43,7 +43,28 @@ from -8% to +7% in steps of about 1%. Code 0 (all pins low, as while the rail is
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw, extracted | at least 1.6 V | 2.4508 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
+| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1729 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
+| Whole chain on transistors at -10 dBm and 2 uA, typical corner | at least 1.116, at most 1.284 V | 1.1998 V | tt iload=2e-06 pin_dbm=-10 | met on the schematic |
+| Whole chain on transistors at -10 dBm and 2 uA | at least 1.116, at most 1.284 V | 1.1711 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1711 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
+| Multiplier output at +3 dBm unloaded, extracted | at most 3.3 V | 3.2062 V | ss_cold iload=0 pin_dbm=3 | met on the schematic |
+| Rail error from 1.20 V over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.2617 % | ff_hot | met on the schematic |
+| Rail error after trim, fixed-seed mismatch samples | at most 7 % | 0.33 % in samples 1 to 4 | tt sample 4 | not measured: sample 5 stayed on the false res_xhigh_po solution described in `doc/failures/`, which a third attempt with a slower ramp now handles |
+| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.39 mV | ss_cold | met on the schematic |
+| Untrimmed rail error at code 0, reported | no limit | 0.0608 % | tt | measured on the schematic (stretch) |
+| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.90804 uA | tt vdd=3.3 | met on the schematic |
+| Rail within 2% after vstore ramps 0 to 1.8 V in 1 us through 10 kohm | at most 50 us | 23.175 us | ss_cold iload=2e-06 | met on the schematic |
+| Power-good high after vstore ramps 0 to 1.8 V in 1 us through 10 kohm | at most 50 us | 23.548 us | ss_cold iload=2e-06 | met on the schematic |
+| Reference within 2% of its final value after a 1 ms supply ramp ends | at most 50 us | 0 us | tt | met on the schematic |
+| Regulator loop phase margin | at least 45 deg | 65.12 deg | ff_hot iload=0 | met on the schematic |
+| Model: rail within 2% from discharged capacitors at -6 dBm | at most 100 us | no value | - | not measured |
+| Model: power-good high from discharged capacitors at -6 dBm | at most 100 us | no value | - | not measured |
+| Model against extracted transistors, multiplier output at -10 dBm and 2 uA | at most 5 % | no value | - | not measured |
+| Multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.7013 V | tt iload=2e-06 pin_dbm=-14 | met on the schematic (stretch) |
+| Rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1997 V | tt iload=2e-06 pin_dbm=-14 | met on the schematic (stretch) |
 
 ## Start-up and loop
 
