@@ -19,7 +19,7 @@ trimmed res_xhigh_po divider and a hysteretic comparator) makes `vrail` and `pg`
 ## Results
 
 Every figure is from ngspice on the schematic, with junction areas and estimated wire loads, as
-judged by `signoff run signoff/carvest.toml` in the CI run of commit b21eccf. The multiplier and
+judged by `signoff run signoff/carvest.toml` in the CI run of commit 20c7fe3. The multiplier and
 limiter are not drawn yet, so the rows that the specification sets on extracted transistors are judged on the
 schematic. The model rows wait for the envelope model. Each row's worst value is over the three
 corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points its row names.
@@ -33,7 +33,7 @@ corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points its row name
 | Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1711 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
 | Multiplier output at +3 dBm unloaded, extracted | at most 3.3 V | 3.2062 V | ss_cold iload=0 pin_dbm=3 | met on the schematic |
 | Rail error from 1.20 V over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.2617 % | ff_hot | met on the schematic |
-| Rail error after trim, fixed-seed mismatch samples | at most 7 % | 0.33 % in samples 1 to 4 | tt sample 4 | not measured: sample 5 stayed on the false res_xhigh_po solution described in `doc/failures/`, which a third attempt with a slower ramp now handles |
+| Rail error after trim, fixed-seed mismatch samples | at most 7 % | 0.33 % | tt sample 4 | met on the schematic |
 | Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.39 mV | ss_cold | met on the schematic |
 | Untrimmed rail error at code 0, reported | no limit | 0.0608 % | tt | measured on the schematic (stretch) |
 | Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.90804 uA | tt vdd=3.3 | met on the schematic |
@@ -49,8 +49,8 @@ corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points its row name
 
 One 400-cycle whole-chain RF run takes 19 to 23 s of one core (user time of `ngspice -b` on the
 decks that `sense` leaves at ss_cold and tt, -10 dBm), against the 60 s that the plan allows.
-That CI run, set-up, tests and the whole `signoff run` with its planted fault, took 18.5 minutes of
-wall time on 8 cores (1109 s).
+That CI run, set-up, tests and the whole `signoff run` with its planted fault, took 19 minutes of
+wall time on 8 cores (1143 s).
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints: the envelope model
 and its three rows, the drawn and extracted multiplier and limiter with their own configurations,

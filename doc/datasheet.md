@@ -43,6 +43,10 @@ from -8% to +7% in steps of about 1%. Code 0 (all pins low, as while the rail is
 
 ## Results
 
+The table is the specification's rows as judged by `signoff run signoff/carvest.toml` in the CI
+run of commit 20c7fe3, on the schematic. Each worst value is over the three corners (tt at 27 C,
+ss_cold at 0 C, ff_hot at 70 C) and the points that its row names.
+
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Multiplier output at -10 dBm, 2 uA plus the regulator's draw, extracted | at least 1.6 V | 2.4508 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
@@ -52,7 +56,7 @@ from -8% to +7% in steps of about 1%. Code 0 (all pins low, as while the rail is
 | Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1711 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
 | Multiplier output at +3 dBm unloaded, extracted | at most 3.3 V | 3.2062 V | ss_cold iload=0 pin_dbm=3 | met on the schematic |
 | Rail error from 1.20 V over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.2617 % | ff_hot | met on the schematic |
-| Rail error after trim, fixed-seed mismatch samples | at most 7 % | 0.33 % in samples 1 to 4 | tt sample 4 | not measured: sample 5 stayed on the false res_xhigh_po solution described in `doc/failures/`, which a third attempt with a slower ramp now handles |
+| Rail error after trim, fixed-seed mismatch samples | at most 7 % | 0.33 % | tt sample 4 | met on the schematic |
 | Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.39 mV | ss_cold | met on the schematic |
 | Untrimmed rail error at code 0, reported | no limit | 0.0608 % | tt | measured on the schematic (stretch) |
 | Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.90804 uA | tt vdd=3.3 | met on the schematic |
@@ -67,6 +71,11 @@ from -8% to +7% in steps of about 1%. Code 0 (all pins low, as while the rail is
 | Rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1997 V | tt iload=2e-06 pin_dbm=-14 | met on the schematic (stretch) |
 
 ## Start-up and loop
+
+The plots are drawn by `make plots` from the run folders of the same CI run. On the 0 to
+1.8 V ramp the rail settles to 2% in 17 to 23 us and overshoots by 1 to 11 mV, power-good rises
+within 0.6 us of that, once the rail is above 97% of its final value, and on the slow storage
+ramp-down it falls at 86% to 88% of the rail (startup bench, schematic).
 
 ![Start-up and brown-out](startup.png)
 
@@ -90,8 +99,9 @@ III.C). Both were designed in 0.35 um CMOS. The changes for SKY130 are these:
 - The divider uses res_xhigh_po (about 2 kohm per square) to keep its 0.15 uA in a small area. Its
   temperature coefficient is lost in ngspice, which matters little because only its ratio counts.
 - vref is set at 0.99 V rather than at the zero-drift point near 1.15 V, because the power-good tap
-  must sit below the trim section of the divider. The reference then drifts by about 2.5% from 27 C
-  to either end of the temperature range, which the rail error budget carries.
+  must sit below the trim section of the divider. The reference then drifts by 2.4% to 2.6% from
+  27 C to the worse end of the temperature range (`vref_drift_pct` of the rail bench in the same CI
+  run, schematic), which the rail error budget carries.
 - Capacitors are cap_mim_m3_1 at 2 fF/um2.
 
 ## Limits of this release
