@@ -31,7 +31,10 @@ judged on the schematic here. The envelope model is not built yet.
 | comparator | g5v0d10v5 latch, open drain, 20 nA pull-up, two 01v8 inverters | rises at about 92% and falls near 87% of the trimmed rail |
 
 Every current sink in the regulator is the unit device (nfet_g5v0d10v5, w=1, l=8) on `nbias`,
-repeated as separate instances for ratios.
+repeated as separate instances for ratios. Two nanoampere pull-ups, in the reference's start-up and
+in the amplifier's gate hold, are zero-Vgs nfet_05v0_nvt devices rather than g5v0d10v5, because no
+g5v0d10v5-only pull-up of that size stays defined at dc. They are 5 V devices and see at most the
+storage voltage.
 
 ## Trim
 
