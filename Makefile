@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/carvest.toml
 
-.PHONY: setup build test typical signoff fit plots clean
+.PHONY: setup build test typical signoff fit plots clean layout
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -22,6 +22,12 @@ signoff: build
 
 fit: build
 	$(PYTHON) -m carvest.fit --out doc
+
+layout: build/gds/multiplier.gds build/gds/limiter.gds
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
 
 clean:
 	rm -rf build spec .pytest_cache
