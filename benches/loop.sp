@@ -1,4 +1,4 @@
-carvest regulator loop gain, opened at the amplifier input
+carvest regulator loop gain, voltage and current injection at fb
 .param vdd=2.0 iload=0
 .param rload={iload > 0 ? 1.2/iload : 1e12}
 .include benches/loads.spice
@@ -6,10 +6,14 @@ carvest regulator loop gain, opened at the amplifier input
 vsup vstore 0 dc {vdd}
 xstore vstore 0 storage20p
 
-* the regulator's own wiring, with a series injection from fb into the amplifier
+* the regulator's own wiring, broken between the divider tap fb and the amplifier input
+* at node brk: vdrive meters the current into the amplifier side, vreturn injects in series
+* for the voltage ratio and meters the current into the divider side for the current ratio
 xref vstore 0 vref nbias reference
 xamp vstore 0 vref inn gate nbias amplifier
-vinject inn fb dc 0 ac 1
+vdrive brk inn dc 0
+vreturn brk fb dc 0 ac 1
+iinject 0 brk dc 0 ac 0
 xfol vstore vrail gate nbias 0 follower
 xdiv vrail 0 fb pgsense trim0 trim1 trim2 trim3 divider
 xcmp vstore vrail 0 pgsense vref nbias pg comparator
@@ -35,12 +39,23 @@ set num_threads=1
 * and source stepping can find, so the operating point comes from a 200 us transient start-up
 optran 0 0 0 0.1u 200u 0
 op
-ac dec 20 100 100meg
-let ratio = -v(fb)/v(inn)
-let real_part = real(ratio)
-let imag_part = imag(ratio)
+print v(fb) v(inn) v(vrail)
+
+* voltage injection: tv = -v(fb)/v(inn)
+ac dec 20 100 1g
+let tv = -v(fb)/v(inn)
+
+* current injection: ti = i(into fb side)/i(into amplifier side)
+alter @vreturn[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 20 100 1g
+let ti = i(vreturn)/i(vdrive)
+let tv_real = real(ac1.tv)
+let tv_imag = imag(ac1.tv)
+let ti_real = real(ti)
+let ti_imag = imag(ti)
 set wr_vecnames
 set wr_singlescale
-wrdata loop.txt real_part imag_part
+wrdata loop.txt tv_real tv_imag ti_real ti_imag
 .endc
 .end

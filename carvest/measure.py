@@ -190,10 +190,29 @@ def worst_error_pct(rails, nominal=1.20):
     return 100.0 * max(abs(r - nominal) for r in rails) / nominal
 
 
+def double_injection(tv, ti):
+    """Return ratio from a voltage and a current injection at one break point.
+
+    tv = -v(return side)/v(drive side) with a series voltage source, ti = i(into the return
+    side)/i(into the drive side) with a shunt current source; T = (tv ti - 1)/(tv + ti + 2)."""
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    if tv.shape != ti.shape or tv.ndim != 1 or len(tv) == 0:
+        raise MeasureError("the two injections must be 1-D and of one length")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise MeasureError("injection data holds NaN or infinity")
+    denominator = tv + ti + 2
+    if np.any(np.abs(denominator) == 0):
+        raise MeasureError("the injections give no return ratio")
+    return (tv * ti - 1) / denominator
+
+
 def loop_figures(freq, gain):
     """Phase margin (deg), unity-gain frequency (Hz) and gain margin (dB) of a loop gain T(f).
 
-    T is the complex return ratio, positive at low frequency for negative feedback."""
+    T is the complex return ratio, positive at low frequency for negative feedback. The
+    margin is the worst over every unity crossing, at the crossing that gives it. A loop
+    still at or above unity at the top of the sweep has no margin (None)."""
     f = np.asarray(freq, dtype=float)
     g = np.asarray(gain, dtype=complex)
     if f.ndim != 1 or len(f) != len(g) or len(f) < 3:
@@ -208,21 +227,29 @@ def loop_figures(freq, gain):
     phase = np.degrees(np.unwrap(np.angle(g)))
     if abs(phase[0]) > 90.0:
         raise MeasureError("loop gain is positive feedback at the lowest frequency")
-    below = np.nonzero(mag < 1)[0]
-    if len(below) == 0:
+    if not np.any(mag < 1):
         raise MeasureError("loop gain never falls below unity")
-    k = below[0]
-    lf = np.log10(f[k - 1:k + 1])
-    lm = np.log10(mag[k - 1:k + 1])
-    frac = -lm[0] / (lm[1] - lm[0])
-    ugf = 10 ** (lf[0] + frac * (lf[1] - lf[0]))
-    phase_at = phase[k - 1] + frac * (phase[k] - phase[k - 1])
-    pm = 180.0 + phase_at
+    lm = np.log10(mag)
+    lf = np.log10(f)
+    worst = None
+    for k in range(1, len(f)):
+        if (lm[k - 1] < 0) == (lm[k] < 0):
+            continue
+        frac = -lm[k - 1] / (lm[k] - lm[k - 1])
+        at = 10 ** (lf[k - 1] + frac * (lf[k] - lf[k - 1]))
+        phase_at = phase[k - 1] + frac * (phase[k] - phase[k - 1])
+        # distance from -180 degrees, whichever way the phase has wrapped
+        margin = 180.0 - abs((phase_at + 180.0) % 360.0 - 180.0)
+        if worst is None or margin < worst[0]:
+            worst = (margin, at)
+    pm, ugf = worst
+    if mag[-1] >= 1:
+        pm = None
     gm = None
     for j in range(1, len(f)):
         if phase[j - 1] > -180.0 >= phase[j]:
             fr = (-180.0 - phase[j - 1]) / (phase[j] - phase[j - 1])
-            m = np.log10(mag[j - 1]) + fr * (np.log10(mag[j]) - np.log10(mag[j - 1]))
+            m = lm[j - 1] + fr * (lm[j] - lm[j - 1])
             gm = -20.0 * m
             break
-    return float(pm), float(ugf), (None if gm is None else float(gm))
+    return (None if pm is None else float(pm)), float(ugf), (None if gm is None else float(gm))

@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from carvest import measure  # noqa: E402
 from carvest.ngspice import read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,7 +68,8 @@ def loop(run, out):
     for corner in CORNERS:
         for load in ("0", "2e-06"):
             data = read_table(run / "loop" / f"{corner}_iload_{load}" / "loop.txt")
-            gain = data["real_part"] + 1j * data["imag_part"]
+            gain = measure.double_injection(data["tv_real"] + 1j * data["tv_imag"],
+                                            data["ti_real"] + 1j * data["ti_imag"])
             label = f"{corner}, {'2 uA' if load != '0' else '0 uA'}"
             axes[0].semilogx(data["frequency"], 20 * np.log10(np.abs(gain)), label=label)
             axes[1].semilogx(data["frequency"], np.degrees(np.unwrap(np.angle(gain))), label=label)
@@ -75,7 +77,7 @@ def loop(run, out):
     axes[1].axhline(-180, color="grey", linewidth=0.8)
     axes[0].legend(fontsize=6, ncol=2)
     _finish(fig, axes, ("loop gain (dB)", "phase (deg)", "frequency (Hz)"),
-            "Regulator loop gain, opened at the amplifier input, schematic", out / "loop.png")
+            "Regulator loop gain by voltage and current injection at fb, schematic", out / "loop.png")
 
 
 def main(argv):

@@ -84,9 +84,15 @@ def reframp(data, ramp_end=1e-3):
 
 def loop(data):
     f = data["frequency"]
-    gain = data["real_part"] + 1j * data["imag_part"]
+    tv = data["tv_real"] + 1j * data["tv_imag"]
+    ti = data["ti_real"] + 1j * data["ti_imag"]
+    gain = measure.double_injection(tv, ti)
     pm, ugf, gm = measure.loop_figures(f, gain)
-    figures = {"pm_deg": pm, "ugf_khz": ugf / 1e3, "dc_gain_db": 20 * np.log10(abs(gain[0]))}
+    figures = {"ugf_khz": ugf / 1e3, "dc_gain_db": 20 * np.log10(abs(gain[0])),
+               "top_gain_db": 20 * np.log10(abs(gain[-1]))}
+    # a loop still at unity at the top of the sweep gives no margin, so the row fails
+    if pm is not None:
+        figures["pm_deg"] = pm
     if gm is not None:
         figures["gm_db"] = gm
     return figures

@@ -79,18 +79,29 @@ def test_quiescent_current_and_its_conditions():
     assert "iq_ua" not in post.quiescent(_quiescent_trace(rail=0.4))
 
 
+def _injections(gain, ratio):
+    """Voltage and current ratios of a loop whose return side is `ratio` times the drive side's
+    impedance: tv = A + r and ti = (1 + A)/r for T = A/(1 + r)."""
+    amplifier = gain * (1 + ratio)
+    tv = amplifier + ratio
+    ti = (1 + amplifier) / ratio
+    return {"tv_real": tv.real, "tv_imag": tv.imag, "ti_real": ti.real, "ti_imag": ti.imag}
+
+
 def test_loop_figures_from_a_table():
-    f = np.logspace(1, 8, 141)
+    f = np.logspace(1, 9, 161)
     gain = 1000 / ((1 + 1j * f / 100) * (1 + 1j * f / 300e3))
-    figures = post.loop({"frequency": f, "real_part": gain.real, "imag_part": gain.imag})
+    # the return side's impedance rises over the input's above 100 kHz, as at fb
+    figures = post.loop({"frequency": f, **_injections(gain, 1j * f / 1e5)})
     assert figures["dc_gain_db"] == pytest.approx(60 - 10 * np.log10(1.01), abs=1e-3)
     assert figures["ugf_khz"] == pytest.approx(95.3, rel=0.02)
     assert 70 < figures["pm_deg"] < 75
+    assert figures["top_gain_db"] < -60
 
 
 def test_loop_missing_column_fails():
     with pytest.raises(KeyError):
-        post.loop({"frequency": np.logspace(1, 8, 10), "real_part": np.ones(10)})
+        post.loop({"frequency": np.logspace(1, 8, 10), "tv_real": np.ones(10)})
 
 
 def test_startup_garbled_trace_fails():
