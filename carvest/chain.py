@@ -87,8 +87,12 @@ def _tail_mean(tag, node):
             f'echo "{tag} = $&{tag}"')
 
 
-def _plausible_rail(value, vstore=3.5, fb=None):
-    if not 0.2 < value < vstore + 0.2:
+def plausible_rail(value, vstore=3.5, fb=None):
+    """The settled rail, or raise where it can only be a false operating point.
+
+    Only a rail above storage, or fb outside 0 V to storage, is false. A rail near 0 V from
+    a storage too low for the regulator to start is a figure, and its row fails on it."""
+    if not -0.1 < value < vstore + 0.2:
         raise ngspice.SimulationError(f"regulator settles to a rail of {value} V")
     if fb is not None and not -0.1 < fb < vstore + 0.1:
         raise ngspice.SimulationError(f"regulator settles to a rail of {value} V with fb at {fb} V")
@@ -129,7 +133,7 @@ def trim_search(env, folder):
         deck = regulator_deck(env, "\n".join(control), code=0, iload=TRIM_LOAD,
                               supply=_ramp(env["vdd"], ramp), temp=27)
         text = ngspice.run(deck, folder, "trim")
-        return [_plausible_rail(ngspice.printed(text, f"code{c + 8}_vrail"), env["vdd"],
+        return [plausible_rail(ngspice.printed(text, f"code{c + 8}_vrail"), env["vdd"],
                                 ngspice.printed(text, f"code{c + 8}_fb")) for c in TRIM_CODES]
 
     return TRIM_CODES, _retried(once)
@@ -158,7 +162,7 @@ def regulator_point(env, folder, name, code, iload, vsource, rsource=1.0, temp=N
         point = {tag: ngspice.printed(text, f"dc_{tag}") for tag, _ in NODES}
         # current into the regulator and its load, positive from storage
         point["draw"] = -ngspice.printed(text, "dc_draw")
-        _plausible_rail(point["rail"], point["vstore"], point["fb"])
+        plausible_rail(point["rail"], point["vstore"], point["fb"])
         if state:
             point["state"] = ngspice.last_point(Path(folder) / f"{name}.raw")
         return point

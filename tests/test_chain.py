@@ -1,6 +1,6 @@
 import pytest
 
-from carvest import chain, measure
+from carvest import chain, measure, ngspice
 
 NETLIST = """
 * inverter pair
@@ -92,3 +92,22 @@ def test_fitted_source_below_the_settled_output_fails():
 def test_load_resistance_for_no_load_is_open():
     assert chain.load_resistance(0) >= 1e12
     assert chain.load_resistance(2e-6) == pytest.approx(600e3)
+
+
+def test_a_rail_that_has_not_started_is_a_figure():
+    # storage at 1.2 V is below the regulator's start, so a rail near 0 V is its answer
+    assert chain.plausible_rail(0.0704, vstore=1.2, fb=0.058) == pytest.approx(0.0704)
+
+
+def test_a_rail_above_storage_is_a_false_solution():
+    with pytest.raises(ngspice.SimulationError):
+        chain.plausible_rail(61.3, vstore=2.0, fb=50.6)
+    with pytest.raises(ngspice.SimulationError):
+        chain.plausible_rail(2.3, vstore=2.0)
+
+
+def test_fb_outside_storage_is_a_false_solution():
+    with pytest.raises(ngspice.SimulationError):
+        chain.plausible_rail(1.2, vstore=2.0, fb=2.4)
+    with pytest.raises(ngspice.SimulationError):
+        chain.plausible_rail(1.2, vstore=2.0, fb=-0.5)
