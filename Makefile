@@ -1,7 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/carvest.toml
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low
+CROSSING_BENCHES := reframp startup storage loop quiescent sense
+JOBS ?= 8
 
-.PHONY: setup build test typical signoff fit plots clean layout
+.PHONY: setup build test typical signoff fit plots clean layout crossings mismatch
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -28,6 +31,15 @@ layout: build/gds/multiplier.gds build/gds/limiter.gds
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
+
+# sweeps outside CI; a row that misses is recorded, so the simulator's exit status is not the end
+crossings: build layout
+	-signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/crossings > build/crossings.log 2>&1
+	$(PYTHON) -m carvest.sweeps crossings build/crossings doc/crossings.md
+
+mismatch: build layout
+	-signoff sim $(CONFIG) rail startup --corner tt --samples 30 -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1
+	$(PYTHON) -m carvest.sweeps mismatch build/mismatch doc/mismatch.md 30
 
 clean:
 	rm -rf build spec .pytest_cache

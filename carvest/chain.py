@@ -226,18 +226,33 @@ def gate_nets_01v8(netlist_text, top="carvest", path="xchip", ground="vss"):
     return sorted(found)
 
 
-def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", hold=False):
+def peak_volts(pin_dbm, source=50.0):
+    """Open-circuit peak voltage of a matched source that makes pin_dbm available."""
+    return math.sqrt(8 * source * 10 ** (pin_dbm / 10) * 1e-3)
+
+
+def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", hold=False,
+            envelope=None, stop=None):
     """The whole chain from a 50 ohm source through the L-match, storage preset by .ic.
 
     With hold set, the storage is a 2 nF MIM that keeps the preset within a few mV over the
     run, so that the mean current is the net current at that storage voltage. The limiter's
-    gate settles over microseconds, and on 20 pF the storage would move under it."""
+    gate settles over microseconds, and on 20 pF the storage would move under it.
+
+    An envelope, (time, dBm) pairs with None for no carrier, keys the source instead of the
+    steady carrier at pin_dbm; stop sets the run's length (400 cycles by default)."""
     store = ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
              else _mim("cstore", "storage", "0", STORAGE_UNITS))
     match = lmatch.BOARD
-    amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
+    amplitude = peak_volts(pin_dbm)
     period = 1 / CARRIER
     step = period / 40
+    stop = CYCLES * period if stop is None else stop
+    source = f"vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})"
+    if envelope is not None:
+        corners = " ".join(f"{t:.6g} {0.0 if p is None else peak_volts(p):.6g}" for t, p in envelope)
+        source = (f"venvelope envelope 0 pwl({corners})\n"
+                  f"bsrc source 0 v=v(envelope)*sin({2 * math.pi * CARRIER:.9g}*time)")
     saved = " ".join(["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates])
     # stage k of n sits near k/n of storage in steady state
     count = max(stages, default=0) + 1
@@ -246,7 +261,7 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
 {ngspice.header_at(env['header'])}
 {_includes(env)}
 .include {ROOT / 'spice' / 'carvest.spice'}
-vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})
+{source}
 rsrc source antenna 50
 lmatch antenna coil {match['l']:.6g}
 rcoil coil rf {match['r']:.6g}
@@ -262,7 +277,7 @@ rload vrail 0 {load_resistance(iload):.6g}
 .control
 set num_threads=1
 save {saved}
-tran {step:.6g} {CYCLES * period:.6g} 0 {step:.6g}
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
 set wr_vecnames
 set wr_singlescale
 wrdata {table} {saved}
@@ -308,15 +323,19 @@ def stage_nodes(netlist_text, cell="multiplier"):
     return sorted(found)
 
 
+def chain_nets(env):
+    """The 01v8 gate nets and the multiplier's stage nodes of the whole chain."""
+    text = "\n".join([Path(env["netlist"]).read_text(),
+                      (ROOT / "spice" / "regulator.spice").read_text(),
+                      (ROOT / "spice" / "carvest.spice").read_text()])
+    return gate_nets_01v8(text), stage_nodes(text)
+
+
 def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12):
     """Settled multiplier output by secant and bisection steps on the storage preset.
 
     Returns the runs made and the settled point; the last run starts at that point."""
-    text = "\n".join([Path(env["netlist"]).read_text(),
-                      (ROOT / "spice" / "regulator.spice").read_text(),
-                      (ROOT / "spice" / "carvest.spice").read_text()])
-    gates = gate_nets_01v8(text)
-    stages = stage_nodes(text)
+    gates, stages = chain_nets(env)
 
     def run(name, preset, hold=True):
         return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold)

@@ -253,3 +253,30 @@ def loop_figures(freq, gain):
             gm = -20.0 * m
             break
     return (None if pm is None else float(pm)), float(ugf), (None if gm is None else float(gm))
+
+
+def keyed_figures(t, rail, vstore, pg, gap, back, band=0.02):
+    """Rail, storage and power-good through a carrier gap that starts at `gap` and ends at `back`.
+
+    The rail's minimum counts from the gap on, its peak and the storage peak from the return
+    on. The time back is the return's settling into a band around the rail before the gap,
+    None if the run ends outside it."""
+    t, rail = _trace(t, rail)
+    _, vstore = _trace(t, vstore)
+    _, pg = _trace(t, pg)
+    if not t[0] < gap < back < t[-1]:
+        raise MeasureError("the gap must start and end inside the run")
+    before = window_mean(t, rail, t[0] + 0.5 * (gap - t[0]), gap)
+    after_gap = t >= gap
+    after_back = t >= back
+    figures = {
+        "rail_before": before,
+        "rail_min": float(rail[after_gap].min()),
+        "rail_peak": float(rail[after_back].max()),
+        "vstore_gap_min": float(vstore[after_gap & ~after_back].min()),
+        "vstore_peak": float(vstore[after_back].max()),
+        "pg_min": float(pg[after_gap].min()),
+    }
+    settled = settle_time(t, rail, before, band * before, after=back)
+    figures["t_back_us"] = None if settled is None else (settled - back) * 1e6
+    return figures

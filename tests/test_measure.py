@@ -301,3 +301,51 @@ def test_printed_takes_the_last_value_and_fails_when_absent():
     assert printed(text, "rail") == pytest.approx(1.2)
     with pytest.raises(SimulationError):
         printed(text, "vmult")
+
+
+# carrier gap and return
+
+def _keyed(dip=0.08, peak=0.05, order=1):
+    t = np.linspace(0, 10e-6, 10001)
+    rail = np.full_like(t, 1.20)
+    gap, back = 1e-6, 6e-6
+    sag = (t > gap) & (t < back)
+    rail[sag] -= dip * np.sin(np.pi * (t[sag] - gap) / (back - gap))
+    bump = t >= back
+    rail[bump] += peak * np.exp(-(t[bump] - back) / 0.5e-6) * order
+    vstore = np.where(t < gap, 2.5, np.where(t < back, 2.5 - 0.15e6 * (t - gap), 3.25))
+    pg = np.where(rail > 1.10, 1.2, 0.0)
+    return t, rail, vstore, pg, gap, back
+
+
+def test_keyed_figures_of_a_known_gap():
+    figures = measure.keyed_figures(*_keyed())
+    assert figures["rail_before"] == pytest.approx(1.20)
+    assert figures["rail_min"] == pytest.approx(1.12, abs=1e-4)
+    assert figures["rail_peak"] == pytest.approx(1.25, abs=1e-4)
+    assert figures["vstore_gap_min"] == pytest.approx(1.75, abs=1e-3)
+    assert figures["vstore_peak"] == pytest.approx(3.25)
+    assert figures["pg_min"] == pytest.approx(1.2)
+    # 2% of 1.20 V is 24 mV, reached when 50 mV has decayed by ln(50/24) time constants
+    assert figures["t_back_us"] == pytest.approx(0.5 * math.log(50 / 24), rel=0.01)
+
+
+def test_keyed_figures_take_the_peak_and_dip_whichever_is_larger():
+    low = measure.keyed_figures(*_keyed(dip=0.15, peak=0.01))
+    high = measure.keyed_figures(*_keyed(dip=0.01, peak=0.15))
+    assert low["rail_min"] < high["rail_min"]
+    assert high["rail_peak"] > low["rail_peak"]
+    below = measure.keyed_figures(*_keyed(dip=0.01, peak=0.15, order=-1))
+    assert below["rail_min"] == pytest.approx(1.05, abs=1e-4)
+    assert below["pg_min"] == 0.0
+
+
+def test_keyed_figures_need_the_gap_inside_the_run():
+    t, rail, vstore, pg, gap, back = _keyed()
+    with pytest.raises(measure.MeasureError):
+        measure.keyed_figures(t, rail, vstore, pg, back, gap)
+    with pytest.raises(measure.MeasureError):
+        measure.keyed_figures(t, rail, vstore, pg, gap, 20e-6)
+    rail[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.keyed_figures(t, rail, vstore, pg, gap, back)

@@ -1,0 +1,141 @@
+"""Records of the sweeps outside CI: the range crossings and the 30-sample mismatch run.
+
+Run as `python3 -m carvest.sweeps crossings RUN OUT` or `... mismatch RUN OUT SAMPLES`, where
+RUN is the --out folder of the `signoff sim` call that `make crossings` or `make mismatch` made."""
+
+import csv
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from carvest.ngspice import ROOT, SimulationError, printed
+
+
+def _commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    if done.returncode != 0:
+        raise SimulationError("no git commit to name the run")
+    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def _values(run):
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SimulationError(f"{path} holds no values")
+    return rows
+
+
+def crossings(run, out):
+    run = Path(run)
+    table = (run / "spec" / "table.md")
+    if not table.is_file():
+        raise SimulationError(f"{table} was not written")
+    log = run.parent / f"{run.name}.log"
+    figures = [line for line in log.read_text().splitlines()
+               if re.match(r"^\w+ \w+( \S+=\S+)*: ", line)] if log.is_file() else []
+    lines = [
+        "# Range crossings",
+        "",
+        "Written by `make crossings` (`carvest/sweeps.py`) from `signoff sim sweeps/crossings.toml`"
+        f" at commit {_commit()}, on the schematic except where a cell's layout key makes it",
+        "extracted. The corners are ss_hot (ss, resistors and capacitors high, 70 C, 1.6 V), ff_cold",
+        "(ff, low, 0 C, 3.3 V), ff_hot_low (ff, low, 70 C, 1.6 V), ff_rc_high (ff with resistors and",
+        "capacitors high, 70 C, 3.3 V) and ss_rc_low (ss with them low, 0 C, 1.6 V). Every row is",
+        "judged against its own limit at each of them.",
+        "",
+        "## Rows",
+        "",
+        table.read_text().strip(),
+        "",
+        "## Every value",
+        "",
+        "| Row | Where | Value | Unit | Netlist |",
+        "|---|---|---|---|---|",
+    ]
+    lines += [f"| {r['row']} | {r['where']} | {r['value']} | {r['unit']} | {r['netlist']} |"
+              for r in _values(run)]
+    if figures:
+        lines += ["", "## Printed figures", "", "```"] + figures + ["```"]
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+SAMPLE_FIGURES = {
+    "rail": ("command.log", ("code", "untrimmed_pct", "err_pct")),
+    "startup": ("post.log", ("t_rail_us", "t_pg_us", "pg_rise_pct", "pg_fall_pct")),
+}
+
+
+def _sample_logs(run, bench, log, samples):
+    found = {}
+    for path in (Path(run) / "spec" / bench).glob(f"tt*_sample_*/{log}"):
+        number = int(re.search(r"_sample_(\d+)$", path.parent.name).group(1))
+        found[number] = path.read_text()
+    missing = sorted(set(range(1, samples + 1)) - set(found))
+    if missing:
+        raise SimulationError(f"{bench}: no log for samples {missing}")
+    return found
+
+
+def mismatch(run, out, samples):
+    table = {}
+    for bench, (log, names) in SAMPLE_FIGURES.items():
+        for number, text in _sample_logs(run, bench, log, samples).items():
+            row = table.setdefault(number, {})
+            for name in names:
+                try:
+                    row[name] = printed(text, name)
+                except SimulationError:
+                    row[name] = None
+    names = [n for _, group in SAMPLE_FIGURES.values() for n in group]
+    lines = [
+        "# Mismatch, 30 samples",
+        "",
+        f"Written by `make mismatch` (`carvest/sweeps.py`) from `signoff sim signoff/carvest.toml rail"
+        f" startup --corner tt --samples {samples}` at commit {_commit()}, on the schematic except",
+        "where a cell's layout key makes it extracted. Each sample is one fixed-seed draw of the",
+        "kit's mismatch at tt and 27 C. The rail bench repeats the trim search in every sample, as",
+        "production trim is done per die; the startup bench runs at code 0 and 2 uA, so its power-good",
+        "trips are untrimmed. A blank cell is a figure that the bench did not print.",
+        "",
+        "## Summary",
+        "",
+        "| Figure | Least | Greatest | Mean | Sigma | Printed |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name in names:
+        values = np.array([table[k][name] for k in sorted(table) if table[k][name] is not None])
+        if len(values):
+            lines.append(f"| {name} | {values.min():.4g} | {values.max():.4g} | {values.mean():.4g} | "
+                         f"{values.std(ddof=1) if len(values) > 1 else 0:.3g} | {len(values)} of {samples} |")
+        else:
+            lines.append(f"| {name} | | | | | 0 of {samples} |")
+    lines += ["", "## Samples", "", "| Sample | " + " | ".join(names) + " |",
+              "|---" * (len(names) + 1) + "|"]
+    for number in sorted(table):
+        cells = ["" if table[number][n] is None else f"{table[number][n]:.4g}" for n in names]
+        lines.append(f"| {number} | " + " | ".join(cells) + " |")
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    if len(argv) == 4 and argv[1] == "crossings":
+        crossings(argv[2], argv[3])
+    elif len(argv) == 5 and argv[1] == "mismatch":
+        mismatch(argv[2], argv[3], int(argv[4]))
+    else:
+        print("usage: python3 -m carvest.sweeps crossings RUN OUT | mismatch RUN OUT SAMPLES", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
