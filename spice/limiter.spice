@@ -25,8 +25,4 @@ xru vstore drive vss sky130_fd_pr__res_xhigh_po w=0.35 l=1050 $ 6 Mohm, the trip
 xs1 vss drive vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um in all, 0.28 mA at 3.3 V, ss, 0 C
 xs2 vss drive vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-cw_gate gate vss 3f
-cw_s1 s1 vss 2f
-cw_drive drive vss 2f
 .ends limiter
