@@ -359,3 +359,78 @@ def fitted_source(made, vmult, span=0.080):
 def first_preset(pin_dbm):
     """Starting storage voltage of the search, near the clamp at high input power."""
     return 2.9 if pin_dbm >= 0 else 1.9
+
+
+CLAMP_CYCLES = 1200
+CLAMP_DRIFT = 0.005
+CLAMP_RUNS = 4
+
+
+def clamp_deck(env, multiplier, pin_dbm, preset, stages, table, cycles=CLAMP_CYCLES):
+    """The limiter on storage, fed by the multiplier's schematic through the L-match.
+
+    Storage is 20 pF of MIM and nothing else, so the limiter carries the whole output."""
+    match = lmatch.BOARD
+    amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
+    period = 1 / CARRIER
+    step = period / 40
+    count = max(stages, default=0) + 1
+    stage_presets = " ".join(f"v(xmult.n{k})={preset * k / count:.5f}" for k in stages)
+    return f"""* carvest limiter clamp at {pin_dbm} dBm
+{ngspice.header_at(env['header'])}
+.include {multiplier}
+.include {env['netlist']}
+vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})
+rsrc source antenna 50
+lmatch antenna coil {match['l']:.6g}
+rcoil coil rf {match['r']:.6g}
+cmatch rf 0 {match['c']:.6g}
+xmult rf vstore 0 multiplier
+xlim vstore 0 limiter
+{_mim('cstore', 'vstore', '0', STORAGE_UNITS)}
+.ic v(vstore)={preset:.5f} {stage_presets}
+.control
+set num_threads=1
+save v(vstore)
+tran {step:.6g} {cycles * period:.6g} 0 {step:.6g}
+set wr_vecnames
+set wr_singlescale
+wrdata {table} v(vstore)
+.endc
+.end
+"""
+
+
+def window_drift(t, y, period=1 / CARRIER, cycles=MEAN_CYCLES):
+    """Mean of the last window of whole cycles, and its change from the window before."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 2 or not np.all(np.isfinite(t)):
+        raise measure.MeasureError("a settling record needs finite times")
+    end = t[-1]
+    span = cycles * period
+    if end - 2 * span < t[0] - 1e-15:
+        raise measure.MeasureError("record shorter than two windows")
+    last = measure.window_mean(t, y, end - span, end)
+    before = measure.window_mean(t, y, end - 2 * span, end - span)
+    return last, last - before
+
+
+def clamp(env, folder, pin_dbm, first=2.9, runs=CLAMP_RUNS):
+    """Settled storage at the clamp.
+
+    The first run only finds the clamp from a rough preset. Each later run starts at the
+    mean of the one before and is accepted once its last two windows agree."""
+    multiplier = ROOT / "spice" / "multiplier.spice"
+    stages = stage_nodes(multiplier.read_text())
+    preset = first
+    drifts = []
+    for k in range(runs):
+        table = f"clamp{k}.txt"
+        ngspice.run(clamp_deck(env, multiplier, pin_dbm, preset, stages, table), folder, f"clamp{k}")
+        data = ngspice.read_table(Path(folder) / table)
+        preset, drift = window_drift(data["time"], data["v(vstore)"])
+        drifts.append(drift)
+        if k > 0 and abs(drift) < CLAMP_DRIFT:
+            return preset, drift, k + 1
+    raise ngspice.SimulationError("storage still moves at the clamp after "
+                                  f"{runs} runs: " + ", ".join(f"{d * 1e3:+.1f} mV" for d in drifts))
