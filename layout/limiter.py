@@ -175,8 +175,8 @@ box(NWELL, well_b0, -0.33, diode_right + 0.33, 2.33)
 
 # trip device and substrate tap
 trip0 = diode_right + 0.33 + 1.0
-_, trip1 = mos(trip0, 1.0, 1.0, ["drive", "vss", "gate"], pmos=False)
-box(HVNTM, trip0 - 0.185, -0.185, trip1 + 0.185, 1.185)
+_, trip1 = mos(trip0, 2.0, 1.0, ["drive", "vss", "gate"], pmos=False)
+box(HVNTM, trip0 - 0.185, -0.185, trip1 + 0.185, 2.185)
 _, row_right = tap(trip1 + 0.8, "vss", nwell=False)
 box(HVI, -0.6, -0.9, row_right + 0.6, 3.1)
 
