@@ -195,9 +195,42 @@ for net in ("vstore", "vss"):
     CELL.add(gdstk.Label(net, (min(reach[net]) - 0.1, TRACK[net]), layer=MET2_LABEL[0],
                          texttype=MET2_LABEL[1]))
 
+def plot(target):
+    """The drawn cell as a picture, contacts left out."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Patch, Polygon
+
+    shown = {"nwell": (NWELL, "#c8e6c9"), "diff, tap": ((DIFF, TAP), "#43a047"),
+             "poly": (POLY, "#e53935"), "li": (LI, "#8e24aa"), "met1": (MET1, "#1e88e5"),
+             "met2": (MET2, "#fb8c00"), "met3": (MET3, "#6d4c41"), "capm": (CAPM, "#fdd835"),
+             "met4": (MET4, "#00acc1")}
+    figure, axes = plt.subplots(figsize=(6.4, 5.4))
+    for layers, colour in shown.values():
+        for layer in layers if isinstance(layers[0], tuple) else (layers,):
+            for polygon in CELL.get_polygons(layer=layer[0], datatype=layer[1]):
+                axes.add_patch(Polygon(polygon.points, facecolor=colour, edgecolor="none", alpha=0.5))
+    for label in CELL.labels:
+        axes.annotate(label.text, label.origin, fontsize=8, ha="right", va="center")
+    axes.autoscale_view()
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title("limiter")
+    axes.legend(handles=[Patch(color=colour, alpha=0.5, label=name) for name, (_, colour) in shown.items()],
+                fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
 if __name__ == "__main__":
     target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/limiter.gds")
     target.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    library.add(CELL)
-    library.write_gds(target)
+    if target.suffix == ".png":
+        plot(target)
+    else:
+        library = gdstk.Library(unit=1e-6, precision=5e-9)
+        library.add(CELL)
+        library.write_gds(target)
