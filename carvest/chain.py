@@ -434,3 +434,26 @@ def clamp(env, folder, pin_dbm, first=2.9, runs=CLAMP_RUNS):
             return preset, drift, k + 1
     raise ngspice.SimulationError("storage still moves at the clamp after "
                                   f"{runs} runs: " + ", ".join(f"{d * 1e3:+.1f} mV" for d in drifts))
+
+
+RISE_FROM = 2.5  # storage at -10 dBm under the regulator's load
+RISE_CYCLES = 1800
+
+
+def rise_peak(t, y, period=1 / CARRIER):
+    """Highest storage voltage of a carrier step, once the run ends settled."""
+    peak = float(np.max(measure._trace(t, y)[1]))
+    _, drift = window_drift(t, y, period)
+    if abs(drift) >= CLAMP_DRIFT:
+        raise measure.MeasureError(f"storage still moves by {drift * 1e3:.1f} mV at the end of the step")
+    return peak
+
+
+def rise(env, folder, pin_dbm, start=RISE_FROM):
+    """Storage peak when the carrier steps up with storage settled at a lower input power."""
+    multiplier = ROOT / "spice" / "multiplier.spice"
+    stages = stage_nodes(multiplier.read_text())
+    deck = clamp_deck(env, multiplier, pin_dbm, start, stages, "rise.txt", cycles=RISE_CYCLES)
+    ngspice.run(deck, folder, "rise")
+    data = ngspice.read_table(Path(folder) / "rise.txt")
+    return rise_peak(data["time"], data["v(vstore)"]), window_drift(data["time"], data["v(vstore)"])[0]

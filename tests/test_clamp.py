@@ -50,3 +50,17 @@ def test_clamp_deck_presets_every_stage_and_feeds_through_the_match(tmp_path):
     assert deck.count("sky130_fd_pr__cap_mim_m3_1") == chain.STORAGE_UNITS
     # nothing but the limiter and the storage on vstore
     assert "rload" not in deck and "regulator" not in deck
+
+
+def test_rise_peak_of_an_overshoot_that_settles():
+    t = np.linspace(0, 1200 * PERIOD, 48001)
+    tau = 100 * PERIOD
+    v = 3.15 + 0.1 * (t / tau) * np.exp(1 - t / tau)  # 3.25 V at one time constant
+    assert chain.rise_peak(t, v) == pytest.approx(3.25, abs=1e-4)
+
+
+def test_rise_peak_of_a_storage_still_climbing_fails():
+    t = np.linspace(0, 1200 * PERIOD, 48001)
+    v = 2.5 + 0.7 * t / t[-1]
+    with pytest.raises(measure.MeasureError):
+        chain.rise_peak(t, v)
