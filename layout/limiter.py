@@ -55,16 +55,16 @@ def cuts(layer, x0, y0, x1, y1, size, pitch):
             box(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
 
 
-def riser(net, x, y0, y1=None):
+def riser(net, x, y0):
     """Met1 from a contacted pad at y0 to the net's track, with a via onto the track."""
     top = TRACK[net]
-    box(MET1, x - 0.115, min(y0, top - 0.2), x + 0.115, max(y0, top + 0.2) if y1 is None else max(y1, top + 0.2))
+    box(MET1, x - 0.115, min(y0, top - 0.2), x + 0.115, max(y0, top + 0.2))
     box(MET1, x - 0.16, top - 0.16, x + 0.16, top + 0.16)
     box(VIA, x - 0.075, top - 0.075, x + 0.075, top + 0.075)
     reach[net].append(x)
 
 
-def strip(net, x, y0, y1, top=True):
+def strip(net, x, y0, y1):
     """Contacted li and met1 strip on a diffusion column centred at x, rising to its track."""
     cuts(LICON, x - CUT / 2, y0 + 0.06, x + CUT / 2, y1 - 0.06, CUT, 0.34)
     box(LI, x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
@@ -75,7 +75,8 @@ def strip(net, x, y0, y1, top=True):
 def mos(x0, w, l, nets, pmos):
     """Gate fingers over one diffusion, source and drain strips alternating, contacts above.
 
-    nets holds the nets of each strip from the left and the gate net. Returns the diffusion box."""
+    nets holds the nets of each strip from the left, then the gate net. Returns the
+    diffusion's left and right edges."""
     *terminals, gate = nets
     fingers = len(terminals) - 1
     x1 = x0 + fingers * l + len(terminals) * SD
