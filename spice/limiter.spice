@@ -14,11 +14,11 @@ xr2 r1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1050
 
 * rise feed-forward
 * lifts the gate while storage climbs, so the shunt is on before storage passes the settled clamp
-xff gate vstore sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF against about 60 fF on gate, peak 3.25 V at ss, 0 C
+xff gate vstore sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, peak 3.19 V at ss, 0 C on a carrier return
 
 * trip
 xa drive gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate, trips near 0.9 V at ss, 0 C
-xru vstore drive vss sky130_fd_pr__res_xhigh_po w=0.35 l=1050 $ 6 Mohm, the trip needs 0.2 uA
+xru vstore drive vss sky130_fd_pr__res_xhigh_po w=0.35 l=1050 $ 6 Mohm, so the trip needs a few hundred nA
 
 * shunt
 * a pmos whose gate swings rail to rail needs little width, so its gate is light for the trip to pull

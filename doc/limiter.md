@@ -1,0 +1,45 @@
+# Limiter
+
+The limiter holds `vstore` at or below 3.3 V when the carrier is strong. Two weak pfet_g5v0d10v5 diodes, each in its own well, feed about 12 Mohm of res_xhigh_po to `vss`. Their lower end (`gate`) drives a 2 um nfet_g5v0d10v5 trip device, which pulls `drive` down against 6 Mohm from `vstore`. `drive` is the gate of a 4 um pfet_g5v0d10v5 shunt from `vstore` to `vss`. Once the trip device conducts, the shunt's gate swings most of the way to `vss`, so the shunt can be small and the knee is sharp.
+
+The stack carries under 20 nA at 2.0 V, and the trip device and shunt are off there, so the limiter's current at the sensitivity point is mostly the stack's own. The light `gate` node (the trip device, the stack and the resistor ends) lets a 0.13 pF cap_mim_m3_1 from `vstore` lift it while storage rises. The shunt is then on before storage passes its settled clamp when the carrier returns. The capacitor's top plate is on `gate` and its bottom plate (metal3) on `vstore`, because the bottom plate's capacitance to the substrate would otherwise load `gate`.
+
+The feed-forward acts on every fast rise, so it caps the storage slope near 0.5 V/us. At -6 dBm with no load, storage reaches 1.6 V after 2.0 to 2.1 us instead of 1.1 to 1.3 us with the first-cut limiter (see `failures/limiter-rise-overshoot.md`).
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vstore | in | clamped storage node |
+| vss | supply | ground and substrate |
+
+## Devices
+
+| Device | Size | Reason |
+|---|---|---|
+| stack xp1, xp2 | pfet_g5v0d10v5 w=0.42 l=4 | low w/l keeps the stack under 20 nA at 2.0 V, ff, 70 C |
+| pull-down xr1, xr2 | res_xhigh_po w=0.35 l=1050 each | about 12 Mohm, so the stack reaches the trip with well under 100 nA |
+| feed-forward xff | cap_mim_m3_1 8 um x 8 um | 0.13 pF, which keeps the extracted peak at ss, 0 C 70 mV under 3.3 V |
+| trip xa | nfet_g5v0d10v5 w=2 l=1 | trips near 0.9 V of `gate` at ss, 0 C |
+| pull-up xru | res_xhigh_po w=0.35 l=1050 | 6 Mohm, so the trip needs a few hundred nA |
+| shunt xs1, xs2 | pfet_g5v0d10v5 w=2 l=1 each | 0.28 mA at 3.3 V, ss, 0 C, far above the multiplier's output |
+
+## Results
+
+The clamp, rise and leakage rows are those of `signoff/limiter.toml`, run on the extracted netlist with `signoff sim signoff/limiter.toml clamp rise leak --corner CORNER` at commit 8126010. The rise bench starts from storage at 2.5 V (its level at -10 dBm under the regulator's load) and steps the carrier to +3 dBm.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| settled storage at +3 dBm, no load (clamp.vstore) | 2.899 V | 3.140 V | 2.589 V | at most 3.3 V |
+| storage peak on the carrier step (rise.peak) | 2.994 V | 3.228 V | 2.674 V | at most 3.3 V |
+| current at 2.0 V (leak.ileak_na) | 8.7 nA | 3.4 nA | 19.8 nA | at most 50 nA |
+
+With the first-cut limiter (schematic, commit 5bff9e5) the same step peaked at 3.217, 3.425 and 2.870 V, and the current at 2.0 V was 28.1 nA at ff_hot. The schematic of the present limiter peaks at 2.958, 3.193 and 2.651 V (`rise --schematic`), so the drawn parasitics cost 23 to 36 mV.
+
+At ff_hot the knee (about 2.55 V) lies below the storage that -10 dBm would give unclamped. The whole chain there settles at 2.544 V (`sense` at -10 dBm and 2 uA, schematic), against 2.451 V with the first-cut limiter, whose knee was lower still. The temperature and process spread of the three thresholds in the sense path is about 0.55 V between ss_cold and ff_hot, so a knee above 2.7 V at ff_hot would put the clamp above 3.3 V at ss_cold.
+
+## Layout
+
+`layout/limiter.py` draws the cell with gdstk, and `make build/gds/limiter.gds` builds it. The cell is 76.7 um x 61.0 um. The devices sit in one row at the bottom: the `vstore` well holding its tap, the upper stack diode and the two shunt fingers, then the `s1` well holding its tap and the lower stack diode, then the trip device and a substrate tap. Each device has its own strips of li and metal1 rising to six metal2 tracks, one per net. The three resistors are serpentines of 22 legs above the tracks, and the capacitor is at the right with a metal3 island under its metal4 top plate connection. The resistors are drawn to an extracted length of 1050 um, so the schematic carries the drawn length. `vstore` and `vss` are labelled on their metal2 tracks. `python3 layout/limiter.py doc/limiter_layout.png` draws the picture below.
+
+![limiter layout](limiter_layout.png)
