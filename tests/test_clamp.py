@@ -64,3 +64,11 @@ def test_rise_peak_of_a_storage_still_climbing_fails():
     v = 2.5 + 0.7 * t / t[-1]
     with pytest.raises(measure.MeasureError):
         chain.rise_peak(t, v)
+
+
+def test_clamp_deck_with_a_clamp_stage_at_node_zero(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    env = {"header": str(header), "netlist": "/x/limiter.spice"}
+    deck = chain.clamp_deck(env, "/x/multiplier.spice", 3, 3.0, [0, 1, 2], "out.txt")
+    assert "v(xmult.n0)=0.00000" in deck and "v(xmult.n2)=2.00000" in deck
