@@ -442,11 +442,10 @@ RISE_CYCLES = 1800
 
 def rise_peak(t, y, period=1 / CARRIER):
     """Highest storage voltage of a carrier step, once the run ends settled."""
-    peak = float(np.max(measure._trace(t, y)[1]))
     _, drift = window_drift(t, y, period)
     if abs(drift) >= CLAMP_DRIFT:
         raise measure.MeasureError(f"storage still moves by {drift * 1e3:.1f} mV at the end of the step")
-    return peak
+    return float(np.max(y))
 
 
 def rise(env, folder, pin_dbm, start=RISE_FROM):
