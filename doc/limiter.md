@@ -36,6 +36,14 @@ The clamp, rise and leakage rows are those of `signoff/limiter.toml`, run on the
 
 With the first-cut limiter (schematic, commit 5bff9e5) the same step peaked at 3.217, 3.425 and 2.870 V, and the current at 2.0 V was 28.1 nA at ff_hot. The schematic of the present limiter peaks at 2.958, 3.193 and 2.651 V (`rise --schematic`), so the drawn parasitics cost 23 to 36 mV.
 
+The whole chain with the limiter's schematic gives the following (`signoff sim signoff/carvest.toml sense`, one corner and point at a time, limiter of commit 635dc78, whose later changes are comments only).
+
+| Corner | vmult at +3 dBm, 0 uA | vmult at -10 dBm, 2 uA | chain_rail at -10 dBm, 2 uA |
+|---|---|---|---|
+| tt | 2.898 V | 2.729 V | 1.200 V |
+| ss_cold | 3.139 V | 2.719 V | 1.221 V |
+| ff_hot | 2.587 V | 2.544 V | 1.173 V |
+
 At ff_hot the knee (about 2.55 V) lies below the storage that -10 dBm would give unclamped. The whole chain there settles at 2.544 V (`sense` at -10 dBm and 2 uA, schematic), against 2.451 V with the first-cut limiter, whose knee was lower still. The temperature and process spread of the three thresholds in the sense path is about 0.55 V between ss_cold and ff_hot, so a knee above 2.7 V at ff_hot would put the clamp above 3.3 V at ss_cold.
 
 ## Layout
