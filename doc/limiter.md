@@ -44,7 +44,7 @@ The whole chain with the limiter's schematic gives the following (`signoff sim s
 | ss_cold | 3.139 V | 2.719 V | 1.221 V |
 | ff_hot | 2.587 V | 2.544 V | 1.173 V |
 
-At ff_hot the knee (about 2.55 V) lies below the storage that -10 dBm would give unclamped. The whole chain there settles at 2.544 V (`sense` at -10 dBm and 2 uA, schematic), against 2.451 V with the first-cut limiter, whose knee was lower still. The temperature and process spread of the three thresholds in the sense path is about 0.55 V between ss_cold and ff_hot, so a knee above 2.7 V at ff_hot would put the clamp above 3.3 V at ss_cold.
+At ff_hot the knee (about 2.55 V) lies below the storage that -10 dBm would give unclamped. The whole chain there settles at 2.544 V (`sense` at -10 dBm and 2 uA, schematic), against 2.451 V with the first-cut limiter (CI run of commit 20c7fe3), whose soft knee already drew 1 to 2 uA there. The temperature and process spread of the three thresholds in the sense path is about 0.55 V between ss_cold and ff_hot, so a knee above 2.7 V at ff_hot would put the clamp above 3.3 V at ss_cold.
 
 ## Layout
 
