@@ -35,6 +35,7 @@ def main():
     print(f"chain_rail = {final['rail']:.5f}")
     print(f"chain_pg = {final['pg']:.5f}")
     print(f"lv_gate_max = {final['lv_gate_max']:.5f}")
+    print(f"nplus_min = {final['nplus_min']:.4f}")
 
 
 if __name__ == "__main__":

@@ -234,7 +234,8 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
     amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
     period = 1 / CARRIER
     step = period / 40
-    saved = " ".join(["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates])
+    nodes = [f"v(xchip.xmult.n{k})" for k in stages]
+    saved = " ".join(["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates] + nodes)
     # stage k of n sits near k/n of storage in steady state
     count = max(stages, default=0) + 1
     stage_presets = " ".join(f"v(xchip.xmult.n{k})={preset * k / count:.5f}" for k in stages)
@@ -287,8 +288,23 @@ def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=
         "rail": measure.window_mean(t, data["v(vrail)"], t0, t1),
         "pg": measure.window_mean(t, data["v(pg)"], t0, t1),
         "lv_gate_max": max((float(np.max(data[f"v({g})"])) for g in gates), default=float("nan")),
+        "nplus_min": nplus_min(t, [data[f"v(xchip.xmult.n{k})"] for k in stages], t0),
     }
     return result
+
+
+def nplus_min(t, traces, start):
+    """Lowest voltage of any stage node after start, the forward bias of its n+ junctions."""
+    if not traces:
+        raise measure.MeasureError("no stage nodes to watch")
+    lowest = math.inf
+    for trace in traces:
+        time, volts = measure._trace(t, trace)
+        window = volts[time >= start]
+        if window.size == 0:
+            raise measure.MeasureError("no samples after the start of the window")
+        lowest = min(lowest, float(np.min(window)))
+    return lowest
 
 
 def stage_nodes(netlist_text, cell="multiplier"):

@@ -1,4 +1,4 @@
-"""Stage-count fit of the multiplier: ngspice sweeps of Vn against Vi for n = 3, 5, 7, 9."""
+"""Stage-count fit of the multiplier: ngspice sweeps of Vn against Vi for n = 2, 4, 6, 8."""
 
 import argparse
 import math
@@ -17,7 +17,7 @@ CARRIER = 900e6
 CYCLES = 400
 MEAN_CYCLES = 100
 STORAGE = 20e-12
-STAGES = (3, 5, 7, 9)
+STAGES = (2, 4, 6, 8)
 AMPLITUDES = (0.85, 0.97, 1.09)
 LIGHT_LOAD = 0.5e-6
 SENSE_LOAD = 3.5e-6
@@ -39,25 +39,30 @@ def header():
 
 
 def committed_sizes():
-    """Diode and capacitor sizes of the committed block, so the sweep cannot drift from it."""
+    """Clamp, diode and capacitor sizes of the committed block, so the sweep cannot drift from it."""
     text = (ROOT / "spice" / "multiplier.spice").read_text()
-    diode = re.search(r"(?m)^xd1 .*?sky130_fd_pr__nfet_03v3_nvt (.*?)(\s*\$.*)?$", text)
+    device = r"sky130_fd_pr__nfet_03v3_nvt (.*?)(\s*\$.*)?$"
+    clamp = re.findall(rf"(?m)^xd1\w* vss vss n1 vss {device}", text)
+    diode = re.search(rf"(?m)^xd2 .*?{device}", text)
     cap = re.search(r"(?m)^xc1 .*?sky130_fd_pr__cap_mim_m3_1 (.*?)(\s*\$.*)?$", text)
-    if not (diode and cap):
-        raise ngspice.SimulationError("spice/multiplier.spice has no xd1 or xc1 line")
-    return diode.group(1).strip(), cap.group(1).strip()
+    if not (clamp and diode and cap):
+        raise ngspice.SimulationError("spice/multiplier.spice has no clamp, xd2 or xc1 line")
+    return [size.strip() for size, _ in clamp], diode.group(1).strip(), cap.group(1).strip()
 
 
-def multiplier(n, diode, cap):
-    """An n-diode chain: rf drives the first diode directly, even nodes couple to rf, odd ones hold."""
-    node = ["rf"] + [f"n{k}" for k in range(1, n)] + ["vstore"]
+def multiplier(n, clamp, diode, cap):
+    """A clamp and n - 1 diodes: rf reaches n1 through a series capacitor, odd nodes couple
+    to rf and even ones hold to vss."""
+    node = [f"n{k}" for k in range(1, n)] + ["vstore"]
     lines = [f".subckt multiplier{n} rf vstore vss"]
-    for k in range(1, n + 1):
-        anode = node[k - 1]
-        lines.append(f"xd{k} {anode} {anode} {node[k]} vss sky130_fd_pr__nfet_03v3_nvt {diode}")
+    for index, size in enumerate(clamp):
+        lines.append(f"xd1_{index} vss vss n1 vss sky130_fd_pr__nfet_03v3_nvt {size}")
+    for k in range(2, n + 1):
+        anode = node[k - 2]
+        lines.append(f"xd{k} {anode} {anode} {node[k - 1]} vss sky130_fd_pr__nfet_03v3_nvt {diode}")
     for k in range(1, n):
-        other = "rf" if k % 2 == 0 else "vss"
-        lines.append(f"xc{k} {node[k]} {other} sky130_fd_pr__cap_mim_m3_1 {cap}")
+        other = "rf" if k % 2 else "vss"
+        lines.append(f"xc{k} {node[k - 1]} {other} sky130_fd_pr__cap_mim_m3_1 {cap}")
     lines.append(f".ends multiplier{n}")
     return "\n".join(lines)
 

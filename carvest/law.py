@@ -35,8 +35,8 @@ def fit_vd(amplitudes, outputs, n):
     """Least-squares Vd of Vn = n(Vi - Vd) at a given n, in either order of points.
 
     Returns vd and the rms residual of the outputs in volts."""
-    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1 or n % 2 == 0:
-        raise ValueError(f"stage count {n!r} is not a positive odd integer")
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1:
+        raise ValueError(f"stage count {n!r} is not a positive integer")
     vi, vn = _points(amplitudes, outputs)
     vd = float(np.mean(vi - vn / n))
     residual = float(math.sqrt(np.mean((vn - n * (vi - vd)) ** 2)))

@@ -1,6 +1,7 @@
 """L-match from the 50 ohm antenna to the multiplier input, and the input admittance of a run."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -81,3 +82,100 @@ def admittance(time, volts, amps, frequency=CARRIER, cycles=None):
     if y.real <= 0:
         raise ValueError("port absorbs no power at the carrier")
     return {"rin": 1 / y.real, "cin": y.imag / (2 * math.pi * frequency), "vi": abs(vf)}
+
+
+def _tuning_deck(netlist, header, match, preset, load, pin_dbm, table):
+    period = 1 / CARRIER
+    step = period / 40
+    amplitude = math.sqrt(8 * SOURCE * 1e-3 * 10 ** (pin_dbm / 10))
+    limiter = Path(__file__).resolve().parent.parent / "spice" / "limiter.spice"
+    return f"""* multiplier input admittance at {pin_dbm} dBm
+{header}
+.include {netlist}
+.include {limiter}
+vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})
+rsrc source antenna {SOURCE:g}
+lmatch antenna coil {match['l']:.6g}
+rcoil coil rf {match['r']:.6g}
+cmatch rf 0 {match['c']:.6g}
+vport rf port dc 0
+xmult port vstore 0 multiplier
+xlim vstore 0 limiter
+vist vstore storage dc 0
+chold storage 0 2n
+iload storage 0 {load:.6g}
+.ic v(vstore)={preset:.5f} v(storage)={preset:.5f}
+.control
+set num_threads=1
+save v(port) i(vport) i(vist)
+tran {step:.6g} {400 * period:.6g} 0 {step:.6g}
+set wr_vecnames
+set wr_singlescale
+wrdata {table} v(port) i(vport) i(vist)
+.endc
+.end
+"""
+
+
+def tune(netlist, header, folder, load=3.5e-6, pin_dbm=-10.0, passes=3, first=2.0):
+    """Match redesigned on the admittance that the multiplier shows at its settled output.
+
+    Each pass settles the storage with the current match (net current zero with the load
+    drawn), takes Rin and Cin there and redesigns. Returns the match and every pass."""
+    from carvest import measure, ngspice
+
+    match = dict(BOARD)
+    history = []
+    preset = first
+    for index in range(passes):
+        points, records = [], {}
+        for run in range(12):
+            name = f"match{index}_{run}"
+            ngspice.run(_tuning_deck(netlist, header, match, preset, load, pin_dbm, f"{name}.txt"),
+                        folder, name)
+            data = ngspice.read_table(Path(folder) / f"{name}.txt")
+            t = data["time"]
+            net = measure.window_mean(t, data["i(vist)"], t[-1] - 100 / CARRIER, t[-1]) - load
+            points.append((preset, net))
+            records[preset] = data
+            pair = measure.bracket(points, tolerance=0.020)
+            if pair is not None:
+                break
+            preset = measure.secant_preset(points)
+        else:
+            raise ngspice.SimulationError(f"pass {index}: storage did not settle")
+        (va, ia), (vb, ib) = pair
+        vstore = va - ia * (vb - va) / (ib - ia)
+        nearest = min(records, key=lambda v: abs(v - vstore))
+        data = records[nearest]
+        port = admittance(data["time"], data["v(port)"], data["i(vport)"], cycles=100)
+        history.append({"match": dict(match), "vstore": vstore, **port})
+        match = {k: v for k, v in design(port["rin"], port["cin"]).items() if k != "share"}
+        preset = vstore
+    return match, history
+
+
+def main(argv=None):
+    import argparse
+    import os
+    import tempfile
+
+    parser = argparse.ArgumentParser(prog="python3 -m carvest.lmatch")
+    parser.add_argument("netlist", help="file holding the multiplier subcircuit")
+    parser.add_argument("--passes", type=int, default=3)
+    args = parser.parse_args(argv)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    header = f".lib {kit} tt\n.temp 27"
+    with tempfile.TemporaryDirectory(prefix="carvest_match_") as folder:
+        match, history = tune(Path(args.netlist).resolve(), header, folder, passes=args.passes)
+    for step in history:
+        used = step["match"]
+        print(f"L {used['l'] * 1e9:6.2f} nH  C {used['c'] * 1e15:6.1f} fF  ->  vstore {step['vstore']:.3f} V"
+              f"  rf {step['vi']:.3f} V  Rin {step['rin'] / 1e3:.2f} kohm  Cin {step['cin'] * 1e15:.1f} fF")
+    print(f"match: l = {match['l'] * 1e9:.2f} nH, r = {match['r']:.2f} ohm, c = {match['c'] * 1e15:.1f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

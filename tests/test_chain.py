@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from carvest import chain, measure
@@ -92,3 +93,30 @@ def test_fitted_source_below_the_settled_output_fails():
 def test_load_resistance_for_no_load_is_open():
     assert chain.load_resistance(0) >= 1e12
     assert chain.load_resistance(2e-6) == pytest.approx(600e3)
+
+
+# lowest stage node
+
+def test_nplus_min_takes_the_lowest_node_in_the_window():
+    t = np.linspace(0, 10e-9, 1001)
+    clamped = 1.2 + 1.5 * np.sin(2 * np.pi * 900e6 * t)
+    held = np.full_like(t, 2.4)
+    # a deeper dip before the window is the preset's transient and must not count
+    clamped[:50] = -1.0
+    assert chain.nplus_min(t, [clamped, held], 2e-9) == pytest.approx(-0.3, abs=2e-3)
+    assert chain.nplus_min(t, [held, clamped], 2e-9) == pytest.approx(-0.3, abs=2e-3)
+    assert chain.nplus_min(t, [held, -clamped], 2e-9) == pytest.approx(-2.7, abs=2e-3)
+
+
+def test_nplus_min_rejects_missing_or_garbled_traces():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        chain.nplus_min(t, [], 0.0)
+    with pytest.raises(measure.MeasureError):
+        chain.nplus_min(t, [np.ones(10)], 0.0)
+    bad = np.ones(11)
+    bad[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        chain.nplus_min(t, [bad], 0.0)
+    with pytest.raises(measure.MeasureError):
+        chain.nplus_min(t, [np.ones(11)], 2e-9)

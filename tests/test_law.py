@@ -12,7 +12,7 @@ def synthetic(n, vd, amplitudes):
 
 # known law
 
-@pytest.mark.parametrize("n, vd", [(3, 0.21), (5, 0.34), (7, 0.12), (9, 0.47)])
+@pytest.mark.parametrize("n, vd", [(2, 0.18), (3, 0.21), (4, 0.34), (7, 0.12), (8, 0.47)])
 def test_recovers_vd(n, vd):
     amplitudes = [0.5, 0.7, 0.9, 1.1]
     found, residual = law.fit_vd(amplitudes, synthetic(n, vd, amplitudes), n)
@@ -99,7 +99,7 @@ def test_garbled_points_raise(amplitudes, outputs):
         law.fit_vd(amplitudes, outputs, 5)
 
 
-@pytest.mark.parametrize("n", [0, 4, -3, 2.0, True, "5"])
+@pytest.mark.parametrize("n", [0, -3, 2.0, True, "5"])
 def test_bad_stage_count_raises(n):
     with pytest.raises(ValueError):
         law.fit_vd([0.5, 0.7, 0.9], [1.0, 2.0, 3.0], n)
