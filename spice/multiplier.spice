@@ -21,8 +21,4 @@ xc3 n3 rf sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * holding to vss
 xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* wire estimates
-cw_n1 n1 vss 4f
-cw_n2 n2 vss 2f
-cw_n3 n3 vss 2f
 .ends multiplier
