@@ -333,6 +333,14 @@ def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12):
     def run(name, preset, hold=True):
         return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold)
 
+    return search(run, first, runs, f"{pin_dbm} dBm")
+
+
+def search(run, first, runs, where):
+    """Secant and bisection steps on the storage preset until the zero of net current is
+    bracketed within 10 mV; run(name, preset, hold) makes one run.
+
+    Returns the runs made and the settled point; the last run starts at that point."""
     made = []
     preset = first
     for k in range(runs):
@@ -352,8 +360,65 @@ def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12):
         # keep the next preset off a point already run, so the bracket can tighten
         if any(abs(preset - p[0]) < 0.004 for p in points):
             preset += 0.005 if made[-1]["current"] > 0 else -0.005
-    raise ngspice.SimulationError(f"no settled output after {runs} runs at {pin_dbm} dBm: "
+    raise ngspice.SimulationError(f"no settled output after {runs} runs at {where}: "
                                   + ", ".join(f"{p:.4f} V {i * 1e6:+.3f} uA" for p, i in points))
+
+
+def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True):
+    """The multiplier alone from the 50 ohm source through the L-match into storage and rload."""
+    store = ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
+             else _mim("cstore", "storage", "0", STORAGE_UNITS))
+    match = lmatch.BOARD
+    amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
+    period = 1 / CARRIER
+    step = period / 40
+    nodes = [f"v(xmult.n{k})" for k in stages]
+    saved = " ".join(["v(vstore)", "i(vist)"] + nodes)
+    count = max(stages, default=0) + 1
+    stage_presets = " ".join(f"v(xmult.n{k})={preset * k / count:.5f}" for k in stages)
+    return f"""* carvest multiplier alone at {pin_dbm} dBm
+{ngspice.header_at(env['header'])}
+.include {env['netlist']}
+vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})
+rsrc source antenna 50
+lmatch antenna coil {match['l']:.6g}
+rcoil coil rf {match['r']:.6g}
+cmatch rf 0 {match['c']:.6g}
+xmult rf vstore 0 multiplier
+rload vstore 0 {rload:.6g}
+vist vstore storage dc 0
+{store}
+.ic v(vstore)={preset:.5f} v(storage)={preset:.5f} {stage_presets}
+.control
+set num_threads=1
+save {saved}
+tran {step:.6g} {CYCLES * period:.6g} 0 {step:.6g}
+set wr_vecnames
+set wr_singlescale
+wrdata {table} {saved}
+.endc
+.end
+"""
+
+
+def settle_alone(env, folder, pin_dbm, rload, first=1.9, runs=12):
+    """Settled output of the multiplier alone into rload, by the same search as settle."""
+    stages = stage_nodes(Path(env["netlist"]).read_text())
+
+    def run(name, preset, hold=True):
+        table = f"{name}.txt"
+        ngspice.run(multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold), folder, name)
+        data = ngspice.read_table(Path(folder) / table)
+        t = data["time"]
+        t0 = t[-1] - MEAN_CYCLES / CARRIER
+        return {
+            "preset": preset,
+            "current": measure.window_mean(t, data["i(vist)"], t0, t[-1]),
+            "vstore": measure.window_mean(t, data["v(vstore)"], t0, t[-1]),
+            "nplus_min": nplus_min(t, [data[f"v(xmult.n{k})"] for k in stages], t0),
+        }
+
+    return search(run, first, runs, f"{pin_dbm} dBm into {rload:g} ohm")
 
 
 def fitted_source(made, vmult, span=0.080):

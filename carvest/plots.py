@@ -1,6 +1,7 @@
 """Datasheet plots, drawn from the run folders of a whole `signoff run`.
 
-Run as `python3 -m carvest.plots [RUN_FOLDER]` after `make signoff`; writes doc/*.png."""
+Run as `python3 -m carvest.plots [RUN_FOLDER]` after `make signoff`; writes doc/*.png.
+`python3 -m carvest.plots layout [GDS]` draws doc/multiplier_layout.png from a built layout."""
 
 import re
 import sys
@@ -78,7 +79,60 @@ def loop(run, out):
             "Regulator loop gain, opened at the amplifier input, schematic", out / "loop.png")
 
 
+# drawing order and colour of the layers shown in the layout plot
+LAYOUT_LAYERS = (
+    ((64, 20), "nwell", "#c8b400", 0.25),
+    ((75, 20), "hvi (thick oxide)", "#bbbbbb", 0.15),
+    ((65, 44), "tap", "#7a5230", 0.9),
+    ((65, 20), "diff", "#2e9e44", 0.8),
+    ((66, 20), "poly", "#d62728", 0.8),
+    ((68, 20), "met1", "#1f5fbf", 0.45),
+    ((70, 20), "met3", "#ff9f1c", 0.35),
+    ((89, 44), "capm", "#8c3fbf", 0.35),
+    ((71, 20), "met4", "#444444", 0.25),
+)
+
+
+def layout(gds, out):
+    import gdstk
+    from matplotlib.collections import PolyCollection
+    from matplotlib.patches import Patch
+
+    cell = gdstk.read_gds(str(gds)).top_level()[0]
+    polygons = cell.get_polygons()
+    fig, axis = plt.subplots(figsize=(7.5, 2.9), dpi=110)
+    handles = []
+    for (layer, datatype), name, colour, alpha in LAYOUT_LAYERS:
+        shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
+        if not shapes:
+            continue
+        axis.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+        handles.append(Patch(color=colour, alpha=max(alpha, 0.4), label=name))
+    for label in cell.labels:
+        axis.annotate(label.text, label.origin, fontsize=7, ha="center", va="center",
+                      bbox={"boxstyle": "round,pad=0.15", "fc": "white", "ec": "none", "alpha": 0.8})
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axis.set_xlim(x0 - 1, x1 + 1)
+    axis.set_ylim(y0 - 1, y1 + 1)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"{cell.name}: {x1 - x0:.1f} um x {y1 - y0:.1f} um", fontsize=9)
+    axis.legend(handles=handles, fontsize=6, ncol=len(handles), loc="upper center",
+                bbox_to_anchor=(0.5, -0.25), frameon=False)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "layout":
+        gds = Path(argv[2]) if len(argv) > 2 else ROOT / "build" / "gds" / "multiplier.gds"
+        if not gds.is_file():
+            print(f"no layout {gds}: run `make build/gds/multiplier.gds` first", file=sys.stderr)
+            return 2
+        layout(gds, ROOT / "doc" / f"{gds.stem}_layout.png")
+        return 0
     run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "carvest" / "spec"
     if not run.is_dir():
         print(f"no run folder {run}: run `make signoff` first", file=sys.stderr)
