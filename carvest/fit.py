@@ -18,11 +18,11 @@ CYCLES = 400
 MEAN_CYCLES = 100
 STORAGE = 20e-12
 STAGES = (2, 4, 6, 8)
-AMPLITUDES = (0.85, 0.97, 1.09)
+AMPLITUDES = (0.99, 1.11, 1.23)
 LIGHT_LOAD = 0.5e-6
 SENSE_LOAD = 3.5e-6
-# the rf node limits itself near 1.1 V at -10 dBm through the board match, whatever n
-SENSE_AMPLITUDE = 1.09
+# rf amplitude at -10 dBm and 3.5 uA through the board match, four-diode chain at tt
+SENSE_AMPLITUDE = 1.23
 TARGET = 1.8
 PRESET_SPAN = 0.4
 FINE_SPAN = 0.05
