@@ -9,9 +9,9 @@ CARRIER = 900e6
 SOURCE = 50.0
 Q = 30.0
 
-# design point: -10 dBm, 3.5 uA out of vstore, tt, 27 C, clamp-stage schematic,
-# where rin = 12.80 kohm and cin = 35.5 fF
-BOARD = {"l": 108.6e-9, "r": 20.47, "c": 251.8e-15}
+# design point: -10 dBm, 3.5 uA out of vstore, tt, 27 C, on the extracted multiplier,
+# where rin = 12.70 kohm and cin = 54.2 fF
+BOARD = {"l": 108.29e-9, "r": 20.41, "c": 233.9e-15}
 
 
 def design(rin, cin, source=SOURCE, q=Q, frequency=CARRIER):
