@@ -21,7 +21,7 @@ PITCH = GATE + SOURCE_DRAIN
 CAP = 16.0
 CAP_CLEAR = 2.0  # capm.11 keeps unrelated metal3 1.34 um from the capacitor
 PAD = 1.0
-SMALL_W = 2.0
+SMALL_W = 4.0
 CLAMP_W = 10.0
 CLAMP_FINGERS = 4
 
