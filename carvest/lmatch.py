@@ -10,8 +10,8 @@ SOURCE = 50.0
 Q = 30.0
 
 # design point: -10 dBm, 3.5 uA out of vstore, tt, 27 C, on the extracted multiplier,
-# where rin = 12.70 kohm and cin = 54.2 fF
-BOARD = {"l": 108.29e-9, "r": 20.41, "c": 233.9e-15}
+# where rin = 11.82 kohm and cin = 59.8 fF
+BOARD = {"l": 105.41e-9, "r": 19.87, "c": 236.1e-15}
 
 
 def design(rin, cin, source=SOURCE, q=Q, frequency=CARRIER):
