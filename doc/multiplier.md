@@ -1,6 +1,8 @@
 # Multiplier and limiter
 
-The multiplier is a five-diode Dickson-type chain of diode-connected sky130_fd_pr__nfet_03v3_nvt devices. The first diode takes `rf` directly, so the chain has an odd number of diodes and follows Vn = n(Vi - Vd) with n = 5. Nodes n2 and n4 couple to `rf` through cap_mim_m3_1 capacitors, and nodes n1 and n3 hold against `vss`. The block contains no storage. The 20 pF storage capacitor on `vstore` is part of the testbench, as are the L-match and the load.
+The multiplier is a clamp followed by a three-diode Dickson-type chain, all diode-connected sky130_fd_pr__nfet_03v3_nvt devices. `rf` reaches the first node `n1` only through a series cap_mim_m3_1 (xc1), and the clamp (xd1a to xd1d) conducts from `vss` into `n1` on every negative half cycle. No n+ junction connects to `rf`, so the substrate never sees the carrier's negative swing. Node `n3` couples to `rf` through xc3, node `n2` holds against `vss` through xc2, and xd4 charges `vstore`. Counting the clamp, the chain follows Vn = n(Vi - Vd) with n = 4. The block contains no storage. The 20 pF storage capacitor on `vstore` is part of the testbench, as are the L-match and the load.
+
+The count is even because of the clamp. Each diode adds Vi - Vd only when it passes from a node held against `vss` to one coupled to `rf`, or back. The clamp starts at `vss` and the output is held against `vss`, so every such chain has an even number of diodes. The earlier chain drove its first diode from `rf` itself and so had an odd count (n = 5), at the price of forward biasing that diode's n+ drain into the substrate (see the failure note on substrate injection). No single-ended chain can have both a clamp on `vss` and an odd count.
 
 The limiter holds `vstore` at or below 3.3 V at +3 dBm. Two weak pfet_g5v0d10v5 diodes, each in its own well, feed about 12 Mohm of res_xhigh_po to `vss`. Their junction drives the gate of a 60 um nfet_g5v0d10v5 shunt from `vstore` to `vss`. The shunt stays off until the stack current across the resistor reaches its threshold, so leakage at 2.0 V is mostly the stack's own current.
 
@@ -18,38 +20,55 @@ The limiter holds `vstore` at or below 3.3 V at +3 dBm. Two weak pfet_g5v0d10v5 
 
 | Device | Size | Reason |
 |---|---|---|
-| diodes xd1 to xd5 | nfet_03v3_nvt w=2 l=0.9 | longest length bin, so reverse leakage stays far under the load |
-| coupling and holding capacitors | cap_mim_m3_1 16 um x 16 um, about 0.5 pF | about 10 mV ripple a stage at 3.5 uA |
+| clamp xd1a to xd1d | nfet_03v3_nvt w=10 l=0.9, four in parallel (40 um) | keeps `n1` about 0.45 V below `vss` at the +3 dBm peak while its reverse leakage still allows the sensitivity at ff and 70 C |
+| diodes xd2 to xd4 | nfet_03v3_nvt w=4 l=0.9 | longest length the model accepts, so reverse leakage stays under the load; w=4 gives 0.12 V more output at ff and 70 C than w=2 |
+| series, coupling and holding capacitors xc1 to xc3 | cap_mim_m3_1 16 um x 16 um, about 0.5 pF | about 10 mV ripple a stage at 3.5 uA; all alike |
 | stack xp1, xp2 | pfet_g5v0d10v5 w=0.42 l=4 | low w/l keeps the stack current near 20 nA at 2.0 V, ff, 70 C |
 | pull-down xr1, xr2 | res_xhigh_po w=0.35 l=1050 each | about 12 Mohm, sets the stack current that turns the shunt on |
 | shunt xs1 to xs4 | nfet_g5v0d10v5 w=15 l=1 each | sinks 15 uA at 3.19 V at ss, 0 C |
 
 ## Stage count
 
-The stage count comes from ngspice sweeps of the multiplier alone, run by `python3 -m carvest.fit` (about 2.5 minutes of one core). Each n from 3 to 9 is built from the committed device sizes and driven by an ideal 900 MHz sine of amplitude Vi on `rf`, with 20 pF on the output and a current load of 0.5 uA or 3.5 uA. Every run lasts 400 carrier cycles from a preset of the output and stage nodes. The settled output is the preset where the mean net current into storage over the last 100 cycles crosses zero, bracketed by presets under 0.15 V apart. The law's Vd is then fitted by least squares at the known n.
+The stage count comes from ngspice sweeps of the multiplier alone, run by `make fit` (`python3 -m carvest.fit`, 2.5 minutes of one core). Each n from 2 to 8 is a clamp and n - 1 diodes with the committed device sizes, driven by an ideal 900 MHz sine of amplitude Vi on `rf`, with 20 pF on the output and a current load of 0.5 uA or 3.5 uA. Every run lasts 400 carrier cycles from a preset of the output and stage nodes. The settled output is the preset where the mean net current into storage over the last 100 cycles crosses zero, bracketed by presets under 0.15 V apart. The law's Vd is then fitted by least squares at the known n.
 
-| n | Vn at 0.85 V | Vn at 0.97 V | Vn at 1.09 V | Vd, 0.5 uA | rms, mV | Vd, 3.5 uA | rms, mV | law at 1.09 V, 3.5 uA |
+| n | Vn at 0.99 V | Vn at 1.11 V | Vn at 1.23 V | Vd, 0.5 uA | rms, mV | Vd, 3.5 uA | rms, mV | law at 1.19 V, 3.5 uA |
 |---|---|---|---|---|---|---|---|---|
-| 3 | 1.518 | 1.780 | 2.052 | 0.376 | 76 | 0.489 | 85 | 1.80 |
-| 5 | 2.454 | 2.881 | 3.321 | 0.393 | 136 | 0.512 | 155 | 2.89 |
-| 7 | 3.183 | 3.744 | 4.322 | 0.434 | 221 | 0.544 | 241 | 3.82 |
-| 9 | 3.720 | 4.393 | 5.083 | 0.481 | 325 | 0.576 | 345 | 4.62 |
+| 2 | 1.330 | 1.519 | 1.707 | 0.351 | 42 | 0.397 | 43 | 1.59 |
+| 4 | 2.615 | 2.979 | 3.350 | 0.365 | 92 | 0.449 | 98 | 2.97 |
+| 6 | 3.669 | 4.190 | 4.720 | 0.411 | 159 | 0.500 | 169 | 4.14 |
+| 8 | 4.492 | 5.145 | 5.811 | 0.466 | 245 | 0.545 | 254 | 5.16 |
 
-The output columns are at 0.5 uA, tt and 27 C. The sweep covers 0.85 to 1.09 V because the input amplitude at -10 dBm is 1.09 V for every n (see the L-match below), so Vd is an operating-point value. The output rises by 0.6n to 0.75n per volt of Vi instead of n, because Vd grows along the chain with the body effect and with the first diode's reverse conduction. The residual grows with n for the same reason.
+The output columns are at 0.5 uA, tt and 27 C (schematic, commit bb339c2). The sweep spans the `rf` amplitude of 1.19 V that the four-diode chain reaches at -10 dBm through the board match (see below). With the clamp the input no longer limits itself, so that amplitude now depends on the chain and the match. The output rises by about 0.75n per volt of Vi instead of n, because Vd grows along the chain with the body effect. The residual grows with n for the same reason.
 
-n = 5 is chosen. It is the smallest n whose law at 1.09 V and 3.5 uA clears 1.8 V by more than its own rms residual. n = 3 reaches 1.80 V on the law alone, and an RF run of a three-diode chain through its own match, without the limiter, gave 1.73 V at tt, under the 1.8 V design aim. A larger n only raises the output that the limiter must absorb at +3 dBm. `doc/multiplier_fit.png` plots the points and fitted lines.
+n = 4 is chosen. It is the smallest n whose law at 1.19 V and 3.5 uA clears 1.8 V by more than its own rms residual. n = 2, a clamp and one diode, reaches 1.59 V. A larger n only raises the output that the limiter must absorb at +3 dBm. `doc/multiplier_fit.png` plots the points and fitted lines.
 
 ## L-match
 
-The board is a series coil with its loss resistor R = omega*L/Q (Q = 30) and a shunt capacitor at the multiplier side, both ideal in the benches. It is designed by `carvest.lmatch.design` at -10 dBm, 3.5 uA from `vstore` (2 uA load and about 1.5 uA for the regulator), tt and 27 C. There the multiplier input measured Rin = 9.28 kohm in parallel with Cin = 13.8 fF, taken from the fundamental of the `rf` current against the `rf` voltage by `carvest.lmatch.admittance`. The design converged in three passes of simulation and redesign.
+The board is a series coil with its loss resistor R = omega*L/Q (Q = 30) and a shunt capacitor at the multiplier side, both ideal in the benches. It is designed at -10 dBm with 3.5 uA drawn from `vstore` (2 uA load and about 1.5 uA for the regulator), tt and 27 C, by `python3 -m carvest.lmatch NETLIST`. Each pass settles the storage with the current match, takes Rin and Cin from the fundamental of the `rf` current against the `rf` voltage over the last 100 cycles, and redesigns the match with `carvest.lmatch.design`. Three passes converge.
 
-| Element | Value |
+| Multiplier netlist | L (nH) | R (ohm) | C (fF) | Rin (kohm) | Cin (fF) | rf amplitude (V) | vstore at 3.5 uA (V) |
+|---|---|---|---|---|---|---|---|
+| schematic, commit df5744c | 105.04 | 19.80 | 262.4 | 11.71 | 34.5 | 1.188 | 2.777 |
+| extracted, commit df5744c | 105.41 | 19.87 | 236.1 | 11.82 | 59.8 | 1.192 | 2.772 |
+
+The extraction adds 25 fF at `rf`, mostly the metal3 bottom plates of xc1 and xc3 and the `rf` bus over the substrate, so the extracted tuning lowers C by 26 fF. That set, L = 105.41 nH, R = 19.87 ohm and C = 236.1 fF, is the board (`carvest.lmatch.BOARD`) and serves every corner and every bench.
+
+## Layout
+
+`layout/multiplier.py` draws the cell `multiplier` with gdstk, and `make build/gds/multiplier.gds` builds it. The clamp, xc1, xd2, xc2, xd3, xc3 and xd4 are placed in one row in chain order, so every stage node runs only between its own capacitor and its two diodes. Each capacitor's metal4 top plate extends sideways at its node's height to via stacks beside the neighbouring diodes. The bottom plates of xc1 and xc3 join a metal3 `rf` bus below the row, and that of xc2 joins the `vss` guard ring above it, so no bottom plate loads a stage node. Every capacitor is the same 16 um square.
+
+The native devices carry the thick-oxide (75/20), LVTN, HVNTM and native-device (81/60) layers as the PDK's generator draws them. The clamp is one device of four 10 um fingers with every gate and both outer diffusions on `vss`. A p+ tap ring on `vss` surrounds the whole block inside the thick-oxide region, and a 2 um n-well ring, tied to `vstore` on metal2 across the guard ring, surrounds that. Ports are labelled in the top cell: `rf` on metal3, `vstore` and `vss` on metal1.
+
+| Figure | Value |
 |---|---|
-| L | 96.0 nH |
-| R (series with L) | 18.1 ohm |
-| C (shunt, multiplier side) | 311 fF |
+| size (outer edge of the n-well ring) | 100.7 um x 36.0 um, 3626 um2 |
+| Magic DRC (full rules) and KLayout DRC | no violation |
+| LVS (netgen) | 10 devices and 3 ports match |
+| extracted capacitance rf to vss | 17.9 fF |
+| extracted capacitance n1, n2, n3 to vss | 8.3, 27.3 (beside xc2), 4.4 fF |
+| extracted capacitance n1 and n3 to rf, parallel to xc1 and xc3 | 22.9 fF each |
 
-At this point 64% of the available power reaches Rin and the amplitude on `rf` is 1.09 V. Because the first diode's `rf` terminal swings below `vss`, it conducts backwards once the amplitude passes about 1.1 V. Rin then falls, to 1.4 kohm at +3 dBm, so the `rf` amplitude stays near 1.6 V there.
+The figures are from `signoff run signoff/multiplier.toml` on commit c635af5. `doc/multiplier_layout.png` is drawn from the built GDS by `python3 -m carvest.plots layout`.
 
 ## Results
 
