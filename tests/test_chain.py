@@ -120,3 +120,46 @@ def test_nplus_min_rejects_missing_or_garbled_traces():
         chain.nplus_min(t, [bad], 0.0)
     with pytest.raises(measure.MeasureError):
         chain.nplus_min(t, [np.ones(11)], 2e-9)
+
+
+# preset search
+
+def _source(voc, resistance):
+    calls = []
+
+    def run(name, preset, hold=True):
+        calls.append((name, preset, hold))
+        return {"preset": preset, "current": (voc - preset) / resistance}
+
+    return run, calls
+
+
+@pytest.mark.parametrize("first", [1.2, 3.1])
+def test_search_finds_the_settled_output_from_either_side(first):
+    run, calls = _source(2.345, 110e3)
+    made, settled = chain.search(run, first, 12, "test")
+    assert settled["vmult"] == pytest.approx(2.345, abs=1e-4)
+    assert settled["rout"] == pytest.approx(110e3, rel=1e-3)
+    assert calls[-1] == ("rf_final", settled["vmult"], False)
+    assert all(hold for _, _, hold in calls[:-1])
+
+
+def test_search_without_a_crossing_fails():
+    from carvest import ngspice
+    run, _ = _source(9.0, 100e3)
+    with pytest.raises(ngspice.SimulationError):
+        chain.search(run, 1.9, 6, "test")
+
+
+def test_multiplier_deck_presets_and_load(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    env = {"header": str(header), "netlist": "/x/multiplier.spice"}
+    deck = chain.multiplier_deck(env, -10.0, 400e3, 2.0, [1, 2, 3], "t.txt")
+    assert ".include /x/multiplier.spice" in deck
+    assert "rload vstore 0 400000" in deck
+    assert "v(xmult.n1)=0.50000 v(xmult.n2)=1.00000 v(xmult.n3)=1.50000" in deck
+    # -10 dBm into 50 ohm is an open-circuit amplitude of 0.2 V
+    assert "sin(0 0.2 9e+08)" in deck
+    assert "w=1000 l=1000" in deck
+    assert "w=1000 l=1000" not in chain.multiplier_deck(env, -10.0, 400e3, 2.0, [1], "t.txt", hold=False)
