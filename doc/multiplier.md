@@ -72,15 +72,25 @@ The figures are from `signoff run signoff/multiplier.toml` on commit c635af5. `d
 
 ## Results
 
-Benches of source, L-match, multiplier, limiter, 16 cap_mim_m3_1 instances of 25 um x 25 um as the 20 pF storage, and a load on `vstore`. Values are schematic with the listed wire estimates. At -10 dBm the settled output is the zero of the mean net storage current over cycles 300 to 400, found by secant steps on the preset.
+The multiplier alone is judged by the `drive` bench of `signoff/multiplier.toml` on the extracted netlist: the 50 ohm source and the board match drive the multiplier into 20 pF of cap_mim_m3_1 storage and a 400 kohm load at -10 dBm. The settled output is the zero of the mean net storage current over cycles 300 to 400, found by secant and bisection steps on the preset (the same search as `sense`). `nplus_min` is the lowest voltage of any stage node over the last 100 cycles of the final run.
 
-| Corner | vstore at -10 dBm, 3.5 uA sink (V) | rf amplitude (V) | Rin (kohm) | vstore at +3 dBm, 0 uA (V) |
-|---|---|---|---|---|
-| tt, 27 C | 2.644 | 1.086 | 9.28 | 2.989 |
-| ss, 0 C | 2.642 | 1.108 | 9.90 | 3.212 |
-| ff, 70 C | 2.447 | 1.042 | 8.19 | 2.704 |
+| Corner | vmult, extracted (V) | rout (kohm) | nplus_min (V) |
+|---|---|---|---|
+| tt, 27 C | 2.516 | 103 | -0.189 |
+| ss, 0 C | 2.939 | 112 | -0.187 |
+| ff, 70 C | 1.757 | 95 | -0.197 |
 
-The +3 dBm column is the mean of cycles 1400 to 1500 of a 1500-cycle run preset near the clamp. The limiter gate settles too slowly for a 400-cycle run to give this figure (see the failure note on limiter gate lag). At tt the output resistance at -10 dBm is about 80 kohm.
+The row's limit is at least 1.6 V at every corner (`signoff run signoff/multiplier.toml`, commit c635af5). The least margin is at ff and 70 C, where the clamp's and diodes' reverse leakage loads `rf`.
+
+The whole chain is judged by `sense` in `signoff/carvest.toml`, which still simulates the multiplier's schematic (commit bb339c2, one `signoff sim ... sense --corner C --at pin_dbm=P --at iload=I` run each):
+
+| Corner | vmult at -10 dBm, 2 uA (V) | chain_rail at -10 dBm, 2 uA (V) | rail (V) | vmult at +3 dBm, 0 uA (V) | nplus_min at +3 dBm (V) |
+|---|---|---|---|---|---|
+| tt, 27 C | 2.780 | 1.1998 | 1.2026 | 3.151 | -0.439 |
+| ss, 0 C | 3.091 | 1.2205 | 1.2243 | 3.374 | -0.445 |
+| ff, 70 C | 1.969 | 1.1702 | 1.1715 | 2.861 | -0.447 |
+
+At ss and 0 C the storage at +3 dBm exceeds the 3.3 V limit, because the clamp stage now delivers about 140 uA there against the 67 uA that the limiter sinks at 3.3 V (see the failure note on the limiter overload). The stage nodes stay within 0.45 V of `vss` at +3 dBm at every corner, against about 0.3 V aimed at. A wider clamp reaches 0.3 V but fails the sensitivity at ff and 70 C (see the failure note on the clamp's leakage).
 
 Limiter dc current, from a dc sweep of the limiter alone:
 
