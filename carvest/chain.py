@@ -222,16 +222,28 @@ def gate_nets_01v8(netlist_text, top="carvest", path="xchip", ground="vss"):
     return sorted(found)
 
 
+def _antenna(pin_dbm):
+    """The 50 ohm source at its available power and the board's L-match into rf."""
+    match = lmatch.BOARD
+    amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
+    return "\n".join([f"vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})",
+                      "rsrc source antenna 50",
+                      f"lmatch antenna coil {match['l']:.6g}",
+                      f"rcoil coil rf {match['r']:.6g}",
+                      f"cmatch rf 0 {match['c']:.6g}"])
+
+
+def _storage(hold):
+    return ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
+            else _mim("cstore", "storage", "0", STORAGE_UNITS))
+
+
 def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", hold=False):
     """The whole chain from a 50 ohm source through the L-match, storage preset by .ic.
 
     With hold set, the storage is a 2 nF MIM that keeps the preset within a few mV over the
     run, so that the mean current is the net current at that storage voltage. The limiter's
     gate settles over microseconds, and on 20 pF the storage would move under it."""
-    store = ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
-             else _mim("cstore", "storage", "0", STORAGE_UNITS))
-    match = lmatch.BOARD
-    amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
     period = 1 / CARRIER
     step = period / 40
     nodes = [f"v(xchip.xmult.n{k})" for k in stages]
@@ -243,14 +255,10 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
 {ngspice.header_at(env['header'])}
 {_includes(env)}
 .include {ROOT / 'spice' / 'carvest.spice'}
-vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})
-rsrc source antenna 50
-lmatch antenna coil {match['l']:.6g}
-rcoil coil rf {match['r']:.6g}
-cmatch rf 0 {match['c']:.6g}
+{_antenna(pin_dbm)}
 xchip rf 0 vstore vrail pg trim0 trim1 trim2 trim3 carvest
 vist vstore storage dc 0
-{store}
+{_storage(hold)}
 rload vrail 0 {load_resistance(iload):.6g}
 {_mim('cload', 'vrail', '0', LOAD_UNITS)}
 {_trim_pins(code)}
@@ -366,10 +374,6 @@ def search(run, first, runs, where):
 
 def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True):
     """The multiplier alone from the 50 ohm source through the L-match into storage and rload."""
-    store = ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
-             else _mim("cstore", "storage", "0", STORAGE_UNITS))
-    match = lmatch.BOARD
-    amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
     period = 1 / CARRIER
     step = period / 40
     nodes = [f"v(xmult.n{k})" for k in stages]
@@ -379,15 +383,11 @@ def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True):
     return f"""* carvest multiplier alone at {pin_dbm} dBm
 {ngspice.header_at(env['header'])}
 .include {env['netlist']}
-vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})
-rsrc source antenna 50
-lmatch antenna coil {match['l']:.6g}
-rcoil coil rf {match['r']:.6g}
-cmatch rf 0 {match['c']:.6g}
+{_antenna(pin_dbm)}
 xmult rf vstore 0 multiplier
 rload vstore 0 {rload:.6g}
 vist vstore storage dc 0
-{store}
+{_storage(hold)}
 .ic v(vstore)={preset:.5f} v(storage)={preset:.5f} {stage_presets}
 .control
 set num_threads=1
