@@ -1,9 +1,15 @@
 """L-match from the 50 ohm antenna to the multiplier input, and the input admittance of a run."""
 
+import argparse
 import math
+import os
+import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
+
+from carvest import measure, ngspice
 
 CARRIER = 900e6
 SOURCE = 50.0
@@ -123,8 +129,6 @@ def tune(netlist, header, folder, load=3.5e-6, pin_dbm=-10.0, passes=3, first=2.
 
     Each pass settles the storage with the current match (net current zero with the load
     drawn), takes Rin and Cin there and redesigns. Returns the match and every pass."""
-    from carvest import measure, ngspice
-
     match = dict(BOARD)
     history = []
     preset = first
@@ -157,9 +161,6 @@ def tune(netlist, header, folder, load=3.5e-6, pin_dbm=-10.0, passes=3, first=2.
 
 
 def main(argv=None):
-    import argparse
-    import os
-    import tempfile
 
     parser = argparse.ArgumentParser(prog="python3 -m carvest.lmatch")
     parser.add_argument("netlist", help="file holding the multiplier subcircuit")
@@ -178,5 +179,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    import sys
     sys.exit(main())
