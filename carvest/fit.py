@@ -39,24 +39,22 @@ def header():
 
 
 def committed_sizes():
-    """Clamp, diode and capacitor sizes of the committed block, so the sweep cannot drift from it."""
+    """Clamp lines, diode and capacitor sizes of the committed block, so the sweep cannot
+    drift from it."""
     text = (ROOT / "spice" / "multiplier.spice").read_text()
-    device = r"sky130_fd_pr__nfet_03v3_nvt (.*?)(\s*\$.*)?$"
-    clamp = re.findall(rf"(?m)^xd1\w* vss vss n1 vss {device}", text)
-    diode = re.search(rf"(?m)^xd2 .*?{device}", text)
+    clamp = re.findall(r"(?m)^(xd1\w* .*?sky130_fd_pr__nfet_03v3_nvt .*?)(?:\s*\$.*)?$", text)
+    diode = re.search(r"(?m)^xd2 .*?sky130_fd_pr__nfet_03v3_nvt (.*?)(\s*\$.*)?$", text)
     cap = re.search(r"(?m)^xc1 .*?sky130_fd_pr__cap_mim_m3_1 (.*?)(\s*\$.*)?$", text)
     if not (clamp and diode and cap):
         raise ngspice.SimulationError("spice/multiplier.spice has no clamp, xd2 or xc1 line")
-    return [size.strip() for size, _ in clamp], diode.group(1).strip(), cap.group(1).strip()
+    return clamp, diode.group(1).strip(), cap.group(1).strip()
 
 
 def multiplier(n, clamp, diode, cap):
-    """A clamp and n - 1 diodes: rf reaches n1 through a series capacitor, odd nodes couple
-    to rf and even ones hold to vss."""
+    """The committed clamp and n - 1 diodes: rf reaches n1 through a series capacitor, odd
+    nodes couple to rf and even ones hold to vss."""
     node = [f"n{k}" for k in range(1, n)] + ["vstore"]
-    lines = [f".subckt multiplier{n} rf vstore vss"]
-    for index, size in enumerate(clamp):
-        lines.append(f"xd1_{index} vss vss n1 vss sky130_fd_pr__nfet_03v3_nvt {size}")
+    lines = [f".subckt multiplier{n} rf vstore vss"] + clamp
     for k in range(2, n + 1):
         anode = node[k - 2]
         lines.append(f"xd{k} {anode} {anode} {node[k - 1]} vss sky130_fd_pr__nfet_03v3_nvt {diode}")

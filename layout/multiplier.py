@@ -18,12 +18,13 @@ TEXT = {"met1": (68, 5), "met3": (70, 5)}
 GATE = 0.9
 SOURCE_DRAIN = 0.31  # licon 0.17 with 0.07 to the gate and to the diffusion edge
 PITCH = GATE + SOURCE_DRAIN
+JOINT = 0.3  # uncontacted diffusion between the two gates of a stacked pair
 CAP = 16.0
 CAP_CLEAR = 2.0  # capm.11 keeps unrelated metal3 1.34 um from the capacitor
 PAD = 1.0
 SMALL_W = 4.0
 CLAMP_W = 10.0
-CLAMP_FINGERS = 4
+CLAMP_PAIRS = 8
 
 
 def snap(value):
@@ -65,15 +66,24 @@ class Drawing:
         if top == "met4":
             self.cuts("via3", x - h, y - h, x + h, y + h, 0.2, 0.2, 0.2)
 
-    def native(self, x0, y0, width, fingers):
+    def native(self, x0, y0, width, fingers, stacked=False):
         """nfet_03v3_nvt fingers with vertical gates and a poly contact above each gate.
 
-        Returns the centres of the source and drain columns, left to right."""
-        x1 = x0 + SOURCE_DRAIN + fingers * PITCH
+        Stacked, the gates go in series pairs joined by a diffusion with no contact.
+        Returns the centres of the contacted source and drain columns, left to right."""
+        gates, columns = [], [x0 + SOURCE_DRAIN / 2]
+        x = x0 + SOURCE_DRAIN
+        for k in range(fingers):
+            gates.append(x)
+            x += GATE
+            if stacked and k % 2 == 0:
+                x += JOINT
+            else:
+                columns.append(x + SOURCE_DRAIN / 2)
+                x += SOURCE_DRAIN
+        x1 = x
         y1 = y0 + width
         self.box("diff", x0, y0, x1, y1)
-        columns = [x0 + SOURCE_DRAIN / 2 + k * PITCH for k in range(fingers + 1)]
-        gates = [x0 + SOURCE_DRAIN + k * PITCH for k in range(fingers)]
 
         # gates and their contacts
         for g in gates:
@@ -137,10 +147,10 @@ def build():
     clamp_y = row - CLAMP_W / 2 + 1.0
     strip = 0.3
 
-    # clamp: vss columns and every gate on vss, n1 on the odd columns
+    # clamp: every gate and the even columns on vss, n1 on the odd columns
     x = 0.0
-    columns = d.native(x, clamp_y, CLAMP_W, CLAMP_FINGERS)
-    clamp_right = x + SOURCE_DRAIN + CLAMP_FINGERS * PITCH
+    columns = d.native(x, clamp_y, CLAMP_W, 2 * CLAMP_PAIRS, stacked=True)
+    clamp_right = columns[-1] + SOURCE_DRAIN / 2
     top = clamp_y + CLAMP_W
     d.box("li", x, top + 0.19, clamp_right, top + 0.5)
     for c in columns[0::2]:
