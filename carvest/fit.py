@@ -22,7 +22,7 @@ AMPLITUDES = (0.99, 1.11, 1.23)
 LIGHT_LOAD = 0.5e-6
 SENSE_LOAD = 3.5e-6
 # rf amplitude at -10 dBm and 3.5 uA through the board match, four-diode chain at tt
-SENSE_AMPLITUDE = 1.19
+SENSE_AMPLITUDE = 1.23
 TARGET = 1.8
 PRESET_SPAN = 0.4
 FINE_SPAN = 0.05

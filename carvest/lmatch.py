@@ -16,8 +16,8 @@ SOURCE = 50.0
 Q = 30.0
 
 # design point: -10 dBm, 3.5 uA out of vstore, tt, 27 C, on the extracted multiplier,
-# where rin = 11.82 kohm and cin = 59.8 fF
-BOARD = {"l": 105.41e-9, "r": 19.87, "c": 236.1e-15}
+# where rin = 13.40 kohm and cin = 83.8 fF
+BOARD = {"l": 110.45e-9, "r": 20.82, "c": 198.7e-15}
 
 
 def design(rin, cin, source=SOURCE, q=Q, frequency=CARRIER):

@@ -100,7 +100,7 @@ def layout(gds, out):
 
     cell = gdstk.read_gds(str(gds)).top_level()[0]
     polygons = cell.get_polygons()
-    fig, axis = plt.subplots(figsize=(7.5, 2.9), dpi=110)
+    fig, axis = plt.subplots(figsize=(7.5, 3.3), dpi=110)
     handles = []
     for (layer, datatype), name, colour, alpha in LAYOUT_LAYERS:
         shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]

@@ -1,6 +1,6 @@
 # Multiplier and limiter
 
-The multiplier is a clamp followed by a three-diode Dickson-type chain, all diode-connected sky130_fd_pr__nfet_03v3_nvt devices. `rf` reaches the first node `n1` only through a series cap_mim_m3_1 (xc1), and the clamp (xd1a to xd1d) conducts from `vss` into `n1` on every negative half cycle. No n+ junction connects to `rf`, so the substrate never sees the carrier's negative swing. Node `n3` couples to `rf` through xc3, node `n2` holds against `vss` through xc2, and xd4 charges `vstore`. Counting the clamp, the chain follows Vn = n(Vi - Vd) with n = 4. The block contains no storage. The 20 pF storage capacitor on `vstore` is part of the testbench, as are the L-match and the load.
+The multiplier is a clamp followed by a three-diode Dickson-type chain, all diode-connected sky130_fd_pr__nfet_03v3_nvt devices. `rf` reaches the first node `n1` only through a series cap_mim_m3_1 (xc1), and the clamp conducts from `vss` into `n1` on every negative half cycle. The clamp is eight units in parallel, each two native devices in series with both gates on `vss`. No n+ junction connects to `rf`, so the substrate never sees the carrier's negative swing. Node `n3` couples to `rf` through xc3, node `n2` holds against `vss` through xc2, and xd4 charges `vstore`. Counting the clamp, the chain follows Vn = n(Vi - Vd) with n = 4. The block contains no storage. The 20 pF storage capacitor on `vstore` is part of the testbench, as are the L-match and the load.
 
 The count is even because of the clamp. Each diode adds Vi - Vd only when it passes from a node held against `vss` to one coupled to `rf`, or back. The clamp starts at `vss` and the output is held against `vss`, so every such chain has an even number of diodes. The earlier chain drove its first diode from `rf` itself and so had an odd count (n = 5), at the price of forward biasing that diode's n+ drain into the substrate (see the failure note on substrate injection). No single-ended chain can have both a clamp on `vss` and an odd count.
 
@@ -20,7 +20,7 @@ The limiter holds `vstore` at or below 3.3 V at +3 dBm. Two weak pfet_g5v0d10v5 
 
 | Device | Size | Reason |
 |---|---|---|
-| clamp xd1a to xd1d | nfet_03v3_nvt w=10 l=0.9, four in parallel (40 um) | keeps `n1` about 0.45 V below `vss` at the +3 dBm peak while its reverse leakage still allows the sensitivity at ff and 70 C |
+| clamp xd1a0 to xd1b7 | nfet_03v3_nvt w=10 l=0.9, eight stacked pairs | a 1.8 um channel in two devices has far less reverse leakage per forward current than one 0.9 um device, so `n1` stays about 0.4 V below `vss` at the +3 dBm peak and the sensitivity holds at ff and 70 C |
 | diodes xd2 to xd4 | nfet_03v3_nvt w=4 l=0.9 | longest length the model accepts, so reverse leakage stays under the load; w=4 gives 0.12 V more output at ff and 70 C than w=2 |
 | series, coupling and holding capacitors xc1 to xc3 | cap_mim_m3_1 16 um x 16 um, about 0.5 pF | about 10 mV ripple a stage at 3.5 uA; all alike |
 | stack xp1, xp2 | pfet_g5v0d10v5 w=0.42 l=4 | low w/l keeps the stack current near 20 nA at 2.0 V, ff, 70 C |
@@ -57,7 +57,7 @@ The extraction adds 25 fF at `rf`, mostly the metal3 bottom plates of xc1 and xc
 
 `layout/multiplier.py` draws the cell `multiplier` with gdstk, and `make build/gds/multiplier.gds` builds it. The clamp, xc1, xd2, xc2, xd3, xc3 and xd4 are placed in one row in chain order, so every stage node runs only between its own capacitor and its two diodes. Each capacitor's metal4 top plate extends sideways at its node's height to via stacks beside the neighbouring diodes. The bottom plates of xc1 and xc3 join a metal3 `rf` bus below the row, and that of xc2 joins the `vss` guard ring above it, so no bottom plate loads a stage node. Every capacitor is the same 16 um square.
 
-The native devices carry the thick-oxide (75/20), LVTN, HVNTM and native-device (81/60) layers as the PDK's generator draws them. The clamp is one device of four 10 um fingers with every gate and both outer diffusions on `vss`. A p+ tap ring on `vss` surrounds the whole block inside the thick-oxide region, and a 2 um n-well ring, tied to `vstore` on metal2 across the guard ring, surrounds that. Ports are labelled in the top cell: `rf` on metal3, `vstore` and `vss` on metal1.
+The native devices carry the thick-oxide (75/20), LVTN, HVNTM and native-device (81/60) layers as the PDK's generator draws them. The clamp is one row of 16 gates, 10 um wide, in series pairs joined by uncontacted diffusion. Every gate and every other contacted column is on `vss`, and the columns between are `n1`. A p+ tap ring on `vss` surrounds the whole block inside the thick-oxide region, and a 2 um n-well ring, tied to `vstore` on metal2 across the guard ring, surrounds that. Ports are labelled in the top cell: `rf` on metal3, `vstore` and `vss` on metal1.
 
 | Figure | Value |
 |---|---|
