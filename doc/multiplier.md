@@ -48,10 +48,10 @@ The board is a series coil with its loss resistor R = omega*L/Q (Q = 30) and a s
 
 | Multiplier netlist | L (nH) | R (ohm) | C (fF) | Rin (kohm) | Cin (fF) | rf amplitude (V) | vstore at 3.5 uA (V) |
 |---|---|---|---|---|---|---|---|
-| schematic, commit df5744c | 105.04 | 19.80 | 262.4 | 11.71 | 34.5 | 1.188 | 2.777 |
-| extracted, commit df5744c | 105.41 | 19.87 | 236.1 | 11.82 | 59.8 | 1.192 | 2.772 |
+| schematic, commit 5f9ff77 | 108.52 | 20.46 | 238.7 | 12.78 | 48.8 | 1.227 | 2.810 |
+| extracted, commit 5f9ff77 | 110.45 | 20.82 | 198.7 | 13.40 | 83.8 | 1.249 | 2.815 |
 
-The extraction adds 25 fF at `rf`, mostly the metal3 bottom plates of xc1 and xc3 and the `rf` bus over the substrate, so the extracted tuning lowers C by 26 fF. That set, L = 105.41 nH, R = 19.87 ohm and C = 236.1 fF, is the board (`carvest.lmatch.BOARD`) and serves every corner and every bench.
+The extraction adds 35 fF at `rf`, mostly the metal3 bottom plates of xc1 and xc3, the `rf` bus over the substrate and the wiring of the clamp, so the extracted tuning lowers C by 40 fF. That set, L = 110.45 nH, R = 20.82 ohm and C = 198.7 fF, is the board (`carvest.lmatch.BOARD`) and serves every corner and every bench.
 
 ## Layout
 
@@ -61,14 +61,14 @@ The native devices carry the thick-oxide (75/20), LVTN, HVNTM and native-device 
 
 | Figure | Value |
 |---|---|
-| size (outer edge of the n-well ring) | 100.7 um x 36.0 um, 3626 um2 |
+| size (outer edge of the n-well ring) | 115.2 um x 36.0 um, 4145 um2 |
 | Magic DRC (full rules) and KLayout DRC | no violation |
-| LVS (netgen) | 10 devices and 3 ports match |
+| LVS (netgen) | 22 devices and 3 ports match |
 | extracted capacitance rf to vss | 17.9 fF |
-| extracted capacitance n1, n2, n3 to vss | 8.3, 27.3 (beside xc2), 4.4 fF |
+| extracted capacitance n1, n2, n3 to vss | 12.4, 27.3 (beside xc2), 4.4 fF |
 | extracted capacitance n1 and n3 to rf, parallel to xc1 and xc3 | 22.9 fF each |
 
-The figures are from `signoff run signoff/multiplier.toml` on commit c635af5. `doc/multiplier_layout.png` is drawn from the built GDS by `python3 -m carvest.plots layout`.
+The figures are from `signoff run signoff/multiplier.toml` on commit b90be5f. `doc/multiplier_layout.png` is drawn from the built GDS by `python3 -m carvest.plots layout`.
 
 ## Results
 
