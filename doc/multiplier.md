@@ -29,18 +29,18 @@ The limiter holds `vstore` at or below 3.3 V at +3 dBm. Two weak pfet_g5v0d10v5 
 
 ## Stage count
 
-The stage count comes from ngspice sweeps of the multiplier alone, run by `make fit` (`python3 -m carvest.fit`, 2.5 minutes of one core). Each n from 2 to 8 is a clamp and n - 1 diodes with the committed device sizes, driven by an ideal 900 MHz sine of amplitude Vi on `rf`, with 20 pF on the output and a current load of 0.5 uA or 3.5 uA. Every run lasts 400 carrier cycles from a preset of the output and stage nodes. The settled output is the preset where the mean net current into storage over the last 100 cycles crosses zero, bracketed by presets under 0.15 V apart. The law's Vd is then fitted by least squares at the known n.
+The stage count comes from ngspice sweeps of the multiplier alone, run by `make fit` (`python3 -m carvest.fit`). Each n from 2 to 8 is a clamp and n - 1 diodes with the committed device sizes, driven by an ideal 900 MHz sine of amplitude Vi on `rf`, with 20 pF on the output and a current load of 0.5 uA or 3.5 uA. Every run lasts 400 carrier cycles from a preset of the output and stage nodes. The settled output is the preset where the mean net current into storage over the last 100 cycles crosses zero, bracketed by presets under 0.15 V apart. The law's Vd is then fitted by least squares at the known n.
 
-| n | Vn at 0.99 V | Vn at 1.11 V | Vn at 1.23 V | Vd, 0.5 uA | rms, mV | Vd, 3.5 uA | rms, mV | law at 1.19 V, 3.5 uA |
+| n | Vn at 0.99 V | Vn at 1.11 V | Vn at 1.23 V | Vd, 0.5 uA | rms, mV | Vd, 3.5 uA | rms, mV | law at 1.23 V, 3.5 uA |
 |---|---|---|---|---|---|---|---|---|
-| 2 | 1.330 | 1.519 | 1.707 | 0.351 | 42 | 0.397 | 43 | 1.59 |
-| 4 | 2.615 | 2.979 | 3.350 | 0.365 | 92 | 0.449 | 98 | 2.97 |
-| 6 | 3.669 | 4.190 | 4.720 | 0.411 | 159 | 0.500 | 169 | 4.14 |
-| 8 | 4.492 | 5.145 | 5.811 | 0.466 | 245 | 0.545 | 254 | 5.16 |
+| 2 | 1.307 | 1.496 | 1.685 | 0.362 | 42 | 0.413 | 43 | 1.63 |
+| 4 | 2.596 | 2.959 | 3.331 | 0.370 | 92 | 0.455 | 98 | 3.10 |
+| 6 | 3.652 | 4.173 | 4.704 | 0.414 | 159 | 0.504 | 169 | 4.36 |
+| 8 | 4.477 | 5.131 | 5.796 | 0.468 | 245 | 0.547 | 254 | 5.46 |
 
-The output columns are at 0.5 uA, tt and 27 C (schematic, commit bb339c2). The sweep spans the `rf` amplitude of 1.19 V that the four-diode chain reaches at -10 dBm through the board match (see below). With the clamp the input no longer limits itself, so that amplitude now depends on the chain and the match. The output rises by about 0.75n per volt of Vi instead of n, because Vd grows along the chain with the body effect. The residual grows with n for the same reason.
+The output columns are at 0.5 uA, tt and 27 C (schematic, `make fit` on commit b90be5f, 5.7 minutes of one core beside other runs). The sweep spans the `rf` amplitude of 1.23 V that the four-diode chain reaches at -10 dBm through the board match (see below). With the clamp the input no longer limits itself, so that amplitude now depends on the chain and the match. The output rises by about 0.75n per volt of Vi instead of n, because Vd grows along the chain with the body effect. The residual grows with n for the same reason.
 
-n = 4 is chosen. It is the smallest n whose law at 1.19 V and 3.5 uA clears 1.8 V by more than its own rms residual. n = 2, a clamp and one diode, reaches 1.59 V. A larger n only raises the output that the limiter must absorb at +3 dBm. `doc/multiplier_fit.png` plots the points and fitted lines.
+n = 4 is chosen. It is the smallest n whose law at 1.23 V and 3.5 uA clears 1.8 V by more than its own rms residual. n = 2, a clamp and one diode, reaches 1.63 V. A larger n only raises the output that the limiter must absorb at +3 dBm. `doc/multiplier_fit.png` plots the points and fitted lines.
 
 ## L-match
 
@@ -76,11 +76,11 @@ The multiplier alone is judged by the `drive` bench of `signoff/multiplier.toml`
 
 | Corner | vmult, extracted (V) | rout (kohm) | nplus_min (V) |
 |---|---|---|---|
-| tt, 27 C | 2.516 | 103 | -0.189 |
-| ss, 0 C | 2.939 | 112 | -0.187 |
-| ff, 70 C | 1.757 | 95 | -0.197 |
+| tt, 27 C | 2.615 | 117 | -0.157 |
+| ss, 0 C | 2.783 | 122 | -0.173 |
+| ff, 70 C | 2.017 | 111 | -0.161 |
 
-The row's limit is at least 1.6 V at every corner (`signoff run signoff/multiplier.toml`, commit c635af5). The least margin is at ff and 70 C, where the clamp's and diodes' reverse leakage loads `rf`.
+The row's limit is at least 1.6 V at every corner (`signoff run signoff/multiplier.toml`, commit b90be5f). The least margin is at ff and 70 C, where the clamp's and diodes' reverse leakage loads `rf`.
 
 The whole chain is judged by `sense` in `signoff/carvest.toml`, which still simulates the multiplier's schematic (commit bb339c2, one `signoff sim ... sense --corner C --at pin_dbm=P --at iload=I` run each):
 
