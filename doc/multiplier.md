@@ -82,15 +82,15 @@ The multiplier alone is judged by the `drive` bench of `signoff/multiplier.toml`
 
 The row's limit is at least 1.6 V at every corner (`signoff run signoff/multiplier.toml`, commit b90be5f). The least margin is at ff and 70 C, where the clamp's and diodes' reverse leakage loads `rf`.
 
-The whole chain is judged by `sense` in `signoff/carvest.toml`, which still simulates the multiplier's schematic (commit bb339c2, one `signoff sim ... sense --corner C --at pin_dbm=P --at iload=I` run each):
+The whole chain is judged by `sense` in `signoff/carvest.toml`, which still simulates the multiplier's schematic (commit b90be5f, one `signoff sim signoff/carvest.toml sense --corner C --at pin_dbm=P --at iload=I -j 1` run each):
 
 | Corner | vmult at -10 dBm, 2 uA (V) | chain_rail at -10 dBm, 2 uA (V) | rail (V) | vmult at +3 dBm, 0 uA (V) | nplus_min at +3 dBm (V) |
 |---|---|---|---|---|---|
-| tt, 27 C | 2.780 | 1.1998 | 1.2026 | 3.151 | -0.439 |
-| ss, 0 C | 3.091 | 1.2205 | 1.2243 | 3.374 | -0.445 |
-| ff, 70 C | 1.969 | 1.1702 | 1.1715 | 2.861 | -0.447 |
+| tt, 27 C | 2.709 | 1.2005 | 1.2025 | 3.154 | -0.379 |
+| ss, 0 C | 2.844 | 1.2212 | 1.2239 | 3.370 | -0.399 |
+| ff, 70 C | 2.281 | 1.1714 | 1.1724 | 2.876 | -0.375 |
 
-At ss and 0 C the storage at +3 dBm exceeds the 3.3 V limit, because the clamp stage now delivers about 140 uA there against the 67 uA that the limiter sinks at 3.3 V (see the failure note on the limiter overload). The stage nodes stay within 0.45 V of `vss` at +3 dBm at every corner, against about 0.3 V aimed at. A wider clamp reaches 0.3 V but fails the sensitivity at ff and 70 C (see the failure note on the clamp's leakage).
+At ss and 0 C the storage at +3 dBm exceeds the 3.3 V limit, because the clamp stage now delivers about 135 uA there against the 67 uA that the limiter sinks at 3.3 V (see the failure note on the limiter overload). The stage nodes stay within 0.40 V of `vss` at +3 dBm at every corner, against about 0.3 V aimed at. A wider clamp comes closer but loses the sensitivity at ff and 70 C (see the failure note on the clamp's leakage). `nplus_min` watches the stage nodes only, since the clamp's inner nodes lie between `vss` and `n1` whichever way it conducts.
 
 Limiter dc current, from a dc sweep of the limiter alone:
 
