@@ -10,7 +10,7 @@ The limiter holds `vstore` at or below 3.3 V at +3 dBm. Two weak pfet_g5v0d10v5 
 
 | Block | Port | Direction | Function |
 |---|---|---|---|
-| multiplier | rf | in | carrier from the L-match, dc path to `vss` through the board coil |
+| multiplier | rf | in | carrier from the L-match, reaching only capacitor plates (no dc path inside the block) |
 | multiplier | vstore | out | multiplied output into the external storage |
 | multiplier | vss | supply | ground and body of every diode |
 | limiter | vstore | in | clamped node |
