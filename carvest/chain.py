@@ -222,17 +222,6 @@ def gate_nets_01v8(netlist_text, top="carvest", path="xchip", ground="vss"):
     return sorted(found)
 
 
-def _antenna(pin_dbm):
-    """The 50 ohm source at its available power and the board's L-match into rf."""
-    match = lmatch.BOARD
-    amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
-    return "\n".join([f"vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})",
-                      "rsrc source antenna 50",
-                      f"lmatch antenna coil {match['l']:.6g}",
-                      f"rcoil coil rf {match['r']:.6g}",
-                      f"cmatch rf 0 {match['c']:.6g}"])
-
-
 def _storage(hold):
     return ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
             else _mim("cstore", "storage", "0", STORAGE_UNITS))
@@ -255,7 +244,7 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
 {ngspice.header_at(env['header'])}
 {_includes(env)}
 .include {ROOT / 'spice' / 'carvest.spice'}
-{_antenna(pin_dbm)}
+{lmatch.antenna(pin_dbm)}
 xchip rf 0 vstore vrail pg trim0 trim1 trim2 trim3 carvest
 vist vstore storage dc 0
 {_storage(hold)}
@@ -383,7 +372,7 @@ def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True):
     return f"""* carvest multiplier alone at {pin_dbm} dBm
 {ngspice.header_at(env['header'])}
 .include {env['netlist']}
-{_antenna(pin_dbm)}
+{lmatch.antenna(pin_dbm)}
 xmult rf vstore 0 multiplier
 rload vstore 0 {rload:.6g}
 vist vstore storage dc 0

@@ -91,20 +91,27 @@ def admittance(time, volts, amps, frequency=CARRIER, cycles=None):
     return {"rin": 1 / y.real, "cin": y.imag / (2 * math.pi * frequency), "vi": abs(vf)}
 
 
+def antenna(pin_dbm, match=None):
+    """The 50 ohm source at its available power and the L-match into rf (the board's unless
+    another match is given)."""
+    match = BOARD if match is None else match
+    amplitude = math.sqrt(8 * SOURCE * 1e-3 * 10 ** (pin_dbm / 10))
+    return "\n".join([f"vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})",
+                      f"rsrc source antenna {SOURCE:g}",
+                      f"lmatch antenna coil {match['l']:.6g}",
+                      f"rcoil coil rf {match['r']:.6g}",
+                      f"cmatch rf 0 {match['c']:.6g}"])
+
+
 def _tuning_deck(netlist, header, match, preset, load, pin_dbm, table):
     period = 1 / CARRIER
     step = period / 40
-    amplitude = math.sqrt(8 * SOURCE * 1e-3 * 10 ** (pin_dbm / 10))
     limiter = Path(__file__).resolve().parent.parent / "spice" / "limiter.spice"
     return f"""* multiplier input admittance at {pin_dbm} dBm
 {header}
 .include {netlist}
 .include {limiter}
-vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})
-rsrc source antenna {SOURCE:g}
-lmatch antenna coil {match['l']:.6g}
-rcoil coil rf {match['r']:.6g}
-cmatch rf 0 {match['c']:.6g}
+{antenna(pin_dbm, match)}
 vport rf port dc 0
 xmult port vstore 0 multiplier
 xlim vstore 0 limiter
