@@ -153,9 +153,9 @@ def test_match_presents_the_source_resistance():
 
 def test_antenna_drives_the_available_power():
     from carvest import lmatch
-    # +3 dBm available from 50 ohm is 2 mW, an open-circuit amplitude of 0.894 V
+    # +3 dBm (1.995 mW) available from 50 ohm is an open-circuit amplitude of 0.8934 V
     text = lmatch.antenna(3.0, {"l": 100e-9, "r": 18.85, "c": 250e-15})
-    assert "sin(0 0.894427 9e+08)" in text
+    assert "sin(0 0.893367 9e+08)" in text
     assert "lmatch antenna coil 1e-07" in text
     assert "cmatch rf 0 2.5e-13" in text
     assert f"coil {lmatch.BOARD['l']:.6g}" in lmatch.antenna(-10.0)
