@@ -92,6 +92,8 @@ The whole chain is judged by `sense` in `signoff/carvest.toml`, which still simu
 
 At ss and 0 C the storage at +3 dBm exceeds the 3.3 V limit, because the clamp stage now delivers about 135 uA there against the 67 uA that the limiter sinks at 3.3 V (see the failure note on the limiter overload). The stage nodes stay within 0.40 V of `vss` at +3 dBm at every corner, against about 0.3 V aimed at. A wider clamp comes closer but loses the sensitivity at ff and 70 C (see the failure note on the clamp's leakage). `nplus_min` watches the stage nodes only, since the clamp's inner nodes lie between `vss` and `n1` whichever way it conducts.
 
+At +3 dBm the devices see their largest reverse voltage. With the extracted multiplier alone and the storage held at its settled +3 dBm value (3.15 V at tt, 3.37 V at ss and 0 C), `n1` rises to 3.8 and 3.9 V, which the clamp's two series devices share, and the chain diodes see at most 3.1 and 3.2 V (xd3). The signoff checks do not cover device voltages.
+
 At -14 dBm and 2 uA (tt, the specification's stretch) the storage settles at 1.434 V, under the 1.6 V aimed at, while the rail holds 1.194 V through the fitted source and 1.192 V in the whole chain. The unclamped five-diode chain reached 1.70 V there in the CI run of commit 20c7fe3.
 
 Limiter dc current, from a dc sweep of the limiter alone:
