@@ -226,9 +226,9 @@ def gate_nets_01v8(netlist_text, top="carvest", path="xchip", ground="vss"):
     return sorted(found)
 
 
-def peak_volts(pin_dbm, source=50.0):
-    """Open-circuit peak voltage of a matched source that makes pin_dbm available."""
-    return math.sqrt(8 * source * 10 ** (pin_dbm / 10) * 1e-3)
+def _storage(hold):
+    return ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
+            else _mim("cstore", "storage", "0", STORAGE_UNITS))
 
 
 def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", hold=False,
@@ -241,19 +241,11 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
 
     An envelope, (time, dBm) pairs with None for no carrier, keys the source instead of the
     steady carrier at pin_dbm; stop sets the run's length (400 cycles by default)."""
-    store = ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
-             else _mim("cstore", "storage", "0", STORAGE_UNITS))
-    match = lmatch.BOARD
-    amplitude = peak_volts(pin_dbm)
     period = 1 / CARRIER
     step = period / 40
     stop = CYCLES * period if stop is None else stop
-    source = f"vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})"
-    if envelope is not None:
-        corners = " ".join(f"{t:.6g} {0.0 if p is None else peak_volts(p):.6g}" for t, p in envelope)
-        source = (f"venvelope envelope 0 pwl({corners})\n"
-                  f"bsrc source 0 v=v(envelope)*sin({2 * math.pi * CARRIER:.9g}*time)")
-    saved = " ".join(["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates])
+    nodes = [f"v(xchip.xmult.n{k})" for k in stages]
+    saved = " ".join(["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates] + nodes)
     # stage k of n sits near k/n of storage in steady state
     count = max(stages, default=0) + 1
     stage_presets = " ".join(f"v(xchip.xmult.n{k})={preset * k / count:.5f}" for k in stages)
@@ -261,14 +253,10 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
 {ngspice.header_at(env['header'])}
 {_includes(env)}
 .include {ROOT / 'spice' / 'carvest.spice'}
-{source}
-rsrc source antenna 50
-lmatch antenna coil {match['l']:.6g}
-rcoil coil rf {match['r']:.6g}
-cmatch rf 0 {match['c']:.6g}
+{lmatch.antenna(pin_dbm, envelope=envelope)}
 xchip rf 0 vstore vrail pg trim0 trim1 trim2 trim3 carvest
 vist vstore storage dc 0
-{store}
+{_storage(hold)}
 rload vrail 0 {load_resistance(iload):.6g}
 {_mim('cload', 'vrail', '0', LOAD_UNITS)}
 {_trim_pins(code)}
@@ -306,8 +294,23 @@ def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=
         "rail": measure.window_mean(t, data["v(vrail)"], t0, t1),
         "pg": measure.window_mean(t, data["v(pg)"], t0, t1),
         "lv_gate_max": max((float(np.max(data[f"v({g})"])) for g in gates), default=float("nan")),
+        "nplus_min": nplus_min(t, [data[f"v(xchip.xmult.n{k})"] for k in stages], t0),
     }
     return result
+
+
+def nplus_min(t, traces, start):
+    """Lowest voltage of any stage node after start, the forward bias of its n+ junctions."""
+    if not traces:
+        raise measure.MeasureError("no stage nodes to watch")
+    lowest = math.inf
+    for trace in traces:
+        time, volts = measure._trace(t, trace)
+        window = volts[time >= start]
+        if window.size == 0:
+            raise measure.MeasureError("no samples after the start of the window")
+        lowest = min(lowest, float(np.min(window)))
+    return lowest
 
 
 def stage_nodes(netlist_text, cell="multiplier"):
@@ -340,6 +343,14 @@ def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12):
     def run(name, preset, hold=True):
         return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold)
 
+    return search(run, first, runs, f"{pin_dbm} dBm")
+
+
+def search(run, first, runs, where):
+    """Secant and bisection steps on the storage preset until the zero of net current is
+    bracketed within 10 mV; run(name, preset, hold) makes one run.
+
+    Returns the runs made and the settled point; the last run starts at that point."""
     made = []
     preset = first
     for k in range(runs):
@@ -359,8 +370,57 @@ def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12):
         # keep the next preset off a point already run, so the bracket can tighten
         if any(abs(preset - p[0]) < 0.004 for p in points):
             preset += 0.005 if made[-1]["current"] > 0 else -0.005
-    raise ngspice.SimulationError(f"no settled output after {runs} runs at {pin_dbm} dBm: "
+    raise ngspice.SimulationError(f"no settled output after {runs} runs at {where}: "
                                   + ", ".join(f"{p:.4f} V {i * 1e6:+.3f} uA" for p, i in points))
+
+
+def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True):
+    """The multiplier alone from the 50 ohm source through the L-match into storage and rload."""
+    period = 1 / CARRIER
+    step = period / 40
+    nodes = [f"v(xmult.n{k})" for k in stages]
+    saved = " ".join(["v(vstore)", "i(vist)"] + nodes)
+    count = max(stages, default=0) + 1
+    stage_presets = " ".join(f"v(xmult.n{k})={preset * k / count:.5f}" for k in stages)
+    return f"""* carvest multiplier alone at {pin_dbm} dBm
+{ngspice.header_at(env['header'])}
+.include {env['netlist']}
+{lmatch.antenna(pin_dbm)}
+xmult rf vstore 0 multiplier
+rload vstore 0 {rload:.6g}
+vist vstore storage dc 0
+{_storage(hold)}
+.ic v(vstore)={preset:.5f} v(storage)={preset:.5f} {stage_presets}
+.control
+set num_threads=1
+save {saved}
+tran {step:.6g} {CYCLES * period:.6g} 0 {step:.6g}
+set wr_vecnames
+set wr_singlescale
+wrdata {table} {saved}
+.endc
+.end
+"""
+
+
+def settle_alone(env, folder, pin_dbm, rload, first=1.9, runs=12):
+    """Settled output of the multiplier alone into rload, by the same search as settle."""
+    stages = stage_nodes(Path(env["netlist"]).read_text())
+
+    def run(name, preset, hold=True):
+        table = f"{name}.txt"
+        ngspice.run(multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold), folder, name)
+        data = ngspice.read_table(Path(folder) / table)
+        t = data["time"]
+        t0 = t[-1] - MEAN_CYCLES / CARRIER
+        return {
+            "preset": preset,
+            "current": measure.window_mean(t, data["i(vist)"], t0, t[-1]),
+            "vstore": measure.window_mean(t, data["v(vstore)"], t0, t[-1]),
+            "nplus_min": nplus_min(t, [data[f"v(xmult.n{k})"] for k in stages], t0),
+        }
+
+    return search(run, first, runs, f"{pin_dbm} dBm into {rload:g} ohm")
 
 
 def fitted_source(made, vmult, span=0.080):
@@ -393,8 +453,6 @@ def clamp_deck(env, multiplier, pin_dbm, preset, stages, table, cycles=CLAMP_CYC
     """The limiter on storage, fed by the multiplier's schematic through the L-match.
 
     Storage is 20 pF of MIM and nothing else, so the limiter carries the whole output."""
-    match = lmatch.BOARD
-    amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
     period = 1 / CARRIER
     step = period / 40
     count = max(stages, default=0) + 1
@@ -403,11 +461,7 @@ def clamp_deck(env, multiplier, pin_dbm, preset, stages, table, cycles=CLAMP_CYC
 {ngspice.header_at(env['header'])}
 .include {multiplier}
 .include {env['netlist']}
-vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})
-rsrc source antenna 50
-lmatch antenna coil {match['l']:.6g}
-rcoil coil rf {match['r']:.6g}
-cmatch rf 0 {match['c']:.6g}
+{lmatch.antenna(pin_dbm)}
 xmult rf vstore 0 multiplier
 xlim vstore 0 limiter
 {_mim('cstore', 'vstore', '0', STORAGE_UNITS)}
