@@ -440,8 +440,15 @@ def fitted_source(made, vmult, span=0.080):
 
 
 def first_preset(pin_dbm):
-    """Starting storage voltage of the search, near the clamp at high input power."""
-    return 2.9 if pin_dbm >= 0 else 1.9
+    """Starting storage voltage of the search, near the middle of the corners' settled outputs.
+
+    The clamp holds storage near 2.5 to 3.1 V from -7 dBm up, and the chain gives about 2.3 to
+    3.1 V at -10 dBm and 1.4 to 1.6 V at -14 dBm (sense and rail, schematic and extracted)."""
+    if pin_dbm >= -8:
+        return 2.8
+    if pin_dbm >= -12:
+        return 2.6
+    return 1.5
 
 
 CLAMP_CYCLES = 1200

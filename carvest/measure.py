@@ -102,8 +102,8 @@ def secant_preset(points, step=0.1, lowest=0.3, highest=5.0):
     pair = bracket(points, tolerance=float("inf"))
     if pair is not None:
         (a, ia), (b, ib) = pair
+        # a wide bracket across a clamp knee is halved, since interpolation creeps there
         if b - a > 0.050:
-            # a wide bracket across a clamp knee is halved, since interpolation creeps there
             return float(0.5 * (a + b))
         guess = a - ia * (b - a) / (ib - ia)
         others = sorted((p for p in points if p not in pair),
@@ -116,6 +116,9 @@ def secant_preset(points, step=0.1, lowest=0.3, highest=5.0):
                              + c * ia * ib / ((ic - ia) * (ic - ib)))
                 if a < quadratic < b:
                     guess = quadratic
+        # a guess hugging one end of the bracket creeps along a knee, so halve instead
+        if min(guess - a, b - guess) < 0.25 * (b - a):
+            return float(0.5 * (a + b))
         return float(guess)
     v, i = points[-1]
     if len(points) == 1 or points[-2][1] == i:

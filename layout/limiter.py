@@ -164,7 +164,7 @@ def mim(x0, y0, side, bottom_net, top_net):
 # vstore well: its tap, the upper stack diode and the shunt fingers
 tap(0.33, "vstore", nwell=True)
 mos(1.54, 0.42, 4.0, ["vstore", "s1", "s1"], pmos=True)
-_, shunt_right = mos(7.0, 2.0, 1.0, ["vstore", "vss", "vstore", "drive"], pmos=True)
+_, shunt_right = mos(7.0, 2.0, 1.0, ["vstore", "vss", "vstore", "vss", "vstore", "vss", "vstore", "drive"], pmos=True)
 well_a = (0, shunt_right + 0.33)
 box(NWELL, well_a[0], -0.33, well_a[1], 2.33)
 
@@ -176,7 +176,7 @@ box(NWELL, well_b0, -0.33, diode_right + 0.33, 2.33)
 
 # trip device and substrate tap
 trip0 = diode_right + 0.33 + 1.0
-_, trip1 = mos(trip0, 2.0, 1.0, ["drive", "vss", "gate"], pmos=False)
+_, trip1 = mos(trip0, 2.0, 1.0, ["drive", "vss", "drive", "vss", "gate"], pmos=False)
 box(HVNTM, trip0 - 0.185, -0.185, trip1 + 0.185, 2.185)
 _, row_right = tap(trip1 + 0.8, "vss", nwell=False)
 box(HVI, -0.6, -0.9, row_right + 0.6, 3.1)

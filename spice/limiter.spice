@@ -17,12 +17,18 @@ xr2 r1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1050
 xff gate vstore sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, peak 3.19 V at ss, 0 C on a carrier return
 
 * trip
-xa drive gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate, trips near 0.9 V at ss, 0 C
+xa1 drive gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 um in three fingers, pulls the shunt gate down within tens of ns
+xa2 drive gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa3 drive gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xru vstore drive vss sky130_fd_pr__res_xhigh_po w=0.35 l=1050 $ 6 Mohm, so the trip needs a few hundred nA
 
 * shunt
 * a pmos whose gate swings rail to rail needs little width, so its gate is light for the trip to pull
-xs1 vss drive vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um in all, 0.28 mA at 3.3 V, ss, 0 C
+xs1 vss drive vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 um in all, about 0.8 mA at 3.3 V, ss, 0 C
 xs2 vss drive vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3 vss drive vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4 vss drive vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs5 vss drive vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs6 vss drive vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends limiter

@@ -155,6 +155,21 @@ def test_search_on_a_clamp_knee_is_quick():
     assert found == pytest.approx(root, abs=3e-3)
 
 
+def test_search_on_a_sharp_knee_does_not_creep():
+    def current(v):
+        # as at ss and 0 C at -10 dBm: nearly flat, then the limiter takes tens of uA in 40 mV
+        return 8.2e-6 - 5.8e-6 * (v - 1.9) - 36e-6 * math.exp((v - 3.15) / 0.008)
+
+    points = [(1.9, current(1.9))]
+    for _ in range(11):
+        if measure.bracket(points, 0.010):
+            break
+        v = measure.secant_preset(points)
+        points.append((v, current(v)))
+    assert measure.bracket(points, 0.010) is not None
+    assert len(points) <= 10
+
+
 def test_bracketed_step_stays_inside_the_bracket():
     points = [(3.0, 20e-6), (3.4, -140e-6), (3.05, 19e-6)]
     v = measure.secant_preset(points)
