@@ -186,7 +186,7 @@ LEG = 47.155
 right = serpentine(1.0, 10.5, 22, LEG, "vss", "r1")
 right = serpentine(right + 0.6, 10.5, 22, LEG, "r1", "gate")
 right = serpentine(right + 0.6, 10.5, 22, LEG, "drive", "vstore")
-mim(right + 2.0, 10.5, 8.0, "vstore", "gate")
+mim(right + 2.0, 10.5, 10.0, "vstore", "gate")
 
 # tracks
 for net, xs in reach.items():

@@ -14,7 +14,7 @@ xr2 r1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=1050
 
 * rise feed-forward
 * lifts the gate while storage climbs, so the shunt is on before storage passes the settled clamp
-xff gate vstore sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, peak 3.19 V at ss, 0 C on a carrier return
+xff gate vstore sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF against about 60 fF on gate
 
 * trip
 xa1 drive gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 um in three fingers, pulls the shunt gate down within tens of ns
