@@ -14,9 +14,9 @@ xr1d r1c vss vss sky130_fd_pr__res_high_po w=0.35 l=575
 
 * cascoded pmos mirror
 * the cascodes hold the mirror drains still, since an open pmos at l=8 moves 6 %/V and vref followed vstore
-xp1 a1 pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a low vsg, leaves xn2 its drain voltage at low storage
+xp1 a1 pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gates keep the pg line fast at start-up
 xp1c pg pc a1 vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short cascode, light load on pc
-xp2 a2 pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp2 a2 pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2c nbias pc a2 vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode bias
@@ -28,13 +28,13 @@ xn5 pc nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 * conducts only as far as nbias allows and vref cannot overshoot at start-up
 xp7 pv pv vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, as xp6
 xn10 pv nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
-xp4a a4a pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4x mirror, 100 nA at tt
+xp4a a4a pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x mirror, 100 nA at tt
 xp4ac vref pv a4a vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp4b a4b pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp4b a4b pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp4bc vref pv a4b vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp4c a4c pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp4c a4c pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp4cc vref pv a4c vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp4d a4d pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp4d a4d pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp4dc vref pv a4d vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr2a vref r2a vss sky130_fd_pr__res_high_po w=0.35 l=200 $ ptat drop, sets vref at 0.99 V so that pgsense fits below the trim section
 xr2b r2a r2b vss sky130_fd_pr__res_high_po w=0.35 l=200
