@@ -23,8 +23,8 @@ xm4d db db vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd
 * the hysteresis is placed below vref because the pgsense tap cannot sit above
 * the fixed string. xm7 against xm4 sets the rising trip and xm6 against xm3
 * the falling trip. xm6 places the falling trip about 30 mV below vref, which is 88% of the
-* rail with storage held. on a brown-out vref sags by up to 13 mV at low storage and the latch
-* lags the ramp, which together bring the fall down to 86% to 87%
+* rail with storage held. on a brown-out vref sags by up to 17 mV at low storage and the latch
+* lags the ramp, which together bring the fall down to 85.5% to 87%
 xm7a da db vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7b da db vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7c da db vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
