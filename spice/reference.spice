@@ -46,17 +46,19 @@ xn3 vg vg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 * kick is pulled up by a zero-vgs native device and lifted by c1 on a fast ramp, so it is high
 * whenever nbias is not valid. xn7 is the only device that starts the core. it is long, and the
 * four boost sinks on nbias carry the rest, so the pull on pg fades as nbias comes up instead of
-* driving the core to several times I0
+* driving the core to several times I0. the switch xbs sits above the boost sinks so that, with
+* kick low, boost rests at vss. a floating boost node below the sinks discharged into pg on a
+* falling storage and pulled vref down by up to 8 mV at 5 mV/us
 xn4 vstore kick kick vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 to 10 nA over the corners, below I0
 xc1 kick vstore sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ lifts kick with a fast ramp
 xn6 kick nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong release, kick drops early
 xn7 pg kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up pull, long to keep it weak
 xn8 pc kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb0 pg nbias boost vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x unit, only while kick is high
-xb1 pg nbias boost vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb2 pg nbias boost vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb3 pg nbias boost vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbs boost kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb0 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x unit, only while kick is high
+xb1 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs pg kick boost vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch above the sinks
 
 * wire estimates
 cw_pg pg vss 5f
