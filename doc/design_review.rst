@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, working concrete cases
 through it at the worst corner. Each fault below was shown with a failing case. The table keeps the
 case, its severity, the fix taken into the design and the row or run that covers it. A second
-reading of the plan added the cases R1 to R3.
+reading of the plan added the cases R1 to R3. The first circuit was then read as netlists and
+waveforms, and a reading of the amended plan followed, which added the cases 11 to 19. Case R1 is
+the same fault as case 11 and is closed with it.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +101,7 @@ reading of the plan added the cases R1 to R3.
      - The amplifier's fast pull-down trips from its own input pair, skewed to fire about 75 mV
        above vref, and discharges the pass gate. A step from 1.6 to 3.3 V in 5 us still lifts
        the rail to 1.44 to 1.60 V in the block-level runs of the schematic made while designing.
-     - Open. The transistor bench that steps storage with a limit on the rail peak is not built,
-       and stands in ``signoff/pending`` as ``storage-step``.
+     - Closed with case 11.
    * - R2
      - A power-good output stuck high follows the rail through two inverters and passes
        ``function_pg`` and ``startup_pg``.
@@ -116,3 +117,78 @@ reading of the plan added the cases R1 to R3.
      - The regulator's draw, swept over storage voltage in the same bench, is added back to each
        run's net current before the source of the multiplier and limiter is fitted.
      - ``sensitivity_rail`` and ``rail_error``. Unit test in ``tests/test_chain.py``.
+   * - 11
+     - The whole chain settled at -14 dBm (storage 1.70 V, tt, 2 uA) with the carrier stepped to
+       +3 dBm. Storage rises at 1.5 V/us and the pass gate follows it, so the rail peaks at 1.80 V.
+       The PMOS second stage from ``vstore`` has its gate held by the Miller capacitor.
+     - high
+     - The second stage is an NMOS common source against a pull-up mirrored from a bias diode on
+       ``vstore``, so the current that lifts the pass gate is set by ``nbias``. A small capacitor
+       from ``vstore`` to the first stage's output and one on the gate absorb the pass device's
+       drain overlap, the amplifier follows a filtered ``vref``, and a floor on the first stage's
+       output keeps the gate from overshooting after dropout.
+     - Project rows ``storage_rise``, ``storage_rise_dropout`` and ``startup_peak`` at every corner
+       and at 0 and 2 uA, ``carrier_return`` on the whole chain.
+   * - 12
+     - Loop gain by series voltage injection at ``fb`` (about 1.2 Mohm) into the amplifier's
+       0.1 pF input. The ratio climbs back to +12 dB above 3 MHz and only the first crossing is
+       taken, so a real second crossing would pass unseen.
+     - medium
+     - Voltage and current injection at the same break, T = (Tv Ti - 1)/(Tv + Ti + 2), swept to
+       1 GHz. The worst margin over every unity crossing is judged, and no margin is printed when
+       the gain is at or above unity at the top of the sweep.
+     - ``phase_margin`` at every corner. Unit tests in ``tests/test_loop.py`` on a loop solved by
+       nodal analysis, where the voltage ratio alone is wrong.
+   * - 13
+     - ``rf`` was the first diode's n+ drain and swung 1.1 to 1.6 V below ``vss``, so at +3 dBm an
+       estimated several hundred microamps of electrons entered the substrate beside nanoamp
+       branches. No simulated row sees it.
+     - high
+     - The first stage is a clamp: a series cap_mim_m3_1 from ``rf`` and native clamp devices
+       from ``vss``. A p+ guard ring on ``vss`` surrounds the multiplier and an n-well ring on
+       ``vstore`` surrounds that. The clamp's node still swings about 0.4 V below ``vss`` at
+       +3 dBm against the aim of 0.3 V, and a clamp on ``vss`` makes the stage count even (n = 4);
+       both stand in ``signoff/pending``.
+     - ``sense`` prints ``nplus_min`` at every corner. The rings are in the layout and its LVS.
+   * - 14
+     - A MIM capacitor's bottom plate on a stage node loads that node with its substrate
+       capacitance.
+     - medium
+     - Bottom plates (metal3) on ``rf`` for the series and coupling capacitors and on ``vss`` for
+       the holding capacitor, top plates on the stage nodes.
+     - ``sensitivity_vmult`` on the extracted netlist and the ``output`` row of
+       ``signoff/multiplier.toml``.
+   * - 15
+     - The L-match was designed on the schematic's input capacitance, and extraction adds
+       capacitance at ``rf``.
+     - low
+     - The match is tuned again on the extracted multiplier at tt, and one set serves every
+       corner.
+     - ``sensitivity_vmult`` on the extracted netlist. The values are in the datasheet.
+   * - 16
+     - A carrier gap at 2 uA: storage falls at 0.15 V/us, the PMOS second stage turns off as
+       ``vstore`` falls past its held gate, and the rail sags from 1.204 to 0.987 V.
+     - high
+     - As case 11. The pull-up follows ``vstore`` because it is a mirror from a diode on it.
+     - Project row ``storage_fall`` at every corner and at 0 and 2 uA, and ``carrier_gap`` on the
+       whole chain.
+   * - 17
+     - A pull-down on the pass gate alone fights an output PMOS that the Miller capacitor holds on,
+       tens of microamps for 15 to 20 us, more than the multiplier gives.
+     - high
+     - As case 11. No pull-down is needed to hold the rail on a storage step.
+     - The storage rows, ``quiescent`` and ``phase_margin``.
+   * - 18
+     - The limiter's shunt gate (about 0.2 pF on 12 Mohm) lags a storage rise of 1 to 1.5 V/us,
+       and with the clamp stage the rise is several volts per microsecond.
+     - medium
+     - The stack drives a small trip device, which pulls the gate of a pfet shunt down against
+       6 Mohm, and a 0.2 pF MIM from ``vstore`` lifts the stack's node while storage rises.
+     - Project row ``rise_peak`` of ``signoff/limiter.toml`` at every corner, and
+       ``carrier_storage`` on the whole chain.
+   * - 19
+     - Transient rows written as "in band throughout" fail every design whose rail starts low.
+     - medium
+     - The step rows judge the rail's peak and print the time back within 2%. Only the fall and
+       the gap judge a minimum.
+     - The rows' definitions in ``signoff/carvest.toml``.
