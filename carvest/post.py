@@ -92,7 +92,37 @@ def loop(data):
     return figures
 
 
-BENCHES = {"quiescent": quiescent, "startup": startup, "reframp": reframp, "loop": loop}
+STORAGE_CASES = {"rise": "rise", "dropout": "drop", "fall": "fall", "startup": "start"}
+
+
+def storage(data, edge=100e-6, tail=5e-6):
+    t = np.asarray(data["time"], dtype=float)
+    if t[-1] < edge + 2 * tail:
+        raise measure.MeasureError("the run ends too soon after the storage edge")
+    figures = {}
+    for case, node in STORAGE_CASES.items():
+        rail = data[f"v({node}rail)"]
+        pg = data[f"v({node}pg)"]
+        measure._trace(t, pg)
+        start = 0.0 if case == "startup" else edge
+        after = t >= start
+        figures[f"{case}_peak_v"] = float(np.max(rail[after]))
+        figures[f"{case}_min_v"] = float(np.min(rail[after]))
+        final = measure.window_mean(t, rail, t[-1] - tail, t[-1])
+        figures[f"{case}_final_v"] = final
+        if abs(final - NOMINAL) <= 0.07 * NOMINAL:
+            settled = measure.settle_time(t, rail, final, 0.02 * final, after=start)
+            if settled is not None:
+                figures[f"{case}_settle_us"] = (settled - start) * 1e6
+        # power-good is judged from its first rise, so the start-up low does not count
+        rise = measure.crossing(t, pg, 0.5 * final, "rise")
+        if rise is not None:
+            figures[f"{case}_pg_min_v"] = float(np.min(pg[t >= rise]))
+    return figures
+
+
+BENCHES = {"quiescent": quiescent, "startup": startup, "reframp": reframp, "loop": loop,
+           "storage": storage}
 
 
 def main(argv):

@@ -12,33 +12,28 @@ xma d1 m vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4
 xmb m m vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output stage
-xo0 out d1 vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4x load device, no systematic offset
-xo1 out d1 vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xo2 out d1 vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xo3 out d1 vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs0 out nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x unit, 100 nA
-xs1 out nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2 out nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3 out nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo out d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x unit density, d1 well above tail
 
+* gate pull-up
+xl0 out pb vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4x bias diode, 100 nA
+xl1 out pb vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2 out pb vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3 out pb vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb pb pb vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlk pb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
+
+* d1 floor
+xl4 vc pb vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 nA
+xr2 vc vc r vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode, r near nbias
+xcl vstore vc d1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xff d1 vstore sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * miller compensation
 * rz is well above 1/gm of the output stage, so its zero sits in the left half plane near
 * the no-load rail pole and buys back the phase that pole takes at the crossing
 xcc d1 cz sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, crossing near 100 kHz
 xrz cz out vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 Mohm
-
-* slew aid
-* a skewed second pair on its own tail sinks from d1 while fb sits well below vref, so the
-* gate slews at the sum of both tails over cc. it fades over the last 100 mV before balance
-* and carries nothing while vref is still low, which a copy of the starved main pair could not do.
-* xgc returns the small share xga keeps at balance to the m side, so the loop has no offset
-xga d1 inp sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgc m inn sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xga, cancels its share at balance
-xgb vstore inn sa vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, about 75 mV of skew
-xds0 sa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x unit, 100 nA
-xds1 sa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds2 sa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xds3 sa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fast pull-down
 * the mirrored pair is skewed the other way, so dump rises only once fb is about 75 mV above vref.
@@ -59,14 +54,15 @@ xdn out dump vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xh1 vstore hold hold vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ zero-vgs pull-up, nA
 xh2 hold nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 xch hold vstore sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ lifts hold with a fast ramp, small so hold falls soon after nbias
-xh4 vstore hold d1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native follower, d1 near vstore
 xh3 out hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 cw_d1 d1 vss 3f
 cw_m m vss 3f
 cw_tail tail vss 2f
-cw_sa sa vss 2f
+cw_pb pb vss 2f
+cw_vc vc vss 2f
+cw_r r vss 2f
 cw_hold hold vss 2f
 cw_dump dump vss 2f
 cw_sd sd vss 2f
