@@ -114,10 +114,10 @@ def storage(data, edge=100e-6, tail=5e-6):
             settled = measure.settle_time(t, rail, final, 0.02 * final, after=start)
             if settled is not None:
                 figures[f"{case}_settle_us"] = (settled - start) * 1e6
-        # power-good is judged from its first rise, so the start-up low does not count
+        # power-good counts from its first rise, and from the edge on, so a start-up low is no dip
         rise = measure.crossing(t, pg, 0.5 * final, "rise")
         if rise is not None:
-            figures[f"{case}_pg_min_v"] = float(np.min(pg[t >= rise]))
+            figures[f"{case}_pg_min_v"] = float(np.min(pg[t >= max(rise, start)]))
     return figures
 
 

@@ -1,8 +1,12 @@
 * amplifier
 .subckt amplifier vstore vss inp inn out nbias
 
+* reference filter
+xrf inp vf vss sky130_fd_pr__res_high_po w=0.35 l=3000 $ about 3 Mohm
+xcf vf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, 3 us
+
 * input pair
-xia d1 inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, low offset
+xia d1 vf tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, low offset
 xib m inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt0 tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x unit, 50 nA tail
 xt1 tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,7 +42,7 @@ xrz cz out vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 Mohm
 * fast pull-down
 * the mirrored pair is skewed the other way, so dump rises only once fb is about 75 mV above vref.
 * it no longer taps m, whose extra current from xgc would hold xdn half on at ff and 3.3 V
-xea vstore inp sd vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xea vstore vf sd vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xeb dv inn sd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xes0 sd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x unit
 xes1 sd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

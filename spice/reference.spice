@@ -29,24 +29,18 @@ xn5 pc nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 xp7 pv pv vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, as xp6
 xn10 pv nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink
 xp4a a4a pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x mirror, 100 nA at tt
-xp4ac vraw pv a4a vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp4ac vref pv a4a vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp4b a4b pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp4bc vraw pv a4b vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp4bc vref pv a4b vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp4c a4c pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp4cc vraw pv a4c vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp4cc vref pv a4c vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp4d a4d pg vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp4dc vraw pv a4d vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr2a vraw r2a vss sky130_fd_pr__res_high_po w=0.35 l=200 $ ptat drop, sets vref at 0.99 V so that pgsense fits below the trim section
+xp4dc vref pv a4d vstore sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2a vref r2a vss sky130_fd_pr__res_high_po w=0.35 l=200 $ ptat drop, sets vref at 0.99 V so that pgsense fits below the trim section
 xr2b r2a r2b vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr2c r2b r2c vss sky130_fd_pr__res_high_po w=0.35 l=200
 xr2d r2c vg vss sky130_fd_pr__res_high_po w=0.35 l=200
 xn3 vg vg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* output filter
-* a fast storage edge lifts nbias through the drain overlaps of its sinks, and the core carries
-* up to twice its current for a few microseconds, so vref is filtered before it leaves
-xrf vraw vref vss sky130_fd_pr__res_high_po w=0.35 l=3000 $ about 3 Mohm
-xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, 3 us
 
 * start-up
 * kick is pulled up by a zero-vgs native device and lifted by c1 on a fast ramp, so it is high
@@ -68,7 +62,7 @@ xbs boost kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2
 cw_pg pg vss 5f
 cw_pc pc vss 5f
 cw_nbias nbias vss 5f
-cw_vraw vraw vss 3f
+cw_vref vref vss 3f
 cw_kick kick vss 2f
 cw_pv pv vss 3f
 cw_boost boost vss 2f
