@@ -101,9 +101,8 @@ def storage(data, edge=100e-6, tail=5e-6):
         raise measure.MeasureError("the run ends too soon after the storage edge")
     figures = {}
     for case, node in STORAGE_CASES.items():
-        rail = data[f"v({node}rail)"]
-        pg = data[f"v({node}pg)"]
-        measure._trace(t, pg)
+        _, rail = measure._trace(t, data[f"v({node}rail)"])
+        _, pg = measure._trace(t, data[f"v({node}pg)"])
         start = 0.0 if case == "startup" else edge
         after = t >= start
         figures[f"{case}_peak_v"] = float(np.max(rail[after]))

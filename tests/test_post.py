@@ -1,7 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from carvest import measure, post
+from carvest.ngspice import SimulationError, read_table
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def _startup_trace(pg_follows_rail=False, fall_at=0.87):
@@ -98,3 +103,94 @@ def test_startup_garbled_trace_fails():
     trace["v(vrail)"][100] = np.nan
     with pytest.raises(measure.MeasureError):
         post.startup(trace)
+
+
+def _storage_trace(bumps=(), final=1.2):
+    """Every case settled at `final`, with (case, time, height) bumps added on the rail."""
+    t = np.linspace(0, 200e-6, 20001)
+    data = {"time": t}
+    for node in post.STORAGE_CASES.values():
+        rail = np.full_like(t, final)
+        rail[t < 20e-6] = final * t[t < 20e-6] / 20e-6
+        data[f"v({node}rail)"] = rail
+    for case, when, height in bumps:
+        node = post.STORAGE_CASES[case]
+        # a 2 us triangle
+        data[f"v({node}rail)"] = data[f"v({node}rail)"] + height * np.clip(1 - abs(t - when) / 1e-6, 0, None)
+    # power-good is high from 25 us and swings to the rail
+    for node in post.STORAGE_CASES.values():
+        data[f"v({node}pg)"] = np.where(t > 25e-6, data[f"v({node}rail)"], 0.0)
+    return data
+
+
+def test_storage_peak_and_settling_after_the_edge():
+    figures = post.storage(_storage_trace([("rise", 101e-6, 0.06)]))
+    assert figures["rise_peak_v"] == pytest.approx(1.26, abs=1e-4)
+    assert figures["rise_min_v"] == pytest.approx(1.2, abs=1e-6)
+    # the bump leaves the 2% band (24 mV) 0.6 us before its top and re-enters 0.6 us after it
+    assert figures["rise_settle_us"] == pytest.approx(1.6, abs=0.02)
+    assert figures["rise_pg_min_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_storage_fall_minimum_and_power_good_dip():
+    figures = post.storage(_storage_trace([("fall", 105e-6, -0.1)]))
+    assert figures["fall_min_v"] == pytest.approx(1.1, abs=1e-4)
+    assert figures["fall_peak_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["fall_pg_min_v"] == pytest.approx(1.1, abs=1e-4)
+
+
+def test_storage_bump_before_the_edge_does_not_count():
+    figures = post.storage(_storage_trace([("rise", 60e-6, 0.3), ("dropout", 60e-6, -0.3)]))
+    assert figures["rise_peak_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["dropout_min_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["dropout_pg_min_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_storage_start_up_is_judged_over_the_whole_run():
+    figures = post.storage(_storage_trace([("startup", 30e-6, 0.05)]))
+    assert figures["startup_peak_v"] == pytest.approx(1.25, abs=1e-4)
+    assert figures["startup_min_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, 0.09), (0.09, 0.04)])
+def test_storage_takes_the_larger_of_two_peaks_in_either_order(first, second):
+    figures = post.storage(_storage_trace([("rise", 102e-6, first), ("rise", 140e-6, second)]))
+    assert figures["rise_peak_v"] == pytest.approx(1.29, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(-0.03, -0.08), (-0.08, -0.03)])
+def test_storage_takes_the_deeper_of_two_dips_in_either_order(first, second):
+    figures = post.storage(_storage_trace([("fall", 102e-6, first), ("fall", 140e-6, second)]))
+    assert figures["fall_min_v"] == pytest.approx(1.12, abs=1e-4)
+
+
+def test_storage_rail_off_nominal_gives_no_settling_time():
+    figures = post.storage(_storage_trace(final=0.9))
+    assert "rise_settle_us" not in figures
+    assert figures["rise_peak_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_storage_missing_case_fails():
+    data = _storage_trace()
+    del data["v(droprail)"]
+    with pytest.raises(KeyError):
+        post.storage(data)
+
+
+def test_storage_garbled_trace_fails():
+    data = _storage_trace()
+    data["v(fallrail)"][15000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        post.storage(data)
+
+
+def test_storage_run_ending_at_the_edge_fails():
+    data = _storage_trace()
+    keep = data["time"] <= 100e-6
+    with pytest.raises(measure.MeasureError):
+        post.storage({name: values[keep] for name, values in data.items()})
+
+
+def test_storage_table_with_a_short_row_fails():
+    with pytest.raises(SimulationError):
+        post.storage(read_table(CASES / "storage_short_row.txt"))
