@@ -28,12 +28,13 @@ xlk pb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 
 * d1 floor
 xl4 vc pb vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 nA
-xl5 vc pb vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr2 vc vc r vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode, r near nbias
 xcl vstore vc d1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xff d1 vstore sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcg out vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
 * miller compensation
 * rz is well above 1/gm of the output stage, so its zero sits in the left half plane near
 * the no-load rail pole and buys back the phase that pole takes at the crossing
