@@ -113,8 +113,9 @@ def storage(data, edge=100e-6, tail=5e-6):
             settled = measure.settle_time(t, rail, final, 0.02 * final, after=start)
             if settled is not None:
                 figures[f"{case}_settle_us"] = (settled - start) * 1e6
-        # power-good counts from its first rise, and from the edge on, so a start-up low is no dip
-        rise = measure.crossing(t, pg, 0.5 * final, "rise")
+        # power-good counts once it has first reached 90% of the rail, and from the edge on,
+        # so neither its own rising edge nor a start-up before the edge reads as a dip
+        rise = measure.crossing(t, pg, 0.9 * final, "rise")
         if rise is not None:
             figures[f"{case}_pg_min_v"] = float(np.min(pg[t >= max(rise, start)]))
     return figures

@@ -194,3 +194,21 @@ def test_storage_run_ending_at_the_edge_fails():
 def test_storage_table_with_a_short_row_fails():
     with pytest.raises(SimulationError):
         post.storage(read_table(CASES / "storage_short_row.txt"))
+
+
+def test_storage_power_good_rising_edge_is_no_dip():
+    data = _storage_trace()
+    t = data["time"]
+    # a 10 us rising edge at start-up, then a dip to 1.0 V after the start-up edge
+    data["v(startpg)"] = np.clip((t - 25e-6) / 10e-6, 0, 1) * 1.2
+    data["v(startpg)"][(t > 150e-6) & (t < 151e-6)] = 1.0
+    figures = post.storage(data)
+    assert figures["startup_pg_min_v"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_storage_power_good_that_never_rises_gives_no_level():
+    data = _storage_trace()
+    data["v(fallpg)"] = np.zeros_like(data["time"])
+    figures = post.storage(data)
+    assert "fall_pg_min_v" not in figures
+    assert figures["fall_min_v"] == pytest.approx(1.2, abs=1e-6)
