@@ -2,7 +2,7 @@
 .subckt amplifier vstore vss inp inn out nbias
 
 * reference filter
-* a fast storage edge lifts the reference's nbias through the drain overlaps of its sinks, and
+* a fast storage edge lifts the reference's nbias by about 35 mV and its currents with it, and
 * vref jumps by about 150 mV at tt for a few microseconds. the amplifier follows a filtered copy, and
 * the comparator keeps the raw vref so that power-good still waits for the rail at start-up
 xrf inp vf vss sky130_fd_pr__res_high_po w=0.35 l=3000 $ about 3 Mohm
