@@ -87,8 +87,12 @@ def _tail_mean(tag, node):
             f'echo "{tag} = $&{tag}"')
 
 
-def _plausible_rail(value, vstore=3.5, fb=None):
-    if not 0.2 < value < vstore + 0.2:
+def plausible_rail(value, vstore=3.5, fb=None):
+    """The settled rail, or raise where it can only be a false operating point.
+
+    Only a rail above storage, or fb outside 0 V to storage, is false. A rail near 0 V from
+    a storage too low for the regulator to start is a figure, and its row fails on it."""
+    if not -0.1 < value < vstore + 0.2:
         raise ngspice.SimulationError(f"regulator settles to a rail of {value} V")
     if fb is not None and not -0.1 < fb < vstore + 0.1:
         raise ngspice.SimulationError(f"regulator settles to a rail of {value} V with fb at {fb} V")
@@ -129,7 +133,7 @@ def trim_search(env, folder):
         deck = regulator_deck(env, "\n".join(control), code=0, iload=TRIM_LOAD,
                               supply=_ramp(env["vdd"], ramp), temp=27)
         text = ngspice.run(deck, folder, "trim")
-        return [_plausible_rail(ngspice.printed(text, f"code{c + 8}_vrail"), env["vdd"],
+        return [plausible_rail(ngspice.printed(text, f"code{c + 8}_vrail"), env["vdd"],
                                 ngspice.printed(text, f"code{c + 8}_fb")) for c in TRIM_CODES]
 
     return TRIM_CODES, _retried(once)
@@ -158,7 +162,7 @@ def regulator_point(env, folder, name, code, iload, vsource, rsource=1.0, temp=N
         point = {tag: ngspice.printed(text, f"dc_{tag}") for tag, _ in NODES}
         # current into the regulator and its load, positive from storage
         point["draw"] = -ngspice.printed(text, "dc_draw")
-        _plausible_rail(point["rail"], point["vstore"], point["fb"])
+        plausible_rail(point["rail"], point["vstore"], point["fb"])
         if state:
             point["state"] = ngspice.last_point(Path(folder) / f"{name}.raw")
         return point
@@ -222,18 +226,33 @@ def gate_nets_01v8(netlist_text, top="carvest", path="xchip", ground="vss"):
     return sorted(found)
 
 
-def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", hold=False):
+def peak_volts(pin_dbm, source=50.0):
+    """Open-circuit peak voltage of a matched source that makes pin_dbm available."""
+    return math.sqrt(8 * source * 10 ** (pin_dbm / 10) * 1e-3)
+
+
+def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", hold=False,
+            envelope=None, stop=None):
     """The whole chain from a 50 ohm source through the L-match, storage preset by .ic.
 
     With hold set, the storage is a 2 nF MIM that keeps the preset within a few mV over the
     run, so that the mean current is the net current at that storage voltage. The limiter's
-    gate settles over microseconds, and on 20 pF the storage would move under it."""
+    gate settles over microseconds, and on 20 pF the storage would move under it.
+
+    An envelope, (time, dBm) pairs with None for no carrier, keys the source instead of the
+    steady carrier at pin_dbm; stop sets the run's length (400 cycles by default)."""
     store = ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
              else _mim("cstore", "storage", "0", STORAGE_UNITS))
     match = lmatch.BOARD
-    amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
+    amplitude = peak_volts(pin_dbm)
     period = 1 / CARRIER
     step = period / 40
+    stop = CYCLES * period if stop is None else stop
+    source = f"vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})"
+    if envelope is not None:
+        corners = " ".join(f"{t:.6g} {0.0 if p is None else peak_volts(p):.6g}" for t, p in envelope)
+        source = (f"venvelope envelope 0 pwl({corners})\n"
+                  f"bsrc source 0 v=v(envelope)*sin({2 * math.pi * CARRIER:.9g}*time)")
     saved = " ".join(["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates])
     # stage k of n sits near k/n of storage in steady state
     count = max(stages, default=0) + 1
@@ -242,7 +261,7 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
 {ngspice.header_at(env['header'])}
 {_includes(env)}
 .include {ROOT / 'spice' / 'carvest.spice'}
-vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})
+{source}
 rsrc source antenna 50
 lmatch antenna coil {match['l']:.6g}
 rcoil coil rf {match['r']:.6g}
@@ -258,7 +277,7 @@ rload vrail 0 {load_resistance(iload):.6g}
 .control
 set num_threads=1
 save {saved}
-tran {step:.6g} {CYCLES * period:.6g} 0 {step:.6g}
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
 set wr_vecnames
 set wr_singlescale
 wrdata {table} {saved}
@@ -304,15 +323,19 @@ def stage_nodes(netlist_text, cell="multiplier"):
     return sorted(found)
 
 
+def chain_nets(env):
+    """The 01v8 gate nets and the multiplier's stage nodes of the whole chain."""
+    text = "\n".join([Path(env["netlist"]).read_text(),
+                      (ROOT / "spice" / "regulator.spice").read_text(),
+                      (ROOT / "spice" / "carvest.spice").read_text()])
+    return gate_nets_01v8(text), stage_nodes(text)
+
+
 def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12):
     """Settled multiplier output by secant and bisection steps on the storage preset.
 
     Returns the runs made and the settled point; the last run starts at that point."""
-    text = "\n".join([Path(env["netlist"]).read_text(),
-                      (ROOT / "spice" / "regulator.spice").read_text(),
-                      (ROOT / "spice" / "carvest.spice").read_text()])
-    gates = gate_nets_01v8(text)
-    stages = stage_nodes(text)
+    gates, stages = chain_nets(env)
 
     def run(name, preset, hold=True):
         return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold)
@@ -359,3 +382,100 @@ def fitted_source(made, vmult, span=0.080):
 def first_preset(pin_dbm):
     """Starting storage voltage of the search, near the clamp at high input power."""
     return 2.9 if pin_dbm >= 0 else 1.9
+
+
+CLAMP_CYCLES = 1200
+CLAMP_DRIFT = 0.005
+CLAMP_RUNS = 4
+
+
+def clamp_deck(env, multiplier, pin_dbm, preset, stages, table, cycles=CLAMP_CYCLES):
+    """The limiter on storage, fed by the multiplier's schematic through the L-match.
+
+    Storage is 20 pF of MIM and nothing else, so the limiter carries the whole output."""
+    match = lmatch.BOARD
+    amplitude = math.sqrt(8 * 50 * 10 ** (pin_dbm / 10) * 1e-3)
+    period = 1 / CARRIER
+    step = period / 40
+    count = max(stages, default=0) + 1
+    stage_presets = " ".join(f"v(xmult.n{k})={preset * k / count:.5f}" for k in stages)
+    return f"""* carvest limiter clamp at {pin_dbm} dBm
+{ngspice.header_at(env['header'])}
+.include {multiplier}
+.include {env['netlist']}
+vsrc source 0 dc 0 sin(0 {amplitude:.6g} {CARRIER:g})
+rsrc source antenna 50
+lmatch antenna coil {match['l']:.6g}
+rcoil coil rf {match['r']:.6g}
+cmatch rf 0 {match['c']:.6g}
+xmult rf vstore 0 multiplier
+xlim vstore 0 limiter
+{_mim('cstore', 'vstore', '0', STORAGE_UNITS)}
+.ic v(vstore)={preset:.5f} {stage_presets}
+.control
+set num_threads=1
+save v(vstore)
+tran {step:.6g} {cycles * period:.6g} 0 {step:.6g}
+set wr_vecnames
+set wr_singlescale
+wrdata {table} v(vstore)
+.endc
+.end
+"""
+
+
+def window_drift(t, y, period=1 / CARRIER, cycles=MEAN_CYCLES):
+    """Mean of the last window of whole cycles, and its change from the window before."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 2 or not np.all(np.isfinite(t)):
+        raise measure.MeasureError("a settling record needs finite times")
+    end = t[-1]
+    span = cycles * period
+    if end - 2 * span < t[0] - 1e-15:
+        raise measure.MeasureError("record shorter than two windows")
+    last = measure.window_mean(t, y, end - span, end)
+    before = measure.window_mean(t, y, end - 2 * span, end - span)
+    return last, last - before
+
+
+def clamp(env, folder, pin_dbm, first=2.9, runs=CLAMP_RUNS):
+    """Settled storage at the clamp.
+
+    The first run only finds the clamp from a rough preset. Each later run starts at the
+    mean of the one before and is accepted once its last two windows agree."""
+    multiplier = ROOT / "spice" / "multiplier.spice"
+    stages = stage_nodes(multiplier.read_text())
+    preset = first
+    drifts = []
+    for k in range(runs):
+        table = f"clamp{k}.txt"
+        ngspice.run(clamp_deck(env, multiplier, pin_dbm, preset, stages, table), folder, f"clamp{k}")
+        data = ngspice.read_table(Path(folder) / table)
+        preset, drift = window_drift(data["time"], data["v(vstore)"])
+        drifts.append(drift)
+        if k > 0 and abs(drift) < CLAMP_DRIFT:
+            return preset, drift, k + 1
+    raise ngspice.SimulationError("storage still moves at the clamp after "
+                                  f"{runs} runs: " + ", ".join(f"{d * 1e3:+.1f} mV" for d in drifts))
+
+
+RISE_FROM = 2.5  # storage at -10 dBm under the regulator's load
+RISE_CYCLES = 1800
+
+
+def rise_peak(t, y, period=1 / CARRIER):
+    """Highest storage voltage of a carrier step, once the run ends settled."""
+    _, drift = window_drift(t, y, period)
+    if abs(drift) >= CLAMP_DRIFT:
+        raise measure.MeasureError(f"storage still moves by {drift * 1e3:.1f} mV at the end of the step")
+    return float(np.max(y))
+
+
+def rise(env, folder, pin_dbm, start=RISE_FROM):
+    """Storage peak when the carrier steps up with storage settled at a lower input power."""
+    multiplier = ROOT / "spice" / "multiplier.spice"
+    stages = stage_nodes(multiplier.read_text())
+    deck = clamp_deck(env, multiplier, pin_dbm, start, stages, "rise.txt", cycles=RISE_CYCLES)
+    ngspice.run(deck, folder, "rise")
+    data = ngspice.read_table(Path(folder) / "rise.txt")
+    return rise_peak(data["time"], data["v(vstore)"]), window_drift(data["time"], data["v(vstore)"])[0]
