@@ -25,9 +25,13 @@ def storage_deck(env, code, iload):
             if value:
                 body = body.replace(low, f"r{case}trim{bit} {case}trim{bit} {case}rail 10k")
 
-    for name in ("spice/regulator.spice", "benches/loads.spice"):
-        body = body.replace(f".include {name}", f".include {ngspice.ROOT / name}")
-    body = body.replace(".param vdd=2.0 iload=0", f".param vdd={env['vdd']:g} iload={iload:g}")
+    swaps = [(f".include {name}", f".include {ngspice.ROOT / name}")
+             for name in ("spice/regulator.spice", "benches/loads.spice")]
+    swaps.append((".param vdd=2.0 iload=0", f".param vdd={env['vdd']:g} iload={iload:g}"))
+    for old, new in swaps:
+        if old not in body:
+            raise ngspice.SimulationError(f"{DECK.name} has no line '{old}'")
+        body = body.replace(old, new)
     return f"""{lines[0]}
 {ngspice.header_at(env['header'])}
 .include {env['netlist']}
@@ -38,7 +42,7 @@ def storage_deck(env, code, iload):
 def main():
     env = ngspice.environment()
     folder = Path(env["folder"])
-    iload = float(os.environ.get("SIGNOFF_ILOAD", "0"))
+    iload = float(os.environ["SIGNOFF_ILOAD"])
 
     codes, rails = chain.trim_search(env, folder)
     code = measure.pick_trim(codes, rails)
