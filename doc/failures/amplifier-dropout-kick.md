@@ -14,4 +14,4 @@ With storage settled at 1.3 V the rail is in dropout at ff_hot (1.12 V), the pul
 | the same with the pull-up doubled | 1.33 V | the larger pull-up kicks harder |
 | 0.25 pF from the gate to `vss` | 1.272 V | phase margin 54.5 degrees, start-up 41.6 us |
 
-The design keeps the 25 nA floor and 0.25 pF from the gate to `vss`. With the longer first-stage mirror the ff_hot trim code is 2 and the peak is 1.259 V, the highest of the dropout case over the corners (storage bench, commit 817871c, schematic).
+The design keeps the 25 nA floor and 0.25 pF from the gate to `vss`. With the longer first-stage mirror the ff_hot trim code is 2 and the peak is 1.259 V, the highest of the dropout case over the corners (storage bench, commit 026db31, schematic).

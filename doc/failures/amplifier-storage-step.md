@@ -12,7 +12,7 @@ The second stage is now an NMOS common source (`xo`) against a pull-up of four P
 | floor on `d1` (`xcl` against the diodes `xr2` and `xr1`) | in dropout `d1` would otherwise fall to the tail and the gate would overshoot by that swing on recovery |
 | first-stage mirror at l = 6 | `d1` no longer follows `vstore`, so the mirror's output device saw the whole supply swing and the rail moved 15 mV from 1.6 to 3.3 V at tt. It now moves 3.5 mV |
 
-The storage bench runs each case at the corner's trim code (tt 0, ss_cold -2, ff_hot 2) at commit 817871c, schematic.
+The storage bench runs each case at the corner's trim code (tt 0, ss_cold -2, ff_hot 2) at commit 026db31, schematic.
 
 | Row | Limit | tt 0 / 2 uA | ss_cold 0 / 2 uA | ff_hot 0 / 2 uA |
 |---|---|---|---|---|
@@ -22,3 +22,5 @@ The storage bench runs each case at the corner's trim code (tt 0, ss_cold -2, ff
 | Rail peak, 0 to 3.3 V in 1 us | at most 1.284 V | 1.195 / 1.195 | 1.217 / 1.217 | 1.165 / 1.165 |
 
 The current-source pull-up needs about 4 UT across it to stay saturated. At ss_cold with storage at 1.6 V and 2 uA the untrimmed rail (1.245 V) leaves only about 30 mV, so the loop's dc gain there falls to 19 dB against 45 dB with the old output stage. The rail still regulates, and the trimmed rail leaves more room. Start-up to 2% on the 0 to 1.8 V ramp now takes 30.6 to 40.9 us (17.2 to 23.2 us before), since the gate slews at the tail current over the Miller capacitor and the amplifier follows the filtered `vref`.
+
+The loop bench by double injection gives a phase margin of 53.9 degrees at ff_hot with no load, the lowest over the corners and loads (56.2 at tt, 58.9 at ss_cold), and the quiescent current at tt is 0.83 to 0.87 uA from 1.6 to 3.3 V.
