@@ -12,7 +12,7 @@ def synthetic(n, vd, amplitudes):
 
 # known law
 
-@pytest.mark.parametrize("n, vd", [(3, 0.21), (5, 0.34), (7, 0.12), (9, 0.47)])
+@pytest.mark.parametrize("n, vd", [(2, 0.18), (3, 0.21), (4, 0.34), (7, 0.12), (8, 0.47)])
 def test_recovers_vd(n, vd):
     amplitudes = [0.5, 0.7, 0.9, 1.1]
     found, residual = law.fit_vd(amplitudes, synthetic(n, vd, amplitudes), n)
@@ -99,7 +99,7 @@ def test_garbled_points_raise(amplitudes, outputs):
         law.fit_vd(amplitudes, outputs, 5)
 
 
-@pytest.mark.parametrize("n", [0, 4, -3, 2.0, True, "5"])
+@pytest.mark.parametrize("n", [0, -3, 2.0, True, "5"])
 def test_bad_stage_count_raises(n):
     with pytest.raises(ValueError):
         law.fit_vd([0.5, 0.7, 0.9], [1.0, 2.0, 3.0], n)
@@ -149,3 +149,13 @@ def test_match_presents_the_source_resistance():
     assert match["r"] == pytest.approx(omega * match["l"] / 30, rel=1e-9)
     with pytest.raises(ValueError):
         lmatch.design(40.0, 0.0)
+
+
+def test_antenna_drives_the_available_power():
+    from carvest import lmatch
+    # +3 dBm (1.995 mW) available from 50 ohm is an open-circuit amplitude of 0.8934 V
+    text = lmatch.antenna(3.0, {"l": 100e-9, "r": 18.85, "c": 250e-15})
+    assert "sin(0 0.893367 9e+08)" in text
+    assert "lmatch antenna coil 1e-07" in text
+    assert "cmatch rf 0 2.5e-13" in text
+    assert f"coil {lmatch.BOARD['l']:.6g}" in lmatch.antenna(-10.0)
