@@ -25,7 +25,8 @@ def main():
     code = measure.pick_trim(codes, rails)
     print(f"code = {code}")
 
-    _, settled = chain.settle(env, folder, SETTLED_DBM, iload, code, first=chain.first_preset(SETTLED_DBM))
+    first = chain.first_preset(SETTLED_DBM, env["process"])
+    _, settled = chain.settle(env, folder, SETTLED_DBM, iload, code, first=first)
     preset = settled["vmult"]
     print(f"vmult = {preset:.5f}")
 

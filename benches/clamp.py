@@ -12,7 +12,8 @@ from carvest import chain, ngspice  # noqa: E402
 def main():
     env = ngspice.environment()
     pin_dbm = float(os.environ["SIGNOFF_PIN_DBM"])
-    vstore, drift, runs = chain.clamp(env, env["folder"], pin_dbm, first=chain.first_preset(pin_dbm))
+    vstore, drift, runs = chain.clamp(env, env["folder"], pin_dbm,
+                                      first=chain.first_preset(pin_dbm, env["process"]))
     print(f"vstore = {vstore:.5f}")
     print(f"drift_mv = {drift * 1e3:.3f}")
     print(f"clamp_runs = {runs}")

@@ -15,7 +15,7 @@ def main():
     rload = float(os.environ["SIGNOFF_RLOAD"])
 
     made, settled = chain.settle_alone(env, env["folder"], pin_dbm, rload,
-                                       first=chain.first_preset(pin_dbm))
+                                       first=chain.first_preset(pin_dbm, env["process"]))
     print(f"vmult = {settled['vmult']:.5f}")
     print(f"rf_runs = {len(made) + 1}")
     print(f"rout_kohm = {settled['rout'] / 1e3:.4g}")

@@ -24,7 +24,8 @@ def main():
     for pin_dbm, iload in POINTS:
         tag = f"p{pin_dbm:+d}_i{iload * 1e6:g}".replace("+", "p").replace("-", "m")
         sub = Path(folder) / tag
-        made, settled = chain.settle(env, sub, pin_dbm, iload, code, first=chain.first_preset(pin_dbm))
+        made, settled = chain.settle(env, sub, pin_dbm, iload, code,
+                                     first=chain.first_preset(pin_dbm, env["process"]))
         source, resistance = chain.fitted_source(made, settled["vmult"])
         point = chain.regulator_point(env, sub, "rail", code, iload, source, resistance)
         found[(pin_dbm, iload)] = point["rail"]

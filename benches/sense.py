@@ -19,7 +19,8 @@ def main():
     code = measure.pick_trim(codes, rails)
     print(f"code = {code}")
 
-    made, settled = chain.settle(env, folder, pin_dbm, iload, code, first=chain.first_preset(pin_dbm))
+    made, settled = chain.settle(env, folder, pin_dbm, iload, code,
+                                 first=chain.first_preset(pin_dbm, env["process"]))
     print(f"vmult = {settled['vmult']:.5f}")
     print(f"rf_runs = {len(made) + 1}")
     print(f"rout_kohm = {settled['rout'] / 1e3:.4g}")

@@ -439,16 +439,20 @@ def fitted_source(made, vmult, span=0.080):
     return voc, resistance
 
 
-def first_preset(pin_dbm):
-    """Starting storage voltage of the search, near the middle of the corners' settled outputs.
+# settled storage by process corner and input power, from the sense, rail and carrier benches
+# on the extracted multiplier and limiter; the search only needs to start near its answer
+SETTLED = {
+    "ss": {-14: 1.60, -10: 3.05, 3: 3.08},
+    "tt": {-14: 1.43, -10: 2.79, 3: 2.83},
+    "ff": {-14: 1.20, -10: 2.10, 3: 2.51},
+}
 
-    The clamp holds storage near 2.5 to 3.1 V from -7 dBm up, and the chain gives about 2.3 to
-    3.1 V at -10 dBm and 1.4 to 1.6 V at -14 dBm (sense and rail, schematic and extracted)."""
-    if pin_dbm >= -8:
-        return 2.8
-    if pin_dbm >= -12:
-        return 2.6
-    return 1.5
+
+def first_preset(pin_dbm, process="tt"):
+    """Starting storage voltage of the search, interpolated in dBm between settled outputs."""
+    table = SETTLED.get(process, SETTLED["tt"])
+    powers = sorted(table)
+    return float(np.interp(pin_dbm, powers, [table[p] for p in powers]))
 
 
 CLAMP_CYCLES = 1200

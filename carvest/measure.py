@@ -126,8 +126,12 @@ def secant_preset(points, step=0.1, lowest=0.3, highest=5.0):
     else:
         v0, i0 = points[-2]
         guess = v - i * (v - v0) / (i - i0)
-        # a secant step may overshoot on a bent curve; keep it within four steps
+        # a secant step may overshoot on a bent curve; keep it within four steps, and on the
+        # steep side of a clamp knee it creeps, so it is never shorter than one step
         guess = min(max(guess, v - 4 * step), v + 4 * step)
+        toward = 1.0 if i > 0 else -1.0
+        if toward * (guess - v) < step:
+            guess = v + toward * step
     return float(min(max(guess, lowest), highest))
 
 

@@ -22,6 +22,7 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "folder": os.environ["SIGNOFF_DIR"],
             "corner": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
             "temp": float(os.environ["SIGNOFF_TEMP"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
         }

@@ -182,3 +182,11 @@ def test_multiplier_deck_presets_and_load(tmp_path):
     assert "sin(0 0.2 9e+08)" in deck
     assert "w=1000 l=1000" in deck
     assert "w=1000 l=1000" not in chain.multiplier_deck(env, -10.0, 400e3, 2.0, [1], "t.txt", hold=False)
+
+
+def test_first_preset_follows_the_process_corner_and_power():
+    assert chain.first_preset(-10, "ss") == pytest.approx(3.05)
+    assert chain.first_preset(-10, "ff") == pytest.approx(2.10)
+    # -7 dBm lies a fifth of the way from -10 to +3 dBm
+    assert chain.first_preset(-7, "tt") == pytest.approx(2.79 + 3 / 13 * (2.83 - 2.79))
+    assert chain.first_preset(-10, "sf") == chain.first_preset(-10, "tt")

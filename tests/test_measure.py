@@ -170,6 +170,21 @@ def test_search_on_a_sharp_knee_does_not_creep():
     assert len(points) <= 10
 
 
+def test_search_from_above_a_knee_does_not_creep():
+    def current(v):
+        # as at ff and 70 C at -10 dBm: settled near 2.10 V, the limiter's knee above 2.4 V
+        return 5.7e-6 * (2.1 - v) - 320e-6 * math.exp((v - 2.6) / 0.06)
+
+    points = [(2.6, current(2.6))]
+    for _ in range(11):
+        if measure.bracket(points, 0.010):
+            break
+        v = measure.secant_preset(points)
+        points.append((v, current(v)))
+    assert measure.bracket(points, 0.010) is not None
+    assert len(points) <= 11
+
+
 def test_bracketed_step_stays_inside_the_bracket():
     points = [(3.0, 20e-6), (3.4, -140e-6), (3.05, 19e-6)]
     v = measure.secant_preset(points)
