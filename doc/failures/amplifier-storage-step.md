@@ -24,3 +24,5 @@ The storage bench runs each case at the corner's trim code (tt 0, ss_cold -2, ff
 The current-source pull-up needs about 4 UT across it to stay saturated. At ss_cold with storage at 1.6 V and 2 uA the untrimmed rail (1.245 V) leaves only about 30 mV, so the loop's dc gain there falls to 19 dB against 45 dB with the old output stage. The rail still regulates, and the trimmed rail leaves more room. Start-up to 2% on the 0 to 1.8 V ramp now takes 30.6 to 40.9 us (17.2 to 23.2 us before), since the gate slews at the tail current over the Miller capacitor and the amplifier follows the filtered `vref`.
 
 The loop bench by double injection gives a phase margin of 53.9 degrees at ff_hot with no load, the lowest over the corners and loads (56.2 at tt, 58.9 at ss_cold), and the quiescent current at tt is 0.83 to 0.87 uA from 1.6 to 3.3 V.
+
+The rail bench at tt (commit c9f4cbe, drawn multiplier and limiter) gives a rail error of 0.39% after trim and 0.1 mV of line regulation, against 0.24% and 0.05 mV with the first amplifier on the same bench before the multiplier was drawn.
