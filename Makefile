@@ -17,10 +17,10 @@ build:
 test:
 	$(PYTHON) -m pytest -q tests
 
-typical: build
+typical: build layout
 	signoff sim $(CONFIG) sense --corner tt
 
-signoff: build
+signoff: build layout
 	signoff run $(CONFIG)
 
 fit: build

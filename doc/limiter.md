@@ -1,10 +1,10 @@
 # Limiter
 
-The limiter holds `vstore` at or below 3.3 V when the carrier is strong. Two weak pfet_g5v0d10v5 diodes, each in its own well, feed about 12 Mohm of res_xhigh_po to `vss`. Their lower end (`gate`) drives a 2 um nfet_g5v0d10v5 trip device, which pulls `drive` down against 6 Mohm from `vstore`. `drive` is the gate of a 4 um pfet_g5v0d10v5 shunt from `vstore` to `vss`. Once the trip device conducts, the shunt's gate swings most of the way to `vss`, so the shunt can be small and the knee is sharp.
+The limiter holds `vstore` at or below 3.3 V when the carrier is strong. Two weak pfet_g5v0d10v5 diodes, each in its own well, feed about 12 Mohm of res_xhigh_po to `vss`. Their lower end (`gate`) drives a 6 um nfet_g5v0d10v5 trip device, which pulls `drive` down against 6 Mohm from `vstore`. `drive` is the gate of a 12 um pfet_g5v0d10v5 shunt from `vstore` to `vss`. Once the trip device conducts, the shunt's gate swings most of the way to `vss`, so the shunt can be small and the knee is sharp.
 
-The stack carries under 20 nA at 2.0 V, and the trip device and shunt are off there, so the limiter's current at the sensitivity point is mostly the stack's own. The light `gate` node (the trip device, the stack and the resistor ends) lets a 0.13 pF cap_mim_m3_1 from `vstore` lift it while storage rises. The shunt is then on before storage passes its settled clamp when the carrier returns. The capacitor's top plate is on `gate` and its bottom plate (metal3) on `vstore`, because the bottom plate's capacitance to the substrate would otherwise load `gate`.
+The stack carries under 20 nA at 2.0 V, and the trip device and shunt are off there, so the limiter's current at the sensitivity point is mostly the stack's own. The light `gate` node (the trip device, the stack and the resistor ends) lets a 0.2 pF cap_mim_m3_1 from `vstore` lift it while storage rises. The shunt is then on before storage passes its settled clamp when the carrier returns. The capacitor's top plate is on `gate` and its bottom plate (metal3) on `vstore`, because the bottom plate's capacitance to the substrate would otherwise load `gate`.
 
-The feed-forward acts on every fast rise, so it caps the storage slope near 0.5 V/us. At -6 dBm with no load, storage reaches 1.6 V after 2.0 to 2.1 us instead of 1.1 to 1.3 us with the first-cut limiter (see `failures/limiter-rise-overshoot.md`).
+The feed-forward acts on every fast rise, so it caps the storage slope. With the 0.13 pF of the first drawn limiter the cap was near 0.5 V/us, and at -6 dBm with no load storage reached 1.6 V after 2.0 to 2.1 us instead of 1.1 to 1.3 us with the first-cut limiter. The 0.2 pF that the clamp-stage multiplier needs lowers the cap to roughly 0.3 V/us, which was not simulated at -6 dBm (see `failures/limiter-rise-overshoot.md`).
 
 ## Ports
 
@@ -19,10 +19,10 @@ The feed-forward acts on every fast rise, so it caps the storage slope near 0.5 
 |---|---|---|
 | stack xp1, xp2 | pfet_g5v0d10v5 w=0.42 l=4 | low w/l keeps the stack under 20 nA at 2.0 V, ff, 70 C |
 | pull-down xr1, xr2 | res_xhigh_po w=0.35 l=1050 each | about 12 Mohm, so the stack reaches the trip with well under 100 nA |
-| feed-forward xff | cap_mim_m3_1 8 um x 8 um | 0.13 pF, which keeps the extracted peak at ss, 0 C 70 mV under 3.3 V |
-| trip xa | nfet_g5v0d10v5 w=2 l=1 | trips near 0.9 V of `gate` at ss, 0 C |
+| feed-forward xff | cap_mim_m3_1 10 um x 10 um | 0.2 pF, so the trip fires early enough on the clamp-stage multiplier's rise of several volts per microsecond |
+| trip xa1 to xa3 | nfet_g5v0d10v5 w=2 l=1 each | trips near 0.9 V of `gate` at ss, 0 C, and pulls the shunt's gate down within tens of ns |
 | pull-up xru | res_xhigh_po w=0.35 l=1050 | 6 Mohm, so the trip needs a few hundred nA |
-| shunt xs1, xs2 | pfet_g5v0d10v5 w=2 l=1 each | 0.28 mA at 3.3 V, ss, 0 C, far above the multiplier's output |
+| shunt xs1 to xs6 | pfet_g5v0d10v5 w=2 l=1 each | about 0.8 mA at 3.3 V, ss, 0 C, against the clamp-stage multiplier's 140 uA |
 
 ## Results
 
@@ -48,6 +48,6 @@ At ff_hot the knee (about 2.55 V) lies below the storage that -10 dBm would give
 
 ## Layout
 
-`layout/limiter.py` draws the cell with gdstk, and `make build/gds/limiter.gds` builds it. The cell is 76.7 um x 61.0 um. The devices sit in one row at the bottom: the `vstore` well holding its tap, the upper stack diode and the two shunt fingers, then the `s1` well holding its tap and the lower stack diode, then the trip device and a substrate tap. Each device has its own strips of li and metal1 rising to six metal2 tracks, one per net. The three resistors are serpentines of 22 legs above the tracks, and the capacitor is at the right with a metal3 island under its metal4 top plate connection. The resistors are drawn to an extracted length of 1050 um, so the schematic carries the drawn length. `vstore` and `vss` are labelled on their metal2 tracks. `python3 layout/limiter.py doc/limiter_layout.png` draws the picture below.
+`layout/limiter.py` draws the cell with gdstk, and `make build/gds/limiter.gds` builds it. The cell is 76.7 um x 61.0 um. The devices sit in one row at the bottom: the `vstore` well holding its tap, the upper stack diode and the six shunt fingers, then the `s1` well holding its tap and the lower stack diode, then the trip device and a substrate tap. Each device has its own strips of li and metal1 rising to six metal2 tracks, one per net. The three resistors are serpentines of 22 legs above the tracks, and the capacitor is at the right with a metal3 island under its metal4 top plate connection. The resistors are drawn to an extracted length of 1050 um, so the schematic carries the drawn length. `vstore` and `vss` are labelled on their metal2 tracks. `python3 layout/limiter.py doc/limiter_layout.png` draws the picture below.
 
 ![limiter layout](limiter_layout.png)

@@ -1,10 +1,10 @@
-# Multiplier and limiter
+# Multiplier
 
 The multiplier is a clamp followed by a three-diode Dickson-type chain, all diode-connected sky130_fd_pr__nfet_03v3_nvt devices. `rf` reaches the first node `n1` only through a series cap_mim_m3_1 (xc1), and the clamp conducts from `vss` into `n1` on every negative half cycle. The clamp is eight units in parallel, each two native devices in series with both gates on `vss`. No n+ junction connects to `rf`, so the substrate never sees the carrier's negative swing. Node `n3` couples to `rf` through xc3, node `n2` holds against `vss` through xc2, and xd4 charges `vstore`. Counting the clamp, the chain follows Vn = n(Vi - Vd) with n = 4. The block contains no storage. The 20 pF storage capacitor on `vstore` is part of the testbench, as are the L-match and the load.
 
 The count is even because of the clamp. Each diode adds Vi - Vd only when it passes from a node held against `vss` to one coupled to `rf`, or back. The clamp starts at `vss` and the output is held against `vss`, so every such chain has an even number of diodes. The earlier chain drove its first diode from `rf` itself and so had an odd count (n = 5), at the price of forward biasing that diode's n+ drain into the substrate (see the failure note on substrate injection). No single-ended chain can have both a clamp on `vss` and an odd count.
 
-The limiter holds `vstore` at or below 3.3 V at +3 dBm. Two weak pfet_g5v0d10v5 diodes, each in its own well, feed about 12 Mohm of res_xhigh_po to `vss`. Their junction drives the gate of a 60 um nfet_g5v0d10v5 shunt from `vstore` to `vss`. The shunt stays off until the stack current across the resistor reaches its threshold, so leakage at 2.0 V is mostly the stack's own current.
+The limiter on `vstore` is described in `limiter.md`.
 
 ## Ports
 
@@ -13,8 +13,6 @@ The limiter holds `vstore` at or below 3.3 V at +3 dBm. Two weak pfet_g5v0d10v5 
 | multiplier | rf | in | carrier from the L-match, reaching only capacitor plates (no dc path inside the block) |
 | multiplier | vstore | out | multiplied output into the external storage |
 | multiplier | vss | supply | ground and body of every diode |
-| limiter | vstore | in | clamped node |
-| limiter | vss | supply | ground |
 
 ## Devices
 
@@ -23,9 +21,6 @@ The limiter holds `vstore` at or below 3.3 V at +3 dBm. Two weak pfet_g5v0d10v5 
 | clamp xd1a0 to xd1b7 | nfet_03v3_nvt w=10 l=0.9, eight stacked pairs | a 1.8 um channel in two devices has far less reverse leakage per forward current than one 0.9 um device, so `n1` stays about 0.4 V below `vss` at the +3 dBm peak and the sensitivity holds at ff and 70 C |
 | diodes xd2 to xd4 | nfet_03v3_nvt w=4 l=0.9 | longest length the model accepts, so reverse leakage stays under the load; w=4 gives 0.12 V more output at ff and 70 C than w=2 |
 | series, coupling and holding capacitors xc1 to xc3 | cap_mim_m3_1 16 um x 16 um, about 0.5 pF | about 10 mV ripple a stage at 3.5 uA; all alike |
-| stack xp1, xp2 | pfet_g5v0d10v5 w=0.42 l=4 | low w/l keeps the stack current near 20 nA at 2.0 V, ff, 70 C |
-| pull-down xr1, xr2 | res_xhigh_po w=0.35 l=1050 each | about 12 Mohm, sets the stack current that turns the shunt on |
-| shunt xs1 to xs4 | nfet_g5v0d10v5 w=15 l=1 each | sinks 15 uA at 3.19 V at ss, 0 C |
 
 ## Stage count
 
