@@ -36,10 +36,14 @@ def test_window_drift_rejects_short_or_garbled_records(t, v):
         chain.window_drift(t, v)
 
 
-def test_clamp_deck_presets_every_stage_and_feeds_through_the_match(tmp_path):
-    header = tmp_path / "header.spice"
+def _env(folder):
+    header = folder / "header.spice"
     header.write_text(".temp 27\n")
-    env = {"header": str(header), "netlist": "/x/limiter.spice"}
+    return {"header": str(header), "netlist": "/x/limiter.spice"}
+
+
+def test_clamp_deck_presets_every_stage_and_feeds_through_the_match(tmp_path):
+    env = _env(tmp_path)
     deck = chain.clamp_deck(env, "/x/multiplier.spice", 3, 3.0, [1, 2, 3, 4], "out.txt")
     assert ".include /x/multiplier.spice" in deck and ".include /x/limiter.spice" in deck
     assert "v(xmult.n1)=0.60000" in deck and "v(xmult.n4)=2.40000" in deck
@@ -67,8 +71,6 @@ def test_rise_peak_of_a_storage_still_climbing_fails():
 
 
 def test_clamp_deck_with_a_clamp_stage_at_node_zero(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n")
-    env = {"header": str(header), "netlist": "/x/limiter.spice"}
+    env = _env(tmp_path)
     deck = chain.clamp_deck(env, "/x/multiplier.spice", 3, 3.0, [0, 1, 2], "out.txt")
     assert "v(xmult.n0)=0.00000" in deck and "v(xmult.n2)=2.00000" in deck

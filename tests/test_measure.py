@@ -137,19 +137,25 @@ def test_secant_converges_on_a_bent_source():
     assert r == pytest.approx(0.4 / 4e-6, rel=0.15)
 
 
+def _searched(current, first, runs=11):
+    """Presets and currents of a zero search on a known current law, until it is bracketed."""
+    points = [(first, current(first))]
+    for _ in range(runs):
+        if measure.bracket(points, 0.010):
+            break
+        v = measure.secant_preset(points)
+        points.append((v, current(v)))
+    assert measure.bracket(points, 0.010) is not None
+    return points
+
+
 def test_search_on_a_clamp_knee_is_quick():
     def current(v):
         # multiplier falling gently, limiter rising steeply, zero near 3.206 V
         return 25e-6 - 8e-6 * (v - 2.9) - 1e-9 * math.exp((v - 2.9) / 0.03)
 
     root = 2.9 + 0.03 * math.log((25e-6 - 8e-6 * 0.306) / 1e-9)
-    points = [(2.9, current(2.9))]
-    for _ in range(11):
-        if measure.bracket(points, 0.010):
-            break
-        v = measure.secant_preset(points)
-        points.append((v, current(v)))
-    assert measure.bracket(points, 0.010) is not None
+    points = _searched(current, 2.9)
     assert len(points) <= 9
     found, r = measure.settled_output(points + [(root - 0.03, current(root - 0.03))])
     assert found == pytest.approx(root, abs=3e-3)
@@ -160,14 +166,7 @@ def test_search_on_a_sharp_knee_does_not_creep():
         # as at ss and 0 C at -10 dBm: nearly flat, then the limiter takes tens of uA in 40 mV
         return 8.2e-6 - 5.8e-6 * (v - 1.9) - 36e-6 * math.exp((v - 3.15) / 0.008)
 
-    points = [(1.9, current(1.9))]
-    for _ in range(11):
-        if measure.bracket(points, 0.010):
-            break
-        v = measure.secant_preset(points)
-        points.append((v, current(v)))
-    assert measure.bracket(points, 0.010) is not None
-    assert len(points) <= 10
+    assert len(_searched(current, 1.9)) <= 10
 
 
 def test_search_from_above_a_knee_does_not_creep():
@@ -175,14 +174,7 @@ def test_search_from_above_a_knee_does_not_creep():
         # as at ff and 70 C at -10 dBm: settled near 2.10 V, the limiter's knee above 2.4 V
         return 5.7e-6 * (2.1 - v) - 320e-6 * math.exp((v - 2.6) / 0.06)
 
-    points = [(2.6, current(2.6))]
-    for _ in range(11):
-        if measure.bracket(points, 0.010):
-            break
-        v = measure.secant_preset(points)
-        points.append((v, current(v)))
-    assert measure.bracket(points, 0.010) is not None
-    assert len(points) <= 11
+    assert len(_searched(current, 2.6)) <= 11
 
 
 def test_bracketed_step_stays_inside_the_bracket():
