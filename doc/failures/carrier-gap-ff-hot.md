@@ -1,0 +1,71 @@
+# Carrier gap at ff and 70 C
+
+The `carrier` testbench settles the whole chain at -10 dBm and 2 uA, turns the carrier off for 5 us and brings it back at +3 dBm for 1500 cycles. The `carrier_gap` row asks for a rail of at least 1.116 V throughout. At tt and ss_cold the rail stays at 1.178 and 1.206 V. At ff_hot the chain settles at only 2.107 V of storage, storage falls from 2.105 to 0.751 V during the gap and the rail reaches 0.741 V just after the carrier returns (5.23 us). The rail has only recovered to 1.102 V at the end of the record, 1.67 us later. All three runs are the `carrier` bench on commit f0cbfbe with the extracted multiplier and limiter and the regulator's schematic.
+
+## Cause
+
+Charge balance over the gap gives 17.9 pF of storage at ff_hot (the MIM's low corner). At 1.9 V the storage delivers 5.88 uA:
+
+| Path | Current at 1.9 V (uA) |
+|---|---|
+| load (600 kohm at 1.167 V) | 1.94 |
+| regulator | 1.08 |
+| limiter | 0.02 |
+| reverse through the multiplier | about 2.9 (3.17 at dc) |
+
+The dc figure is the multiplier alone at ff_hot with `vstore` held at 1.9 V and `rf` grounded through the match resistance. The reverse current hardly depends on storage (2.68 uA at 0.6 V, 3.30 uA at 2.6 V), because a diode-connected native device always has zero gate drive in reverse, and at ff and 70 C such a device conducts as a depletion device. One w=4 l=0.9 device with source and body on `vss` passes 3.2 uA at 0.1 V and 12.5 uA at 2.1 V with its gate on its source. With the gate 0.1 V below the source the current falls to 0.5 to 2.7 uA, and at 0.3 V below to 10 to 18 nA. At 1.9 V the wide clamp holds `n1` at 6 mV, `n2` sits at 0.11 V and `n3` at 0.42 V, so xd4 carries 1.48 V. Each element of the chain passes the same current, and the one with the least body effect and most drain voltage sets it.
+
+Two bounds fix the budget. The regulator leaves the band once storage falls below about 1.25 V (rail 1.124 V at 1.25 V during the gap). The limiter at ff_hot starts to draw at about 2.44 V, so no multiplier can start the gap higher (the `sense` search at ff_hot shows a net current of -1.6 uA at 2.39 V, -2.6 uA at 2.45 V and -63 uA at 2.50 V). The load and regulator alone take 15 pC in 5 us, which is 0.84 V of the 17.9 pF. From 2.44 V this leaves about 1.2 uA on average for the multiplier's reverse current, against 2.9 uA now. Without any reverse current, the present 2.107 V would just be enough.
+
+## Attempts
+
+Every variant is the extracted multiplier of f0cbfbe with its stage nodes edited by hand. Added devices carry schematic junction areas, and added nodes carry the extracted wire loads of `n2` (held) or `n3` (coupled). The settled storage is the zero of the mean net current over cycles 300 to 400 of a 400-cycle run of the multiplier and the extracted limiter on a 2 nF hold, with a sink of the regulator's and load's draw from the `sense` runs (3.02 uA at ff_hot, 2.85 uA at tt, 2.80 uA at ss_cold), presets 0.02 to 0.1 V apart. The gap runs are the bench's own keyed deck (`keyed.sp` of each corner) with the multiplier and, where noted, the match replaced, and storage preset to the variant's settled value. All figures are schematic-level edits of an extracted cell, and none of these runs went through `signoff`.
+
+| Attempt | Settled storage at -10 dBm, 2 uA: ff_hot / tt / ss_cold (V) | Reverse current at 1.9 V, ff_hot, dc (uA) | Storage current at 1.9 V in the gap (uA) | Storage minimum in the gap, ff_hot (V) | Rail minimum, ff_hot (V) | What it costs |
+|---|---|---|---|---|---|---|
+| present chain, n = 4 | 2.107 / 2.792 / 3.050 | 3.17 | 5.88 | 0.751 | 0.741 | |
+| 1: n = 6, one more held and coupled pair (xd5, xd6 w=4, two 16 um MIMs), board match | 2.314 / 2.734 / 3.050 | 2.20 | 4.99 | 1.075 | 1.006 | the board match no longer fits, so `rf` falls from about 0.92 to 0.76 V peak and storage gains only 0.21 V |
+| 2: n = 4, xd4 two stacked w=4 devices with both gates on `n3`, board match | 1.955 / 2.713 / 3.015 | 2.02 | 4.19 | 0.845 | 0.817 | the stack's forward drop costs 0.15 V of storage at ff_hot, more than its lower leakage saves |
+| 3: n = 6 with the last diode stacked as in attempt 2, match retuned | 2.451 / 2.790 / 3.051 | 1.62 | 4.44 | 1.291 | 1.138 | board match changed, two MIMs and three native devices more |
+
+Attempt 3 settles at the limiter's knee at every corner. Its match was tuned at tt, 27 C with 3.5 uA by `carvest.lmatch.tune` on the variant's netlist and the limiter's schematic, where the storage sits at the knee (2.79 V): L = 91.88 nH, R = 17.32 ohm, C = 237.5 fF (the board is 110.45 nH, 20.82 ohm, 198.7 fF). The same variant on the board match settles at only 2.131 V at ff_hot. Its keyed runs at the other corners give:
+
+| Corner | Rail before the gap (V) | Storage minimum in the gap (V) | Rail minimum (V) | Rail peak after the return (V) | Storage peak after the return (V) |
+|---|---|---|---|---|---|
+| ff_hot | 1.166 | 1.291 | 1.138 | 1.259 | 2.497 |
+| tt | 1.196 | 2.098 | 1.180 | 1.257 | 2.974 |
+| ss_cold | 1.215 | 2.446 | 1.206 | 1.266 | 3.243 |
+
+The present chain gives 1.178 and 1.206 V of rail minimum and 2.967 and 3.259 V of storage peak at tt and ss_cold. At ss_cold and +3 dBm with no load, attempt 3 settles at 3.081 V on the limiter (multiplier and limiter alone on the 2 nF hold, net current +3.7 uA at 3.08 V and -96 uA at 3.10 V), so the 3.3 V clamp row keeps its margin.
+
+Other variants were run only as far as the settled storage at ff_hot and the dc reverse current:
+
+| Variant | Settled storage, ff_hot (V) | Reverse current at 1.9 V (uA) |
+|---|---|---|
+| n = 4, xd4 two stacked w=8 devices | below 2.00 | 2.75 |
+| n = 4, every chain diode two stacked w=4 devices | below 2.00 | 1.31 |
+| n = 4, every chain diode two stacked w=8 devices | below 2.00 | 2.57 |
+| n = 4, xd4 w=1 or w=2 | not run | 2.21 and 2.83 |
+| n = 8, board match | 2.304 | 1.73 |
+| n = 8, last diode stacked, board match | 2.113 | 1.36 |
+| n = 6, last diode stacked, board match | 2.131 | 1.62 |
+| n = 6, every chain diode stacked, board match | below 1.80 | 0.97 |
+
+A last diode four times narrower cuts the reverse current by only 30%, because that device then carries most of the voltage and its current grows with drain voltage. Stacked diodes of w=8 carry about twice the reverse current of w=4 and give less output at ff_hot.
+
+## Conclusion
+
+The row can be met at ff_hot only with both a larger stage count and a match tuned for it. On the board match no multiplier of these reaches the limiter's knee at ff_hot, and no stacking alone lowers the reverse current enough to make up the missing storage. The best figure is attempt 3, a rail minimum of 1.138 V at ff_hot (schematic edits of the extracted cell, regulator schematic), with the tt and ss_cold carrier rows and the +3 dBm clamp kept.
+
+The change is worth taking only together with the new match. In `spice/multiplier.spice`, xd4 ends at a new held node `n4`, and the following lines are added:
+
+```
+xd4 n3 n3 n4 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd5 n4 n4 n5 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd6a n5 n5 m6 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd6b m6 n5 vstore vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc5 n5 rf sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+```
+
+`carvest.lmatch.BOARD` becomes L = 91.88 nH, R = 17.32 ohm, C = 237.5 fF, which must be tuned again on the extracted cell, since the extraction of the present cell moved C by 40 fF. The row of the cell grows by two capacitors and three devices (xd6a and xd6b share an uncontacted diffusion like the clamp), roughly 40 um on its 115.2 um length, which is an estimate without a drawing. Every RF figure in the project (`sense`, `rail`, `carrier`, the multiplier's `drive` row, the fit and the model) moves with the match and would have to be run again. The stage count's fit in `doc/multiplier.md` chose n = 4 on the law at tt, and this note shows that ff_hot's reverse current, not the law, sets the count. The margin of 22 mV at ff_hot is narrow, because the start is capped by the limiter's knee and the reverse current is still 1.6 uA.
