@@ -1,6 +1,6 @@
 # Carrier gap at ff and 70 C
 
-The `carrier` testbench settles the whole chain at -10 dBm and 2 uA, turns the carrier off for 5 us and brings it back at +3 dBm for 1500 cycles. The `carrier_gap` row asks for a rail of at least 1.116 V throughout. At tt and ss_cold the rail stays at 1.178 and 1.206 V. At ff_hot the chain settles at only 2.107 V of storage, storage falls from 2.105 to 0.751 V during the gap and the rail reaches 0.741 V just after the carrier returns (5.23 us). The rail has only recovered to 1.102 V at the end of the record, 1.67 us later. All three runs are the `carrier` bench on commit f0cbfbe with the extracted multiplier and limiter and the regulator's schematic.
+The `carrier` testbench settles the whole chain at -10 dBm and 2 uA, turns the carrier off for 5 us and brings it back at +3 dBm for 1500 cycles. The `carrier_gap` row asks for a rail of at least 1.116 V throughout. At tt and ss_cold the rail stays at 1.178 and 1.206 V. At ff_hot the chain settles at only 2.107 V of storage, storage falls from 2.105 to 0.751 V during the gap and the rail reaches 0.741 V just after the carrier returns (5.23 us). The rail has only recovered to 1.102 V at the end of the record, 1.67 us later. These are runs of the `carrier` bench on the extracted multiplier and limiter and the regulator's schematic, made while the project stood between commits 4816470 and f0cbfbe, which differ in neither extracted cell nor the regulator's netlist that the decks include.
 
 ## Cause
 
@@ -19,24 +19,37 @@ Two bounds fix the budget. The regulator leaves the band once storage falls belo
 
 ## Attempts
 
-Every variant is the extracted multiplier of f0cbfbe with its stage nodes edited by hand. Added devices carry schematic junction areas, and added nodes carry the extracted wire loads of `n2` (held) or `n3` (coupled). The settled storage is the zero of the mean net current over cycles 300 to 400 of a 400-cycle run of the multiplier and the extracted limiter on a 2 nF hold, with a sink of the regulator's and load's draw from the `sense` runs (3.02 uA at ff_hot, 2.85 uA at tt, 2.80 uA at ss_cold), presets 0.02 to 0.1 V apart. The gap runs are the bench's own keyed deck (`keyed.sp` of each corner) with the multiplier and, where noted, the match replaced, and storage preset to the variant's settled value. All figures are schematic-level edits of an extracted cell, and none of these runs went through `signoff`.
+Every variant is the extracted multiplier of those runs with its stage nodes edited by hand. Added devices carry schematic junction areas, and added nodes carry the extracted wire loads of `n2` (held) or `n3` (coupled). The settled storage is the zero of the mean net current over cycles 300 to 400 of a 400-cycle run of the multiplier and the extracted limiter on a 2 nF hold, with a sink of the regulator's and load's draw from the `sense` runs (3.02 uA at ff_hot, 2.85 uA at tt, 2.80 uA at ss_cold), presets 0.02 to 0.1 V apart. Where the zero lies on the limiter's knee between two presets 0.1 V apart, the table gives both. The gap runs are the bench's own keyed deck (`keyed.sp` of each corner) with the multiplier and, where noted, the match replaced, and storage preset to the variant's settled value. All figures are schematic-level edits of an extracted cell, and none of these runs went through `signoff`.
 
 | Attempt | Settled storage at -10 dBm, 2 uA: ff_hot / tt / ss_cold (V) | Reverse current at 1.9 V, ff_hot, dc (uA) | Storage current at 1.9 V in the gap (uA) | Storage minimum in the gap, ff_hot (V) | Rail minimum, ff_hot (V) | What it costs |
 |---|---|---|---|---|---|---|
 | present chain, n = 4 | 2.107 / 2.792 / 3.050 | 3.17 | 5.88 | 0.751 | 0.741 | |
-| 1: n = 6, one more held and coupled pair (xd5, xd6 w=4, two 16 um MIMs), board match | 2.314 / 2.734 / 3.050 | 2.20 | 4.99 | 1.075 | 1.006 | the board match no longer fits, so `rf` falls from about 0.92 to 0.76 V peak and storage gains only 0.21 V |
-| 2: n = 4, xd4 two stacked w=4 devices with both gates on `n3`, board match | 1.955 / 2.713 / 3.015 | 2.02 | 4.19 | 0.845 | 0.817 | the stack's forward drop costs 0.15 V of storage at ff_hot, more than its lower leakage saves |
+| 1: n = 6, one more held and coupled pair (xd5, xd6 w=4, two 16 um MIMs), board match | 2.314 / 2.70 to 2.80 / 3.050 | 2.20 | 4.99 | 1.075 | 1.006 | the board match no longer fits, so `rf` falls from about 0.92 to 0.76 V peak and storage gains only 0.21 V |
+| 2: n = 4, xd4 two stacked w=4 devices with both gates on `n3`, board match | 1.955 / 2.70 to 2.80 / 3.015 | 2.02 | 4.19 | 0.845 | 0.817 | the stack's forward drop costs 0.15 V of storage at ff_hot, more than its lower leakage saves |
 | 3: n = 6 with the last diode stacked as in attempt 2, match retuned | 2.451 / 2.790 / 3.051 | 1.62 | 4.44 | 1.291 | 1.138 | board match changed, two MIMs and three native devices more |
+| 4: n = 6 with every chain diode stacked as in attempt 2, match retuned | 2.437 / 2.787 / 3.050 | 0.97 | 3.80 | 1.467 | 1.143 (1.159 in the gap) | board match changed, two MIMs and seven native devices more |
 
-Attempt 3 settles at the limiter's knee at every corner. Its match was tuned at tt, 27 C with 3.5 uA by `carvest.lmatch.tune` on the variant's netlist and the limiter's schematic, where the storage sits at the knee (2.79 V): L = 91.88 nH, R = 17.32 ohm, C = 237.5 fF (the board is 110.45 nH, 20.82 ohm, 198.7 fF). The same variant on the board match settles at only 2.131 V at ff_hot. Its keyed runs at the other corners give:
+Attempts 3 and 4 settle at the limiter's knee at every corner. Each match was tuned at tt, 27 C with 3.5 uA by `carvest.lmatch.tune` on the variant's netlist and the limiter's schematic, where the storage sits at the knee (2.79 V). The board is 110.45 nH, 20.82 ohm, 198.7 fF.
 
-| Corner | Rail before the gap (V) | Storage minimum in the gap (V) | Rail minimum (V) | Rail peak after the return (V) | Storage peak after the return (V) |
+| Attempt | L (nH) | R (ohm) | C (fF) |
+|---|---|---|---|
+| 3 | 91.88 | 17.32 | 237.5 |
+| 4 | 96.90 | 18.27 | 216.6 |
+
+On the board match the same two multipliers settle at only 2.131 V and below 1.80 V at ff_hot. Their keyed runs at every corner give:
+
+| Attempt, corner | Rail before the gap (V) | Storage minimum in the gap (V) | Rail minimum (V) | Rail peak after the return (V) | Storage peak after the return (V) |
 |---|---|---|---|---|---|
-| ff_hot | 1.166 | 1.291 | 1.138 | 1.259 | 2.497 |
-| tt | 1.196 | 2.098 | 1.180 | 1.257 | 2.974 |
-| ss_cold | 1.215 | 2.446 | 1.206 | 1.266 | 3.243 |
+| 3, ff_hot | 1.166 | 1.291 | 1.138 | 1.259 | 2.497 |
+| 3, tt | 1.196 | 2.098 | 1.180 | 1.257 | 2.974 |
+| 3, ss_cold | 1.215 | 2.446 | 1.206 | 1.266 | 3.243 |
+| 4, ff_hot | 1.166 | 1.467 | 1.143 | 1.250 | 2.547 |
+| 4, tt | 1.196 | 2.109 | 1.180 | 1.256 | 2.967 |
+| 4, ss_cold | 1.216 | 2.450 | 1.206 | 1.265 | 3.237 |
 
-The present chain gives 1.178 and 1.206 V of rail minimum and 2.967 and 3.259 V of storage peak at tt and ss_cold. At ss_cold and +3 dBm with no load, attempt 3 settles at 3.081 V on the limiter (multiplier and limiter alone on the 2 nF hold, net current +3.7 uA at 3.08 V and -96 uA at 3.10 V), so the 3.3 V clamp row keeps its margin.
+The present chain gives 1.178 and 1.206 V of rail minimum and 2.967 and 3.259 V of storage peak at tt and ss_cold. At ss_cold and +3 dBm with no load, both settle on the limiter at 3.08 V (multiplier and limiter alone on the 2 nF hold, net current +3.7 and -3.3 uA at 3.08 V, -96 and -103 uA at 3.10 V), so the 3.3 V clamp row keeps its margin.
+
+In attempt 4 the rail no longer sets its minimum in the gap. The carrier's return lifts the rail to 1.250 V at about 5.5 us, and the loop then undershoots to 1.143 V, still 23 mV under its level before the gap and nearly flat at the end of the record (1.6 us after the return). Attempt 3 ends on the same 1.143 V. A longer record was not run, so whether the undershoot goes lower is not known.
 
 Other variants were run only as far as the settled storage at ff_hot and the dc reverse current:
 
@@ -55,17 +68,27 @@ A last diode four times narrower cuts the reverse current by only 30%, because t
 
 ## Conclusion
 
-The row can be met at ff_hot only with both a larger stage count and a match tuned for it. On the board match no multiplier of these reaches the limiter's knee at ff_hot, and no stacking alone lowers the reverse current enough to make up the missing storage. The best figure is attempt 3, a rail minimum of 1.138 V at ff_hot (schematic edits of the extracted cell, regulator schematic), with the tt and ss_cold carrier rows and the +3 dBm clamp kept.
+The row can be met at ff_hot only with both a larger stage count and a match tuned for it. On the board match no variant reaches the limiter's knee at ff_hot, and no stacking alone lowers the reverse current enough to make up the missing storage. The best figure is attempt 4, a rail minimum of 1.143 V at ff_hot against the 1.116 V limit (the bench's keyed deck, schematic edits of the extracted cell, regulator schematic), with the tt and ss_cold carrier rows and the +3 dBm clamp kept. Attempt 3 gives 1.138 V with three devices fewer.
 
-The change is worth taking only together with the new match. In `spice/multiplier.spice`, xd4 ends at a new held node `n4`, and the following lines are added:
+The change is worth taking only together with the new match. For attempt 4, the chain diodes of `spice/multiplier.spice` are replaced by the lines below and the two capacitors are added.
 
 ```
-xd4 n3 n3 n4 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd5 n4 n4 n5 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd6a n5 n5 m6 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd6b m6 n5 vstore vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2a n1 n1 s2 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2b s2 n1 n2 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3a n2 n2 s3 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3b s3 n2 n3 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd4a n3 n3 s4 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd4b s4 n3 n4 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd5a n4 n4 s5 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd5b s5 n4 n5 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd6a n5 n5 s6 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd6b s6 n5 vstore vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc5 n5 rf sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 ```
 
-`carvest.lmatch.BOARD` becomes L = 91.88 nH, R = 17.32 ohm, C = 237.5 fF, which must be tuned again on the extracted cell, since the extraction of the present cell moved C by 40 fF. The row of the cell grows by two capacitors and three devices (xd6a and xd6b share an uncontacted diffusion like the clamp), roughly 40 um on its 115.2 um length, which is an estimate without a drawing. Every RF figure in the project (`sense`, `rail`, `carrier`, the multiplier's `drive` row, the fit and the model) moves with the match and would have to be run again. The stage count's fit in `doc/multiplier.md` chose n = 4 on the law at tt, and this note shows that ff_hot's reverse current, not the law, sets the count. The margin of 22 mV at ff_hot is narrow, because the start is capped by the limiter's knee and the reverse current is still 1.6 uA.
+The stacks' inner nodes are `s2` to `s6`, since `m0` to `m7` are the clamp's. Attempt 3 keeps xd2 and xd3 as single devices, ends xd4 at `n4`, and uses a single xd5 from `n4` to `n5` and the pair xd6a, xd6b. `carvest.lmatch.BOARD` becomes L = 96.90 nH, R = 18.27 ohm, C = 216.6 fF for attempt 4, and must be tuned again on the extracted cell, since the extraction of the present cell moved C by 40 fF.
+
+The row of the cell grows by two capacitors and seven devices, each pair sharing an uncontacted diffusion like the clamp. This is roughly 50 um on its 115.2 um length, an estimate made without a drawing. Every RF figure in the project (`sense`, `rail`, `carrier`, the multiplier's `drive` row, the fit and the model) moves with the match and would have to be run again, together with the extraction, DRC and LVS of the new cell. The stage count's fit in `doc/multiplier.md` chose n = 4 on the law at tt, and this note shows that the reverse current at ff_hot, not the law, sets the count. The margin of 27 mV at ff_hot is narrow, because the start is capped by the limiter's knee and the minimum now lies in the loop's undershoot after the return.
+
+Not run: the sense, rail and stretch rows with the new multiplier, ff_hot at +3 dBm, the stage nodes' minimum at +3 dBm, the mismatch run and any extracted netlist of the new cell.
