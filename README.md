@@ -2,69 +2,92 @@
 
 Carvest is the power section of a battery-free 900 MHz wearable sensor patch on SKY130. It turns a
 reader's carrier into a regulated 1.20 V rail from -10 dBm of available power, and raises power-good
-once the rail is usable. A five-diode nfet_03v3_nvt voltage multiplier charges the 20 pF storage node
-`vstore`, a diode-stack limiter clamps it below 3.3 V, and a regulator running from storage (a
-subthreshold reference, a two-stage Miller error amplifier, a native source-follower pass device, a
-trimmed res_xhigh_po divider and a hysteretic comparator) makes `vrail` and `pg`. Nothing is clocked.
+once the rail is usable. A clamp stage and three nfet_03v3_nvt diodes multiply the carrier into the
+20 pF storage node `vstore`, a limiter clamps it below 3.3 V, and a regulator running from storage (a
+subthreshold reference, a two-stage Miller error amplifier with an NMOS output stage, a native
+source-follower pass device, a trimmed res_xhigh_po divider and a hysteretic comparator) makes
+`vrail` and `pg`. The multiplier and limiter are drawn in gdstk and simulated from their extracted
+netlists. Nothing is clocked, and the IP has no logic: the trim pins are static and power-good is the
+comparator's output.
 
 ```
  50 ohm  L-match        +------------+  vstore  +------------------- regulator -------------------+
  source --L(Q=30)--+--->| multiplier |---+----->| reference -> amplifier -> follower ------------+-|--> vrail
-                   C    +------------+   |      |      (vref)      ^   (slew aid)               | |
-                   |                 limiter    |                  +-- fb -- divider (trim3:0) -+ |
-                  vss                20 pF      |   comparator <-- pgsense     (rail domain out) -|--> pg
+                   C    | clamp, n=4 |   |      |      (vref)                                    | |
+                   |    +------------+ limiter  |                  +-- fb -- divider (trim3:0) -+ |
+                  vss                  20 pF    |   comparator <-- pgsense     (rail domain out) -|--> pg
                                                 +-------------------------------------------------+
 ```
 
 ## Results
 
-Every figure is from ngspice on the schematic, with junction areas and estimated wire loads, as
-judged by `signoff run signoff/carvest.toml` in the CI run of commit 20c7fe3. The multiplier and
-limiter are not drawn yet, so the rows that the specification sets on extracted transistors are judged on the
-schematic. The model rows wait for the envelope model. Each row's worst value is over the three
-corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points its row names.
+Every figure is from ngspice, as judged by `signoff run` on the three configurations in the CI run
+of commit c5bd2ee (a clean clone, `bash .ci/run`). In `signoff/carvest.toml` the multiplier and
+limiter are simulated from their extracted layouts (capacitance only) and the regulator's blocks
+from their schematics with junction areas and estimated wire loads. Signoff's own status column
+calls such a mixed run "on the schematic". The rows of `signoff/multiplier.toml` and
+`signoff/limiter.toml` are on the extracted cell alone. Each worst value is over the three corners
+(tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points its row names. The model rows wait for
+the envelope model.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw, extracted | at least 1.6 V | 2.4508 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
-| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1729 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
-| Whole chain on transistors at -10 dBm and 2 uA, typical corner | at least 1.116, at most 1.284 V | 1.1998 V | tt iload=2e-06 pin_dbm=-10 | met on the schematic |
-| Whole chain on transistors at -10 dBm and 2 uA | at least 1.116, at most 1.284 V | 1.1711 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1711 V | ff_hot iload=2e-06 pin_dbm=-10 | met on the schematic |
-| Multiplier output at +3 dBm unloaded, extracted | at most 3.3 V | 3.2062 V | ss_cold iload=0 pin_dbm=3 | met on the schematic |
-| Rail error from 1.20 V over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.2617 % | ff_hot | met on the schematic |
-| Rail error after trim, fixed-seed mismatch samples | at most 7 % | 0.33 % | tt sample 4 | met on the schematic |
-| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.39 mV | ss_cold | met on the schematic |
-| Untrimmed rail error at code 0, reported | no limit | 0.0608 % | tt | measured on the schematic (stretch) |
-| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.90804 uA | tt vdd=3.3 | met on the schematic |
-| Rail within 2% after vstore ramps 0 to 1.8 V in 1 us through 10 kohm | at most 50 us | 23.175 us | ss_cold iload=2e-06 | met on the schematic |
-| Power-good high after vstore ramps 0 to 1.8 V in 1 us through 10 kohm | at most 50 us | 23.548 us | ss_cold iload=2e-06 | met on the schematic |
-| Reference within 2% of its final value after a 1 ms supply ramp ends | at most 50 us | 0 us | tt | met on the schematic |
-| Regulator loop phase margin | at least 45 deg | 65.12 deg | ff_hot iload=0 | met on the schematic |
-| Model: rail within 2% from discharged capacitors at -6 dBm | at most 100 us | no value | - | not measured |
-| Model: power-good high from discharged capacitors at -6 dBm | at most 100 us | no value | - | not measured |
-| Model against extracted transistors, multiplier output at -10 dBm and 2 uA | at most 5 % | no value | - | not measured |
-| Multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.7013 V | tt iload=2e-06 pin_dbm=-14 | met on the schematic (stretch) |
-| Rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1997 V | tt iload=2e-06 pin_dbm=-14 | met on the schematic (stretch) |
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.1067 V | ff_hot | met, extracted multiplier and limiter |
+| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1667 V | ff_hot | met |
+| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1666 V | ff_hot | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1666 V | ff_hot | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0836 V | ss_cold | met, extracted multiplier and limiter |
+| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.838 % | ff_hot | met |
+| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | met |
+| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.08 mV | ff_hot | met |
+| Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | measured |
+| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | met |
+| Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | met |
+| Power-good high after the same ramp | at most 50 us | 44.17 us | ss_cold, 2 uA | met |
+| Power-good high after the same ramp, 5 mismatch samples | at most 50 us | 37.47 us | tt sample 1 | met (project row) |
+| Reference within 2% after a 1 ms supply ramp ends | at most 50 us | 0 us | every corner | met |
+| Loop phase margin by double injection, worst crossing | at least 45 deg | 53.89 deg | ff_hot, 0 uA | met |
+| Rail peak, storage 1.6 to 3.3 V with a 1 us edge | at most 1.284 V | 1.2590 V | ss_cold, 2 uA | met (project row) |
+| Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | met (project row) |
+| Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | met (project row) |
+| Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | met (project row) |
+| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 0.7415 V | ff_hot | **missed** (project row, pending; 1.178 V at tt, 1.206 V at ss_cold) |
+| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2677 V | ss_cold | met (project row) |
+| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2592 V | ss_cold | met (project row) |
+| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.0174 V | ff_hot | met, extracted |
+| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0842 V | ss_cold | met, extracted |
+| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2565 V | ss_cold | met, extracted (project row) |
+| Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | met, extracted (project row) |
+| Model: rail within 2% from discharged capacitors at -6 dBm | at most 100 us | no value | | not built (pending) |
+| Model: power-good high from discharged capacitors at -6 dBm | at most 100 us | no value | | not built (pending) |
+| Model against extracted transistors at -10 dBm and 2 uA | at most 5 % | no value | | not built (pending) |
+| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.3718 V | tt | missed (stretch) |
+| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1358 V | tt | missed (stretch) |
 
-One 400-cycle whole-chain RF run takes 19 to 23 s of one core (user time of `ngspice -b` on the
-decks that `sense` leaves at ss_cold and tt, -10 dBm), against the 60 s that the plan allows.
-That CI run, set-up, tests and the whole `signoff run` with its planted fault, took 19 minutes of
-wall time on 8 cores (1143 s).
+Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the same run, and the
+planted layout fault (a capacitor's strap to `rf` left out) and the planted circuit fault (the
+reference's start-up device removed) are both caught. `signoff/carvest.toml` ends `SIGNOFF OPEN`
+and the two drawn configurations `SIGNOFF PASS`. That CI run took 33 minutes of wall time on 8
+cores (1990 s), while a three-job mismatch sweep and a two-process study shared the machine, so
+alone it is somewhat shorter. One whole-chain RF run of 400 cycles takes about 20 s of one core.
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints: the envelope model
-and its three rows, the drawn and extracted multiplier and limiter with their own configurations,
-the planted faults that wait for the model and the layout, the runs at the crossings of the
-specification's ranges, a transistor bench that steps storage from 1.6 to 3.3 V while regulating,
-and the power-good hysteresis, which is narrower than planned. The design notes in `doc/failures/`
-keep each design failure met so far with its cause and fix. The datasheet is `doc/datasheet.md`.
+The list `signoff/pending`, which CI prints, holds what is not met or not built: the envelope model
+and its three rows, the second circuit fault, the carrier gap at ff_hot (storage runs down through
+the native diodes' reverse leakage, see `doc/failures/carrier-gap-ff-hot.md`), the even stage count
+that the clamp stage brings against the specification's odd-stage multiplier, the clamp node's
+swing of about 0.4 V below `vss`, and the power-good falling trip, which lies at about 88% of the
+rail instead of 87% with storage held high. The sweeps outside CI are recorded in
+`doc/crossings.md` and `doc/mismatch.md`, and each design failure met so far has a note in
+`doc/failures/`. The datasheet is `doc/datasheet.md`.
 
 ## Set-up and use
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, Python 3.11 with pip, and
-`signoff`, the sign-off command installed on the design machines. `signoff` judges every row of the
-specification from the benches here, and only a last line of `SIGNOFF PASS` means signed off. A last
-line of `SIGNOFF OPEN` means that everything which failed is on the pending list, `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, Magic and netgen, Python
+3.11 with pip, and `signoff`, the sign-off command installed on the design machines. `signoff`
+judges every row of the specification from the benches here, runs DRC, LVS and extraction of the
+drawn cells, and plants the faults. Only a last line of `SIGNOFF PASS` means signed off. A last line
+of `SIGNOFF OPEN` means that everything which failed is on the pending list, `signoff/pending`.
 
 On a fresh machine, the whole chain at the typical corner (the main job) is run by
 
@@ -76,21 +99,28 @@ and the tests pass with
 
 | Target | What it does |
 |---|---|
-| `make typical` | the `sense` bench at tt: trim search, settled multiplier output at -10, +3 and -14 dBm, whole-chain rail and power-good |
-| `make test` | unit tests of the measurement code (pytest) |
+| `make layout` | draws the multiplier and limiter with their gdstk scripts into `build/gds/` |
+| `make typical` | the `sense` bench at tt on the extracted cells: trim search, settled multiplier output at -10, +3 and -14 dBm, whole-chain rail and power-good |
+| `make test` | unit tests of the measurement, search, fit and layout code (pytest) |
 | `make signoff` | `signoff run signoff/carvest.toml`, every bench at every corner, the mismatch samples and the planted fault |
 | `make fit` | the multiplier sweeps and the fit of Vn = n(Vi - Vd) that chose the stage count |
+| `make crossings` | each block's shortest benches at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
+| `make mismatch` | the rail and startup benches over 30 fixed-seed mismatch samples at tt, recorded in `doc/mismatch.md` |
+| `make plots` | the datasheet's curves from the run folder of a `make signoff` |
 
-`.ci/run` installs the Python packages, runs the tests, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`.
+`.ci/run` installs the Python packages, runs the tests, draws the layout, runs `signoff run` on
+every configuration in `signoff/` (`carvest.toml` of kind models, and `multiplier.toml` and
+`limiter.toml` of kind analog for the drawn cells) and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the `regulator` and `carvest` levels above them |
-| `benches/` | ngspice decks (`quiescent`, `startup`, `reframp`, `loop`) and the RF command benches (`sense`, `rail`) |
-| `carvest/` | measurement code, the RF chain searches, the L-match and the multiplier law fit |
-| `signoff/` | the sign-off configuration, the locked limits it includes, and the pending list |
+| `layout/` | one gdstk script a drawn cell (`multiplier.py`, `limiter.py`) |
+| `benches/` | ngspice decks (`quiescent`, `startup`, `reframp`, `loop`, `storage`, `leak`) and the command benches (`sense`, `rail`, `carrier`, `storage`, `drive`, `clamp`, `rise`) |
+| `carvest/` | measurement code, the RF chain searches, the L-match, the multiplier law fit, plots and the sweep records |
+| `signoff/` | the three sign-off configurations, the locked limits they include, and the pending list |
+| `sweeps/` | the configuration of the range crossings, run outside CI |
 | `tests/` | unit tests, their cases and the planted faults |
-| `doc/` | the datasheet, the design review, the multiplier note and notes on design failures |
+| `doc/` | the datasheet, the design review, the multiplier and limiter notes, the sweep records and notes on design failures |

@@ -26,28 +26,20 @@ The feed-forward acts on every fast rise, so it caps the storage slope. With the
 
 ## Results
 
-The clamp, rise and leakage rows are those of `signoff/limiter.toml`, run on the extracted netlist with `signoff sim signoff/limiter.toml clamp rise leak --corner CORNER` at commit 8126010. The rise bench starts from storage at 2.5 V (its level at -10 dBm under the regulator's load) and steps the carrier to +3 dBm.
+The clamp, rise and leakage rows are those of `signoff/limiter.toml`, judged on the extracted netlist in the CI run of commit c5bd2ee. The rise bench starts from storage at 2.5 V (about its level at -10 dBm under the regulator's load) and steps the carrier to +3 dBm. The multiplier that feeds the limiter in these benches is the clamp-stage multiplier's schematic.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| settled storage at +3 dBm, no load (clamp.vstore) | 2.899 V | 3.140 V | 2.589 V | at most 3.3 V |
-| storage peak on the carrier step (rise.peak) | 2.994 V | 3.228 V | 2.674 V | at most 3.3 V |
-| current at 2.0 V (leak.ileak_na) | 8.7 nA | 3.4 nA | 19.8 nA | at most 50 nA |
+| settled storage at +3 dBm, no load (clamp.vstore) | 2.835 V | 3.084 V | 2.512 V | at most 3.3 V |
+| storage peak on the carrier step (rise.peak) | 3.043 V | 3.257 V | 2.579 V | at most 3.3 V |
+| current at 2.0 V (leak.ileak_na) | 8.7 nA | 3.4 nA | 20.6 nA | at most 50 nA |
 
-With the first-cut limiter (schematic, commit 5bff9e5) the same step peaked at 3.217, 3.425 and 2.870 V, and the current at 2.0 V was 28.1 nA at ff_hot. The schematic of the present limiter peaks at 2.958, 3.193 and 2.651 V (`rise --schematic`), so the drawn parasitics cost 23 to 36 mV.
+In the whole chain of the same CI run (`sense`, extracted multiplier and limiter) storage settles at 2.834, 3.084 and 2.510 V at +3 dBm with no load, and at -10 dBm and 2 uA at 2.791 V (tt), 3.050 V (ss_cold, on the limiter's knee) and 2.107 V (ff_hot). The `carrier` bench's return from a 5 us gap at +3 dBm peaks at 2.967 V at tt and 3.259 V at ss_cold.
 
-The whole chain with the limiter's schematic gives the following (`signoff sim signoff/carvest.toml sense`, one corner and point at a time, limiter of commit 635dc78, whose later changes are comments only).
-
-| Corner | vmult at +3 dBm, 0 uA | vmult at -10 dBm, 2 uA | chain_rail at -10 dBm, 2 uA |
-|---|---|---|---|
-| tt | 2.898 V | 2.729 V | 1.200 V |
-| ss_cold | 3.139 V | 2.719 V | 1.221 V |
-| ff_hot | 2.587 V | 2.544 V | 1.173 V |
-
-At ff_hot the knee (about 2.55 V) lies below the storage that -10 dBm would give unclamped. The whole chain there settles at 2.544 V (`sense` at -10 dBm and 2 uA, schematic), against 2.451 V with the first-cut limiter (CI run of commit 20c7fe3), whose soft knee already drew 1 to 2 uA there. The temperature and process spread of the three thresholds in the sense path is about 0.55 V between ss_cold and ff_hot, so a knee above 2.7 V at ff_hot would put the clamp above 3.3 V at ss_cold.
+At ff_hot the knee (about 2.5 V) lies close to the storage that -10 dBm gives with the weaker multiplier there. The spread of the thresholds in the sense path is about 0.55 V between ss_cold and ff_hot, so a knee much above 2.5 V at ff_hot would put the clamp above 3.3 V at ss_cold.
 
 ## Layout
 
-`layout/limiter.py` draws the cell with gdstk, and `make build/gds/limiter.gds` builds it. The cell is 76.7 um x 61.0 um. The devices sit in one row at the bottom: the `vstore` well holding its tap, the upper stack diode and the six shunt fingers, then the `s1` well holding its tap and the lower stack diode, then the trip device and a substrate tap. Each device has its own strips of li and metal1 rising to six metal2 tracks, one per net. The three resistors are serpentines of 22 legs above the tracks, and the capacitor is at the right with a metal3 island under its metal4 top plate connection. The resistors are drawn to an extracted length of 1050 um, so the schematic carries the drawn length. `vstore` and `vss` are labelled on their metal2 tracks. `python3 layout/limiter.py doc/limiter_layout.png` draws the picture below.
+`layout/limiter.py` draws the cell with gdstk, and `make build/gds/limiter.gds` builds it. The cell is 78.7 um x 61.0 um (4801 um2). The devices sit in one row at the bottom: the `vstore` well holding its tap, the upper stack diode and the six shunt fingers, then the `s1` well holding its tap and the lower stack diode, then the trip device and a substrate tap. Each device has its own strips of li and metal1 rising to six metal2 tracks, one per net. The three resistors are serpentines of 22 legs above the tracks, and the capacitor is at the right with a metal3 island under its metal4 top plate connection. The resistors are drawn to an extracted length of 1050 um, so the schematic carries the drawn length. `vstore` and `vss` are labelled on their metal2 tracks. `python3 layout/limiter.py doc/limiter_layout.png` draws the picture below.
 
 ![limiter layout](limiter_layout.png)

@@ -77,28 +77,18 @@ The multiplier alone is judged by the `drive` bench of `signoff/multiplier.toml`
 
 The row's limit is at least 1.6 V at every corner (`signoff run signoff/multiplier.toml`, commit b90be5f). The least margin is at ff and 70 C, where the clamp's and diodes' reverse leakage loads `rf`.
 
-The whole chain is judged by `sense` in `signoff/carvest.toml`, which still simulates the multiplier's schematic (commit b90be5f, one `signoff sim signoff/carvest.toml sense --corner C --at pin_dbm=P --at iload=I -j 1` run each):
+The figures above are from the CI run of commit c5bd2ee, where the `drive` bench gives the same values as in the run of commit b90be5f. The whole chain is judged by `sense` in `signoff/carvest.toml`, on the extracted multiplier and limiter with the regulator's schematic (CI run of commit c5bd2ee):
 
 | Corner | vmult at -10 dBm, 2 uA (V) | chain_rail at -10 dBm, 2 uA (V) | rail (V) | vmult at +3 dBm, 0 uA (V) | nplus_min at +3 dBm (V) |
 |---|---|---|---|---|---|
-| tt, 27 C | 2.709 | 1.2005 | 1.2025 | 3.154 | -0.379 |
-| ss, 0 C | 2.844 | 1.2212 | 1.2239 | 3.370 | -0.399 |
-| ff, 70 C | 2.281 | 1.1714 | 1.1724 | 2.876 | -0.375 |
+| tt, 27 C | 2.791 | 1.1956 | 1.1954 | 2.834 | -0.381 |
+| ss, 0 C | 3.050 | 1.2168 | 1.2166 | 3.084 | -0.402 |
+| ff, 70 C | 2.107 | 1.1666 | 1.1667 | 2.510 | -0.373 |
 
-At ss and 0 C the storage at +3 dBm exceeds the 3.3 V limit, because the clamp stage now delivers about 135 uA there against the 67 uA that the limiter sinks at 3.3 V (see the failure note on the limiter overload). The stage nodes stay within 0.40 V of `vss` at +3 dBm at every corner, against about 0.3 V aimed at. A wider clamp comes closer but loses the sensitivity at ff and 70 C (see the failure note on the clamp's leakage). `nplus_min` watches the stage nodes only, since the clamp's inner nodes lie between `vss` and `n1` whichever way it conducts.
+At ss and 0 C, -10 dBm already brings storage to the limiter's knee. The stage nodes stay within 0.40 V of `vss` at +3 dBm at every corner, against about 0.3 V aimed at. A wider clamp comes closer but loses the sensitivity at ff and 70 C (see the failure note on the clamp's leakage). `nplus_min` watches the stage nodes only, since the clamp's inner nodes lie between `vss` and `n1` whichever way it conducts. At ff and 70 C the native devices also leak about 3 uA back from storage when the carrier stops, which empties storage in a 5 us gap (see the note on the carrier gap at ff and 70 C).
 
 At +3 dBm the devices see their largest reverse voltage. With the extracted multiplier alone and the storage held at its settled +3 dBm value (3.15 V at tt, 3.37 V at ss and 0 C), `n1` rises to 3.8 and 3.9 V, which the clamp's two series devices share, and the chain diodes see at most 3.1 and 3.2 V (xd3). The signoff checks do not cover device voltages.
 
-At -14 dBm and 2 uA (tt, the specification's stretch) the storage settles at 1.434 V, under the 1.6 V aimed at, while the rail holds 1.194 V through the fitted source and 1.192 V in the whole chain. The unclamped five-diode chain reached 1.70 V there in the CI run of commit 20c7fe3.
-
-Limiter dc current, from a dc sweep of the limiter alone:
-
-| Corner | at 1.6 V (nA) | at 2.0 V (nA) | at 3.3 V (uA) | voltage at 15 uA (V) |
-|---|---|---|---|---|
-| tt, 27 C | 0.75 | 8.8 | 349 | 2.957 |
-| ss, 0 C | 0.11 | 3.4 | 67 | 3.192 |
-| ff, 70 C | 4.7 | 28.1 | 854 | 2.655 |
-
-The specification's leakage budget is under 50 nA at 2.0 V, ff and 70 C.
+At -14 dBm and 2 uA (tt, the specification's stretch) the whole chain settles at 1.372 V, under the 1.6 V aimed at, and the rail through the fitted source is 1.136 V, under 1.14 V (CI run of commit c5bd2ee). The unclamped five-diode chain reached 1.70 V there in the CI run of commit 20c7fe3.
 
 One 400-cycle run (step Tc/40, 16008 points, four vectors saved) of source, L-match, multiplier, limiter, MIM storage and a 2 uA resistive load takes 2.4 s of one core with the models included directly. Each res_xhigh_po instance adds about 0.6 s, which is why the pull-down is two long segments. The regulator is not part of this figure.
