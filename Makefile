@@ -38,7 +38,8 @@ crossings: build layout
 	$(PYTHON) -m carvest.sweeps crossings build/crossings doc/crossings.md
 
 mismatch: build layout
-	-signoff sim $(CONFIG) rail startup --corner tt --samples 30 -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1
+	-signoff sim $(CONFIG) startup --corner tt --samples 30 -j $(JOBS) --out build/mismatch/startup > build/mismatch-startup.log 2>&1
+	-signoff sim $(CONFIG) rail --corner tt --samples 30 -j $(JOBS) --out build/mismatch/rail > build/mismatch-rail.log 2>&1
 	$(PYTHON) -m carvest.sweeps mismatch build/mismatch doc/mismatch.md 30
 
 clean:

@@ -1,7 +1,8 @@
 """Records of the sweeps outside CI: the range crossings and the 30-sample mismatch run.
 
-Run as `python3 -m carvest.sweeps crossings RUN OUT` or `... mismatch RUN OUT SAMPLES`, where
-RUN is the --out folder of the `signoff sim` call that `make crossings` or `make mismatch` made."""
+Run as `python3 -m carvest.sweeps crossings RUN OUT` or `... mismatch RUN OUT SAMPLES`. For the
+crossings RUN is the --out folder of the `signoff sim` call of `make crossings`; for the mismatch it
+holds one such folder a bench (rail, startup), as `make mismatch` leaves them."""
 
 import csv
 import re
@@ -76,7 +77,7 @@ SAMPLE_FIGURES = {
 
 def _sample_logs(run, bench, log, samples):
     found = {}
-    for path in (Path(run) / "spec" / bench).glob(f"tt*_sample_*/{log}"):
+    for path in (Path(run) / bench / "spec" / bench).glob(f"tt*_sample_*/{log}"):
         number = int(re.search(r"_sample_(\d+)$", path.parent.name).group(1))
         found[number] = path.read_text()
     missing = sorted(set(range(1, samples + 1)) - set(found))
@@ -97,12 +98,12 @@ def mismatch(run, out, samples):
                     row[name] = None
     names = [n for _, group in SAMPLE_FIGURES.values() for n in group]
     lines = [
-        "# Mismatch, 30 samples",
+        f"# Mismatch, {samples} samples",
         "",
-        f"Written by `make mismatch` (`carvest/sweeps.py`) from `signoff sim signoff/carvest.toml rail"
-        f" startup --corner tt --samples {samples}` at commit {_commit()}, on the schematic except",
-        "where a cell's layout key makes it extracted. Each sample is one fixed-seed draw of the",
-        "kit's mismatch at tt and 27 C. The rail bench repeats the trim search in every sample, as",
+        f"Written by `make mismatch` (`carvest/sweeps.py`) from `signoff sim signoff/carvest.toml BENCH"
+        f" --corner tt --samples {samples}` for the rail and startup benches at commit {_commit()},",
+        "with the multiplier and limiter extracted and the regulator's blocks on their schematics.",
+        "Each sample is one fixed-seed draw of the kit's mismatch at tt and 27 C. The rail bench repeats the trim search in every sample, as",
         "production trim is done per die; the startup bench runs at code 0 and 2 uA, so its power-good",
         "trips are untrimmed. A blank cell is a figure that the bench did not print.",
         "",

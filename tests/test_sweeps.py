@@ -8,11 +8,11 @@ def _run(tmp_path, samples, skip=()):
     for number in range(1, samples + 1):
         if number in skip:
             continue
-        rail = tmp_path / "spec" / "rail" / f"tt_sample_{number}"
+        rail = tmp_path / "rail" / "spec" / "rail" / f"tt_sample_{number}"
         rail.mkdir(parents=True)
         (rail / "command.log").write_text(f"code = {number - 2}\nuntrimmed_pct = {0.5 * number}\n"
                                           f"err_pct = {0.1 * number}\n")
-        start = tmp_path / "spec" / "startup" / f"tt_iload_2e-06_sample_{number}"
+        start = tmp_path / "startup" / "spec" / "startup" / f"tt_iload_2e-06_sample_{number}"
         start.mkdir(parents=True)
         # the second sample's power-good never rose, so it has no t_pg_us
         pg = "" if number == 2 else f"t_pg_us = {20 + number}\n"
