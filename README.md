@@ -69,8 +69,10 @@ Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the sa
 planted layout fault (a capacitor's strap to `rf` left out) and the planted circuit fault (the
 reference's start-up device removed) are both caught. `signoff/carvest.toml` ends `SIGNOFF OPEN`
 and the two drawn configurations `SIGNOFF PASS`. That CI run took 33 minutes of wall time on 8
-cores (1990 s), while a three-job mismatch sweep and a two-process study shared the machine, so
-alone it is somewhat shorter. One whole-chain RF run of 400 cycles takes about 20 s of one core.
+cores (1990 s, of which 31 minutes were the models configuration's rows), while a three-job
+mismatch sweep and a two-process study shared the machine. Its wall time on an otherwise idle
+machine was not measured. The longest single runs are the five-point rail bench (about 20 minutes
+each in that run) and the carrier bench (about 6 minutes). One whole-chain RF run of 400 cycles takes about 20 s of one core.
 
 The list `signoff/pending`, which CI prints, holds what is not met or not built: the envelope model
 and its three rows, the second circuit fault, the carrier gap at ff_hot (storage runs down through
