@@ -78,8 +78,9 @@ The list `signoff/pending`, which CI prints, holds what is not met or not built:
 and its three rows, the second circuit fault, the carrier gap at ff_hot (storage runs down through
 the native diodes' reverse leakage, see `doc/failures/carrier-gap-ff-hot.md`), the even stage count
 that the clamp stage brings against the specification's odd-stage multiplier, the clamp node's
-swing of about 0.4 V below `vss`, and the power-good falling trip, which lies at about 88% of the
-rail instead of 87% with storage held high. The sweeps outside CI are recorded in
+swing of about 0.4 V below `vss`, the power-good falling trip, which lies at about 88% of the rail
+instead of 87% with storage held high, and the untrimmed rail, which leaves the 7% band at two
+resistor crossings, so that the benches run at code 0 give no figure there. The sweeps outside CI are recorded in
 `doc/crossings.md` and `doc/mismatch.md`, and each design failure met so far has a note in
 `doc/failures/`. The datasheet is `doc/datasheet.md`.
 

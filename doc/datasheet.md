@@ -188,6 +188,7 @@ III.C). Both were designed in 0.35 um CMOS. The changes for SKY130 are these:
 
 The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI
 prints: the envelope model and its rows, the carrier gap at ff_hot, the even stage count, the clamp
-node's swing and the power-good falling trip. The IP has no logic (the trim pins are static and
+node's swing, the power-good falling trip, and the untrimmed rail at the resistor crossings
+(`crossings.md`). The IP has no logic (the trim pins are static and
 power-good is the comparator's output), so no logic bench, reset test or digital flow applies.
 Notes on each design failure met so far are in `doc/failures/`.
