@@ -94,7 +94,10 @@ voltage and 1 uA of load, as the code whose rail lies nearest 1.20 V. The rail i
 from -8% to +7% in steps of 0.97% to 1.01% (`step_max_pct`). Code 0 (all pins low, as while the
 rail is down) is the centre. Untrimmed, the rail lies -2.38% (ff_hot) to +2.07% (ss_cold) from
 1.20 V, and over the five mismatch samples at tt -3.17% to +2.03%, where the codes are -2 to 3
-(rail bench, CI run of commit c5bd2ee). The 30-sample record is `mismatch.md`.
+(rail bench, CI run of commit c5bd2ee). Over 30 samples at tt (`mismatch.md`, `make mismatch` at
+commit 24bd49d) the untrimmed rail spans -5.25% to +3.97%, the codes -4 to 6, and the trimmed error
+is at most 0.61%; untrimmed, power-good rises at 94.9% to 98.6% and falls at 85.1% to 89.7% of the
+rail, and it is high 28.8 to 40.1 us after the start-up ramp.
 
 ![Rail against trim code](trim.png)
 
