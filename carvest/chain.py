@@ -226,6 +226,12 @@ def gate_nets_01v8(netlist_text, top="carvest", path="xchip", ground="vss"):
     return sorted(found)
 
 
+def _stage_presets(preset, stages, path):
+    """.ic values of the multiplier's stage nodes: stage k of n sits near k/n of storage."""
+    count = max(stages, default=0) + 1
+    return " ".join(f"v({path}.n{k})={preset * k / count:.5f}" for k in stages)
+
+
 def _storage(hold):
     return ("xhold storage 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000" if hold
             else _mim("cstore", "storage", "0", STORAGE_UNITS))
@@ -246,9 +252,7 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
     stop = CYCLES * period if stop is None else stop
     nodes = [f"v(xchip.xmult.n{k})" for k in stages]
     saved = " ".join(["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates] + nodes)
-    # stage k of n sits near k/n of storage in steady state
-    count = max(stages, default=0) + 1
-    stage_presets = " ".join(f"v(xchip.xmult.n{k})={preset * k / count:.5f}" for k in stages)
+    stage_presets = _stage_presets(preset, stages, "xchip.xmult")
     return f"""* carvest whole chain at {pin_dbm} dBm
 {ngspice.header_at(env['header'])}
 {_includes(env)}
@@ -380,8 +384,7 @@ def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True):
     step = period / 40
     nodes = [f"v(xmult.n{k})" for k in stages]
     saved = " ".join(["v(vstore)", "i(vist)"] + nodes)
-    count = max(stages, default=0) + 1
-    stage_presets = " ".join(f"v(xmult.n{k})={preset * k / count:.5f}" for k in stages)
+    stage_presets = _stage_presets(preset, stages, "xmult")
     return f"""* carvest multiplier alone at {pin_dbm} dBm
 {ngspice.header_at(env['header'])}
 .include {env['netlist']}
@@ -466,8 +469,7 @@ def clamp_deck(env, multiplier, pin_dbm, preset, stages, table, cycles=CLAMP_CYC
     Storage is 20 pF of MIM and nothing else, so the limiter carries the whole output."""
     period = 1 / CARRIER
     step = period / 40
-    count = max(stages, default=0) + 1
-    stage_presets = " ".join(f"v(xmult.n{k})={preset * k / count:.5f}" for k in stages)
+    stage_presets = _stage_presets(preset, stages, "xmult")
     return f"""* carvest limiter clamp at {pin_dbm} dBm
 {ngspice.header_at(env['header'])}
 .include {multiplier}
