@@ -9,12 +9,17 @@ JOBS ?= 8
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-build:
+build: build/carvest.osdi
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT has no sky130A"; exit 1; }
 
-test:
+build/carvest.osdi: model/carvest.va
+	@command -v openvaf >/dev/null || { echo "openvaf is missing"; exit 1; }
+	mkdir -p build
+	openvaf $< -o $@
+
+test: build/carvest.osdi
 	$(PYTHON) -m pytest -q tests
 
 typical: build layout

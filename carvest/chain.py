@@ -378,18 +378,33 @@ def search(run, first, runs, where):
                                   + ", ".join(f"{p:.4f} V {i * 1e6:+.3f} uA" for p, i in points))
 
 
-def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True):
-    """The multiplier alone from the 50 ohm source through the L-match into storage and rload."""
+def top_wires(ground="0"):
+    """The top cell's wire estimates on rf and vstore, as the chain loads the multiplier."""
+    lines = []
+    for raw in (ROOT / "spice" / "carvest.spice").read_text().splitlines():
+        words = raw.split("$")[0].split()
+        if words and words[0].lower().startswith("cw_"):
+            lines.append(" ".join([words[0]] + [ground if w == "vss" else w for w in words[1:]]))
+    if not lines:
+        raise ngspice.SimulationError("spice/carvest.spice has no wire estimates")
+    return "\n".join(lines)
+
+
+def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True, envelope=None,
+                    wires=False):
+    """The multiplier alone from the 50 ohm source through the L-match into storage and rload,
+    with the top cell's wire estimates where wires is set."""
     period = 1 / CARRIER
     step = period / 40
     nodes = [f"v(xmult.n{k})" for k in stages]
     saved = " ".join(["v(vstore)", "i(vist)"] + nodes)
     stage_presets = _stage_presets(preset, stages, "xmult")
-    return f"""* carvest multiplier alone at {pin_dbm} dBm
+    return f"""* carvest multiplier alone at {'keyed' if envelope else pin_dbm} dBm
 {ngspice.header_at(env['header'])}
 .include {env['netlist']}
-{lmatch.antenna(pin_dbm)}
+{lmatch.antenna(pin_dbm, envelope=envelope)}
 xmult rf vstore 0 multiplier
+{top_wires() if wires else ''}
 rload vstore 0 {rload:.6g}
 vist vstore storage dc 0
 {_storage(hold)}
@@ -406,22 +421,29 @@ wrdata {table} {saved}
 """
 
 
+def multiplier_run(env, folder, name, pin_dbm, rload, preset, stages, hold=True, envelope=None,
+                   wires=False):
+    """One 400-cycle run of the multiplier alone: means of the last 100 cycles."""
+    table = f"{name}.txt"
+    deck = multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold, envelope, wires)
+    ngspice.run(deck, folder, name)
+    data = ngspice.read_table(Path(folder) / table)
+    t = data["time"]
+    t0 = t[-1] - MEAN_CYCLES / CARRIER
+    return {
+        "preset": preset,
+        "current": measure.window_mean(t, data["i(vist)"], t0, t[-1]),
+        "vstore": measure.window_mean(t, data["v(vstore)"], t0, t[-1]),
+        "nplus_min": nplus_min(t, [data[f"v(xmult.n{k})"] for k in stages], t0),
+    }
+
+
 def settle_alone(env, folder, pin_dbm, rload, first=1.9, runs=12):
     """Settled output of the multiplier alone into rload, by the same search as settle."""
     stages = stage_nodes(Path(env["netlist"]).read_text())
 
     def run(name, preset, hold=True):
-        table = f"{name}.txt"
-        ngspice.run(multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold), folder, name)
-        data = ngspice.read_table(Path(folder) / table)
-        t = data["time"]
-        t0 = t[-1] - MEAN_CYCLES / CARRIER
-        return {
-            "preset": preset,
-            "current": measure.window_mean(t, data["i(vist)"], t0, t[-1]),
-            "vstore": measure.window_mean(t, data["v(vstore)"], t0, t[-1]),
-            "nplus_min": nplus_min(t, [data[f"v(xmult.n{k})"] for k in stages], t0),
-        }
+        return multiplier_run(env, folder, name, pin_dbm, rload, preset, stages, hold)
 
     return search(run, first, runs, f"{pin_dbm} dBm into {rload:g} ohm")
 

@@ -102,8 +102,9 @@ def antenna(pin_dbm, match=None, envelope=None):
 
     An envelope, (time, dBm) pairs with None for no carrier, keys the carrier instead."""
     match = BOARD if match is None else match
-    source = f"vsrc source 0 dc 0 sin(0 {peak_volts(pin_dbm):.6g} {CARRIER:g})"
-    if envelope is not None:
+    if envelope is None:
+        source = f"vsrc source 0 dc 0 sin(0 {peak_volts(pin_dbm):.6g} {CARRIER:g})"
+    else:
         corners = " ".join(f"{t:.6g} {0.0 if p is None else peak_volts(p):.6g}" for t, p in envelope)
         source = (f"venvelope envelope 0 pwl({corners})\n"
                   f"bsrc source 0 v=v(envelope)*sin({2 * math.pi * CARRIER:.9g}*time)")

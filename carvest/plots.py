@@ -33,16 +33,18 @@ def startup(run, out):
             "Start-up and brown-out, 2 uA load, schematic", out / "startup.png")
 
 
-def _finish(fig, axes, labels, title, path):
+def _finish(fig, axes, labels, title, path, save=True):
     axes[0].set_ylabel(labels[0])
     axes[1].set_ylabel(labels[1])
     axes[1].set_xlabel(labels[2])
-    axes[0].set_title(title, fontsize=9)
+    if title:
+        axes[0].set_title(title, fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=90)
-    plt.close(fig)
+    if save:
+        fig.tight_layout()
+        fig.savefig(path, dpi=90)
+        plt.close(fig)
 
 
 def trim(run, out):
@@ -79,6 +81,72 @@ def loop(run, out):
     axes[0].legend(fontsize=6, ncol=2)
     _finish(fig, axes, ("loop gain (dB)", "phase (deg)", "frequency (Hz)"),
             "Regulator loop gain by voltage and current injection at fb, schematic", out / "loop.png")
+
+
+def _printed(path, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)$", path.read_text())
+    if not found:
+        raise SystemExit(f"{path} prints no {name}")
+    return float(found[-1])
+
+
+def _csv(path):
+    if not path.is_file():
+        raise SystemExit(f"no record {path}: the model bench writes it")
+    data = np.genfromtxt(path, delimiter=",", names=True)
+    if data.size < 2:
+        raise SystemExit(f"{path} holds no data")
+    return data
+
+
+def power(run, out):
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
+        sweep = _csv(run / "model" / corner / "sweep.csv")
+        axes[0].plot(sweep["pin_dbm"], sweep["vstore"], color=colour, label=f"{corner}, model")
+        axes[1].plot(sweep["pin_dbm"], sweep["rail"], color=colour)
+        for folder in sorted((run / "sense").glob(f"{corner}_iload_*_pin_dbm_*")):
+            pin_dbm = float(folder.name.rsplit("_", 1)[1])
+            log = folder / "command.log"
+            axes[0].plot(pin_dbm, _printed(log, "vmult"), "o", color=colour, ms=4)
+            axes[1].plot(pin_dbm, _printed(log, "chain_rail"), "o", color=colour, ms=4)
+    axes[0].plot([], [], "o", color="grey", ms=4, label="extracted chain (sense)")
+    axes[0].legend(fontsize=7)
+    _finish(fig, axes, ("vstore (V)", "vrail (V)", "input power (dBm)"),
+            "Storage and rail against input power, 2 uA (points at +3 dBm: no load)", out / "power.png")
+
+
+def wake(run, out):
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for corner in CORNERS:
+        data = _csv(run / "model" / corner / "pattern.csv")
+        early = data["time"] <= 150e-6
+        t = data["time"][early] * 1e6
+        axes[0].plot(t, data["rail"][early], label=corner)
+        axes[1].plot(t, data["pg"][early], label=corner)
+    axes[0].legend(fontsize=7, loc="lower right")
+    _finish(fig, axes, ("vrail (V)", "pg (V)", "time (us)"),
+            "Wake at -6 dBm from discharged capacitors, 2 uA, model", out / "wake.png")
+
+
+def keyed(run, out):
+    fig, axes = plt.subplots(3, 1, figsize=(6, 5.4), sharex=True)
+    for corner in CORNERS:
+        data = _csv(run / "model" / corner / "pattern.csv")
+        late = data["time"] >= 280e-6
+        t = data["time"][late] * 1e6
+        axes[0].plot(t, data["vstore"][late], label=corner)
+        axes[1].plot(t, data["rail"][late], label=corner)
+        axes[2].plot(t, data["pg"][late], label=corner)
+    axes[0].set_ylabel("vstore (V)")
+    axes[0].legend(fontsize=7, loc="lower left")
+    _finish(fig, axes[1:], ("vrail (V)", "pg (V)", "time (us)"), "", out / "keyed.png", save=False)
+    axes[0].set_title("Carrier gaps of 2, 5 and 20 us at -6 dBm, 2 uA, model", fontsize=9)
+    axes[0].grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out / "keyed.png", dpi=90)
+    plt.close(fig)
 
 
 # drawing order and colour of the layers shown in the layout plot
@@ -143,6 +211,9 @@ def main(argv):
     startup(run, out)
     trim(run, out)
     loop(run, out)
+    power(run, out)
+    wake(run, out)
+    keyed(run, out)
     return 0
 
 

@@ -1,0 +1,59 @@
+"""Envelope model at one corner: parameters from block runs, wake, agreement and records."""
+
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from carvest import chain, envelope, measure, ngspice  # noqa: E402
+
+AGREE_DBM = -10
+
+
+def main():
+    started = time.process_time()
+    env = ngspice.environment()
+    folder = env["folder"]
+    stages = chain.stage_nodes(Path(env["netlist"]).read_text())
+
+    # regulator alone, at the corner's code
+    codes, rails = chain.trim_search(env, folder)
+    code = measure.pick_trim(codes, rails)
+    print(f"code = {code}")
+    params = envelope.regulator_fit(env, folder, code)
+
+    # multiplier and limiter alone
+    multiplier = envelope.multiplier_fit(envelope.multiplier_points(env, folder, stages),
+                                         envelope.leak_points(env, folder))
+    params.update(multiplier)
+    params.update(envelope.limiter_fit(env, folder))
+    envelope.write_params(params, folder)
+    for key in envelope.MODEL_KEYS + ("law_rms_v", "rout_rms_pct"):
+        print(f"{key} = {params[key]:.6g}")
+
+    # model: agreement point, power sweep, wake and keyed pattern
+    model = envelope.model_runs(env, params, folder, agree_dbm=AGREE_DBM)
+    keyed = model["pattern"]
+    figures = envelope.wake_figures(keyed["time"], keyed["v(vrail)"], keyed["v(pg)"],
+                                    envelope.PATTERN_GAPS[0][0])
+    envelope.write_records(model, folder)
+    print(f"model_vmult = {model['vstore']:.5f}")
+    print(f"model_rail = {model['rail']:.5f}")
+    print(f"wake_rail_settled = {figures['rail_settled']:.5f}")
+    for name in ("wake_rail_us", "wake_pg_us"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.4g}")
+
+    # transistors at the same point, by the search of sense from the model's answer
+    made, settled = chain.settle(env, folder, AGREE_DBM, envelope.LOAD, code, first=model["vstore"])
+    print(f"vmult = {settled['vmult']:.5f}")
+    print(f"rf_runs = {len(made) + 1}")
+    print(f"agree_pct = {envelope.agreement_pct(model['vstore'], settled['vmult']):.4g}")
+    simulator = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - started + simulator.ru_utime + simulator.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

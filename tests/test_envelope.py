@@ -1,0 +1,305 @@
+import math
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from carvest import envelope, measure
+from carvest.measure import MeasureError
+
+POWERS = [-14, -8, -2, 3]
+
+
+def voc_of(powers, vi0, vd, n=4):
+    return [n * (vi0 * 10 ** (p / 20) - vd) for p in powers]
+
+
+# multiplier law
+
+@pytest.mark.parametrize("vi0, vd", [(2.8, 0.05), (3.1, 0.12), (2.4, -0.02)])
+def test_law_recovers_known_values(vi0, vd):
+    found_vi0, found_vd, rms = envelope.law(POWERS, voc_of(POWERS, vi0, vd))
+    assert found_vi0 == pytest.approx(vi0, rel=1e-9)
+    assert found_vd == pytest.approx(vd, abs=1e-9)
+    assert rms < 1e-9
+
+
+def test_law_takes_points_in_either_order():
+    vocs = voc_of(POWERS, 2.9, 0.08)
+    forward = envelope.law(POWERS, vocs)
+    backward = envelope.law(POWERS[::-1], vocs[::-1])
+    assert forward == pytest.approx(backward)
+
+
+def test_law_stage_count_scales_vi0():
+    # the same outputs read with twice the stages need half the amplitude
+    vocs = voc_of(POWERS, 2.9, 0.08, n=4)
+    vi0_4, _, _ = envelope.law(POWERS, vocs, n=4)
+    vi0_8, _, _ = envelope.law(POWERS, vocs, n=8)
+    assert vi0_8 == pytest.approx(vi0_4 / 2)
+
+
+def test_law_weighs_relative_error():
+    # one point 10% high at the low end pulls the fit less than the same error elsewhere would
+    vocs = voc_of(POWERS, 2.9, 0.08)
+    vocs[0] *= 1.10
+    _, _, rms = envelope.law(POWERS, vocs)
+    assert 0 < rms < 0.2
+
+
+@pytest.mark.parametrize("powers, vocs", [
+    ([-14], [2.0]),
+    ([-14, -14], [2.0, 2.1]),
+    ([-14, -8], [2.0, float("nan")]),
+    ([-14, -8, -2], [2.0, 4.0]),
+    ([-14, -8], [4.0, 2.0]),
+    ([-14, -8], [-1.0, 2.0]),
+    (["a", -8], [2.0, 4.0]),
+])
+def test_law_refuses_garbled_points(powers, vocs):
+    with pytest.raises(MeasureError):
+        envelope.law(powers, vocs)
+
+
+def test_law_refuses_bad_stage_count():
+    with pytest.raises(MeasureError):
+        envelope.law(POWERS, voc_of(POWERS, 2.9, 0.08), n=2.5)
+
+
+def test_output_resistance_recovers_its_law():
+    amplitudes = [0.55, 1.1, 2.2, 3.9]
+    routs = [90e3 + 6e3 / vi ** 2 for vi in amplitudes]
+    rpump, rdiode, rms = envelope.output_resistance(amplitudes, routs)
+    assert rpump == pytest.approx(90e3, rel=1e-9)
+    assert rdiode == pytest.approx(6e3, rel=1e-9)
+    assert rms < 1e-9
+    assert envelope.output_resistance(amplitudes[::-1], routs[::-1])[:2] == pytest.approx((rpump, rdiode))
+
+
+def test_output_resistance_refuses_negative():
+    with pytest.raises(MeasureError):
+        envelope.output_resistance([0.5, 1.0], [1e5, -1e5])
+    with pytest.raises(MeasureError):
+        envelope.output_resistance([0.5, 1.0], [1e5, 2e5])
+
+
+# leakage
+
+def test_leak_law_recovers_power_law():
+    volts = np.arange(0.2, 3.5, 0.2)
+    currents = 0.8e-6 * volts ** 0.13
+    currents[0] = 0.1e-6  # below the lowest point used, so it must not count
+    ileak, mleak = envelope.leak_law(volts, currents)
+    assert ileak == pytest.approx(0.8e-6, rel=1e-9)
+    assert mleak == pytest.approx(0.13, abs=1e-9)
+
+
+def test_leak_law_refuses_charging_current():
+    with pytest.raises(MeasureError):
+        envelope.leak_law([1.0, 2.0], [1e-7, -1e-7])
+
+
+def test_leak_law_needs_two_points():
+    with pytest.raises(MeasureError):
+        envelope.leak_law([0.2, 1.0], [1e-7, 2e-7])
+
+
+# limiter
+
+def clamp_curve(v, glim=1e-8, vclamp=2.8, vsoft=0.007, gclamp=0.1):
+    x = (v - vclamp) / vsoft
+    return glim * v + gclamp * vsoft * np.where(x > 30, x, np.log1p(np.exp(np.minimum(x, 30))))
+
+
+def test_soft_clamp_recovers_clamp():
+    v = np.linspace(2.0, 3.2, 2401)
+    fit = envelope.soft_clamp(v, clamp_curve(v))
+    assert fit["glim"] == pytest.approx(1e-8, rel=0.05)
+    # both currents lie on the exponential part here, so vsoft comes back and the knee is at high
+    assert fit["vsoft"] == pytest.approx(0.007, rel=0.02)
+    assert fit["gclamp"] * fit["vsoft"] == pytest.approx(envelope.CLAMP_CURRENTS[1], rel=1e-6)
+    knee = fit["vclamp"] + fit["vsoft"] * math.log(math.e - 1)
+    assert np.interp(envelope.CLAMP_CURRENTS[1], clamp_curve(v), v) == pytest.approx(knee, abs=1e-3)
+
+
+def test_soft_clamp_takes_points_in_either_order():
+    v = np.linspace(2.0, 3.2, 1201)
+    assert envelope.soft_clamp(v[::-1], clamp_curve(v)[::-1]) == pytest.approx(
+        envelope.soft_clamp(v, clamp_curve(v)))
+
+
+def test_soft_clamp_moves_with_the_clamp():
+    v = np.linspace(2.0, 3.2, 2401)
+    low = envelope.soft_clamp(v, clamp_curve(v, vclamp=2.5))
+    high = envelope.soft_clamp(v, clamp_curve(v, vclamp=3.0))
+    assert high["vclamp"] - low["vclamp"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_soft_clamp_refuses_a_limiter_that_never_clamps():
+    v = np.linspace(2.0, 3.2, 601)
+    with pytest.raises(MeasureError):
+        envelope.soft_clamp(v, 1e-8 * v)
+
+
+def test_soft_clamp_refuses_nan():
+    v = np.linspace(2.0, 3.2, 601)
+    i = clamp_curve(v)
+    i[100] = np.nan
+    with pytest.raises(MeasureError):
+        envelope.soft_clamp(v, i)
+
+
+def test_quiescent_line():
+    iq0, giq = envelope.quiescent([1.6, 2.4, 3.2], [0.80e-6, 0.84e-6, 0.88e-6], 2.0)
+    assert iq0 == pytest.approx(0.82e-6)
+    assert giq == pytest.approx(0.05e-6)
+    with pytest.raises(MeasureError):
+        envelope.quiescent([2.0, 2.05], [0.8e-6, 0.8e-6], 2.0)
+
+
+# regulator
+
+def regulator_record(start=10e-6, slope=0.05e6, final=1.2, pgon=0.96, pgoff=0.87, vdo=0.2):
+    t = np.arange(0, 350e-6, 0.05e-6)
+    vstore = np.where(t < 1e-6, 2.0 * t / 1e-6, 2.0)
+    falling = t > 100e-6
+    vstore = np.where(falling, 2.0 - (2.0 - 0.3) * (t - 100e-6) / 250e-6, vstore)
+    vref = np.where(vstore > 0.9, 0.99, 0.99 * (vstore / 0.9) ** 2)
+    vref = np.where(t < 5e-6, 0.0, vref)
+    rail = np.clip((t - start) * slope, 0, final)
+    rail = np.where(falling, np.minimum(final, vstore - vdo), rail)
+    high = np.zeros_like(t, dtype=bool)
+    state = False
+    for k, r in enumerate(rail):
+        state = r > (final * pgoff if state else final * pgon)
+        high[k] = state
+    pg = np.where(high, rail, 0.0)
+    return t, vstore, rail, pg, vref
+
+
+def test_regulator_dynamics_known_answers():
+    t, vstore, rail, pg, vref = regulator_record()
+    found = envelope.regulator_dynamics(t, vstore, rail, pg, vref, 100e-6)
+    vstart = 0.9 * math.sqrt(0.9)
+    begin = vstart / 2.0 * 1e-6
+    assert found["vrail"] == pytest.approx(1.2, abs=1e-6)
+    assert found["srate"] == pytest.approx(0.05e6, rel=1e-3)
+    assert found["vstart"] == pytest.approx(vstart, abs=2e-3)
+    assert found["tref"] == pytest.approx(10e-6 + 0.3 * 1.2 / 0.05e6 - begin, abs=0.05e-6)
+    assert found["pgon"] == pytest.approx(0.96, abs=3e-3)
+    assert found["pgoff"] == pytest.approx(0.87, abs=3e-3)
+    assert found["vdo"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_regulator_dynamics_follows_a_slower_slew():
+    t, vstore, rail, pg, vref = regulator_record(slope=0.025e6)
+    found = envelope.regulator_dynamics(t, vstore, rail, pg, vref, 100e-6)
+    assert found["srate"] == pytest.approx(0.025e6, rel=1e-3)
+
+
+def test_regulator_dynamics_refuses_stuck_power_good():
+    t, vstore, rail, _, vref = regulator_record()
+    with pytest.raises(MeasureError):
+        envelope.regulator_dynamics(t, vstore, rail, np.zeros_like(t), vref, 100e-6)
+
+
+def test_regulator_dynamics_refuses_hold_outside_run():
+    t, vstore, rail, pg, vref = regulator_record()
+    with pytest.raises(MeasureError):
+        envelope.regulator_dynamics(t, vstore, rail, pg, vref, 400e-6)
+
+
+def test_regulator_dynamics_refuses_short_trace():
+    t, vstore, rail, pg, vref = regulator_record()
+    with pytest.raises(MeasureError):
+        envelope.regulator_dynamics(t, vstore, rail[:-5], pg, vref, 100e-6)
+
+
+# wake and agreement
+
+def test_wake_figures_known_answers():
+    t = np.linspace(0, 120e-6, 6001)
+    rail = 1.2 * (1 - np.exp(-np.clip(t - 20e-6, 0, None) / 4e-6))
+    pg = np.where(t > 37e-6, rail, 0.0)
+    found = envelope.wake_figures(t, rail, pg, 120e-6)
+    # inside 2% once exp(-(t - 20 us)/4 us) < 0.02
+    assert found["wake_rail_us"] == pytest.approx(20 + 4 * math.log(50), abs=0.05)
+    assert found["wake_pg_us"] == pytest.approx(37, abs=0.05)
+
+
+def test_wake_figures_leave_out_a_rail_that_never_settles():
+    t = np.linspace(0, 120e-6, 6001)
+    rail = 0.6 + 0.2 * np.sin(2 * np.pi * t / 10e-6)
+    found = envelope.wake_figures(t, rail, np.zeros_like(t), 120e-6)
+    assert "wake_rail_us" not in found
+    assert "wake_pg_us" not in found
+
+
+def test_agreement_in_both_directions():
+    assert envelope.agreement_pct(2.10, 2.00) == pytest.approx(5.0)
+    assert envelope.agreement_pct(1.90, 2.00) == pytest.approx(5.0)
+    assert envelope.agreement_pct(2.00, 1.90) == pytest.approx(100 * 0.1 / 1.9)
+    with pytest.raises(MeasureError):
+        envelope.agreement_pct(2.0, float("nan"))
+    with pytest.raises(MeasureError):
+        envelope.agreement_pct(2.0, 0.0)
+
+
+# decks
+
+def test_pattern_gaps_and_pwl():
+    keyed = envelope.pattern(gaps=((10e-6, 2e-6),), power=-6, end=20e-6)
+    assert [p for _, p in keyed] == [-6, -6, None, None, -6, -6]
+    text = envelope.envelope_pwl(keyed)
+    assert text.split()[5] == f"{envelope.OFF_DBM}"
+    with pytest.raises(MeasureError):
+        envelope.envelope_pwl([(0.0, -6), (0.0, None)])
+    with pytest.raises(MeasureError):
+        envelope.envelope_pwl([])
+
+
+def test_model_card_needs_every_parameter():
+    params = {key: 1.0 for key in envelope.MODEL_KEYS}
+    params["n"] = 4
+    assert envelope.model_card(params).startswith(".model carvest_env carvest n=4 ")
+    del params["fc"]
+    with pytest.raises(MeasureError):
+        envelope.model_card(params)
+
+
+# the compiled model against its own equations
+
+def test_model_settles_where_its_equations_do(tmp_path):
+    params = {key: 0.0 for key in envelope.MODEL_KEYS}
+    params.update(n=4, vi0=2.8, vd=0.05, rpump=90e3, rdiode=5e3, ileak=0.2e-6, mleak=0.1,
+                  glim=0.0, vclamp=5.0, vsoft=0.01, gclamp=1e-6, vrail=1.2, iq0=0.8e-6,
+                  giq=0.0, vq=2.0, vstart=0.9, tref=5e-6, jump=0.3, vdo=0.2, fc=100e3, srate=0.05e6,
+                  pgon=0.96, pgoff=0.87, tpg=0.2e-6)
+    deck = f"""* model check
+vpin pin 0 dc -10
+nchip pin vstore vrail pg 0 carvest_env
+{envelope.model_card(params)}
+cstore vstore 0 20p
+rload vrail 0 600k
+.control
+pre_osdi {envelope.OSDI}
+op
+echo "vstore = $&v(vstore)"
+echo "rail = $&v(vrail)"
+echo "pg = $&v(pg)"
+.endc
+.end
+"""
+    (tmp_path / "check.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True)
+    values = dict(re.findall(r"(?m)^(vstore|rail|pg) = (\S+)$", done.stdout))
+    assert set(values) == {"vstore", "rail", "pg"}, done.stdout + done.stderr
+    vstore = float(values["vstore"])
+    # (Voc - V)/Rout = leakage + quiescent + load
+    voc = 4 * (2.8 * 10 ** -0.5 - 0.05)
+    rout = 90e3 + 5e3 / (2.8 * 10 ** -0.5) ** 2
+    draw = 0.2e-6 * vstore ** 0.1 + 0.8e-6 + 1.2 / 600e3
+    assert vstore == pytest.approx(voc - rout * draw, abs=2e-3)
+    assert float(values["rail"]) == pytest.approx(1.2, abs=2e-3)
+    assert float(values["pg"]) == pytest.approx(1.2, abs=2e-3)
