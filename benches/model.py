@@ -26,7 +26,8 @@ def main():
 
     # multiplier and limiter alone
     multiplier = envelope.multiplier_fit(envelope.multiplier_points(env, folder, stages),
-                                         envelope.leak_points(env, folder))
+                                         envelope.leak_points(env, folder),
+                                         envelope.stage_count(stages))
     params.update(multiplier)
     params.update(envelope.limiter_fit(env, folder))
     envelope.write_params(params, folder)

@@ -10,7 +10,6 @@ from carvest import chain, lmatch, measure, ngspice
 
 ROOT = ngspice.ROOT
 OSDI = ROOT / "build" / "carvest.osdi"
-STAGES = 4  # three chain diodes and the clamp
 LAW_DBM = (-14, -8, -2, 3)
 LAW_SPREAD = (0.8, 1.0)  # presets at each power, as fractions of its settled storage
 LEAK_SWEEP = (0.2, 3.4, 0.2)
@@ -61,7 +60,7 @@ def _by_power(powers, values):
     return p, y
 
 
-def law(powers, vocs, n=STAGES):
+def law(powers, vocs, n):
     """vi0 and vd of Voc = n (vi0 10^(P/20) - vd), least squares on relative error, and the
     rms residual in volts."""
     if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1:
@@ -274,7 +273,14 @@ def leak_points(env, folder):
     return data[names[0]], -data["i(vhold)"]
 
 
-def multiplier_fit(points, leak):
+def stage_count(stages):
+    """n of the law: the stage nodes n1 .. n(n-1) and the output."""
+    if not stages or sorted(stages) != list(range(1, len(stages) + 1)):
+        raise measure.MeasureError(f"stage nodes {stages} are not n1 upwards")
+    return len(stages) + 1
+
+
+def multiplier_fit(points, leak, n):
     """Law, output resistance and leakage of the multiplier from its held-storage runs."""
     ileak, mleak = leak_law(*leak)
 
@@ -288,10 +294,10 @@ def multiplier_fit(points, leak):
         powers.append(pin_dbm)
         vocs.append(voc)
         routs.append(rout)
-    vi0, vd, law_rms = law(powers, vocs)
+    vi0, vd, law_rms = law(powers, vocs, n)
     amplitudes = [vi0 * 10 ** (pin_dbm / 20) for pin_dbm in powers]
     rpump, rdiode, rout_rms = output_resistance(amplitudes, routs)
-    return {"n": STAGES, "vi0": vi0, "vd": vd, "rpump": rpump, "rdiode": rdiode, "ileak": ileak,
+    return {"n": n, "vi0": vi0, "vd": vd, "rpump": rpump, "rdiode": rdiode, "ileak": ileak,
             "mleak": mleak, "law_rms_v": law_rms, "rout_rms_pct": 100 * rout_rms,
             "voc": dict(zip(powers, vocs)), "rout": dict(zip(powers, routs))}
 

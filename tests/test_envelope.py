@@ -19,7 +19,7 @@ def voc_of(powers, vi0, vd, n=4):
 
 @pytest.mark.parametrize("vi0, vd", [(2.8, 0.05), (3.1, 0.12), (2.4, -0.02)])
 def test_law_recovers_known_values(vi0, vd):
-    found_vi0, found_vd, rms = envelope.law(POWERS, voc_of(POWERS, vi0, vd))
+    found_vi0, found_vd, rms = envelope.law(POWERS, voc_of(POWERS, vi0, vd), 4)
     assert found_vi0 == pytest.approx(vi0, rel=1e-9)
     assert found_vd == pytest.approx(vd, abs=1e-9)
     assert rms < 1e-9
@@ -27,8 +27,8 @@ def test_law_recovers_known_values(vi0, vd):
 
 def test_law_takes_points_in_either_order():
     vocs = voc_of(POWERS, 2.9, 0.08)
-    forward = envelope.law(POWERS, vocs)
-    backward = envelope.law(POWERS[::-1], vocs[::-1])
+    forward = envelope.law(POWERS, vocs, 4)
+    backward = envelope.law(POWERS[::-1], vocs[::-1], 4)
     assert forward == pytest.approx(backward)
 
 
@@ -44,7 +44,7 @@ def test_law_weighs_relative_error():
     # one point 10% high at the low end pulls the fit less than the same error elsewhere would
     vocs = voc_of(POWERS, 2.9, 0.08)
     vocs[0] *= 1.10
-    _, _, rms = envelope.law(POWERS, vocs)
+    _, _, rms = envelope.law(POWERS, vocs, 4)
     assert 0 < rms < 0.2
 
 
@@ -59,7 +59,15 @@ def test_law_weighs_relative_error():
 ])
 def test_law_refuses_garbled_points(powers, vocs):
     with pytest.raises(MeasureError):
-        envelope.law(powers, vocs)
+        envelope.law(powers, vocs, 4)
+
+
+def test_stage_count_from_nodes():
+    assert envelope.stage_count([1, 2, 3]) == 4
+    assert envelope.stage_count([3, 1, 2, 4, 5]) == 6
+    for nodes in ([], [2, 3], [1, 1, 2]):
+        with pytest.raises(MeasureError):
+            envelope.stage_count(nodes)
 
 
 def test_law_refuses_bad_stage_count():
