@@ -33,7 +33,7 @@ def startup(run, out):
             "Start-up and brown-out, 2 uA load, schematic", out / "startup.png")
 
 
-def _finish(fig, axes, labels, title, path, save=True):
+def _finish(fig, axes, labels, title, path):
     axes[0].set_ylabel(labels[0])
     axes[1].set_ylabel(labels[1])
     axes[1].set_xlabel(labels[2])
@@ -41,10 +41,9 @@ def _finish(fig, axes, labels, title, path, save=True):
         axes[0].set_title(title, fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
-    if save:
-        fig.tight_layout()
-        fig.savefig(path, dpi=90)
-        plt.close(fig)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
 
 
 def trim(run, out):
@@ -117,14 +116,17 @@ def power(run, out):
             "Storage and rail against input power, 2 uA (points at +3 dBm: no load)", out / "power.png")
 
 
-def wake(run, out):
-    fig, axes = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+def _pattern(run, axes, columns, keep):
     for corner in CORNERS:
         data = _csv(run / "model" / corner / "pattern.csv")
-        early = data["time"] <= 150e-6
-        t = data["time"][early] * 1e6
-        axes[0].plot(t, data["rail"][early], label=corner)
-        axes[1].plot(t, data["pg"][early], label=corner)
+        window = keep(data["time"])
+        for axis, column in zip(axes, columns):
+            axis.plot(data["time"][window] * 1e6, data[column][window], label=corner)
+
+
+def wake(run, out):
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    _pattern(run, axes, ("rail", "pg"), lambda t: t <= 150e-6)
     axes[0].legend(fontsize=7, loc="lower right")
     _finish(fig, axes, ("vrail (V)", "pg (V)", "time (us)"),
             "Wake at -6 dBm from discharged capacitors, 2 uA, model", out / "wake.png")
@@ -132,21 +134,12 @@ def wake(run, out):
 
 def keyed(run, out):
     fig, axes = plt.subplots(3, 1, figsize=(6, 5.4), sharex=True)
-    for corner in CORNERS:
-        data = _csv(run / "model" / corner / "pattern.csv")
-        late = data["time"] >= 280e-6
-        t = data["time"][late] * 1e6
-        axes[0].plot(t, data["vstore"][late], label=corner)
-        axes[1].plot(t, data["rail"][late], label=corner)
-        axes[2].plot(t, data["pg"][late], label=corner)
+    _pattern(run, axes, ("vstore", "rail", "pg"), lambda t: t >= 280e-6)
     axes[0].set_ylabel("vstore (V)")
     axes[0].legend(fontsize=7, loc="lower left")
-    _finish(fig, axes[1:], ("vrail (V)", "pg (V)", "time (us)"), "", out / "keyed.png", save=False)
     axes[0].set_title("Carrier gaps of 2, 5 and 20 us at -6 dBm, 2 uA, model", fontsize=9)
     axes[0].grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "keyed.png", dpi=90)
-    plt.close(fig)
+    _finish(fig, axes[1:], ("vrail (V)", "pg (V)", "time (us)"), "", out / "keyed.png")
 
 
 # drawing order and colour of the layers shown in the layout plot
