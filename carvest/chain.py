@@ -238,7 +238,7 @@ def _storage(hold):
 
 
 def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", hold=False,
-            envelope=None, stop=None):
+            envelope=None, stop=None, saved=None):
     """The whole chain from a 50 ohm source through the L-match, storage preset by .ic.
 
     With hold set, the storage is a 2 nF MIM that keeps the preset within a few mV over the
@@ -246,12 +246,15 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
     gate settles over microseconds, and on 20 pF the storage would move under it.
 
     An envelope, (time, dBm) pairs with None for no carrier, keys the source instead of the
-    steady carrier at pin_dbm; stop sets the run's length (400 cycles by default)."""
+    steady carrier at pin_dbm; stop sets the run's length (400 cycles by default). saved lists
+    the vectors to keep in place of storage, rail, power-good, storage current, gates and stages."""
     period = 1 / CARRIER
     step = period / 40
     stop = CYCLES * period if stop is None else stop
     nodes = [f"v(xchip.xmult.n{k})" for k in stages]
-    saved = " ".join(["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates] + nodes)
+    if saved is None:
+        saved = ["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates] + nodes
+    saved = " ".join(saved)
     stage_presets = _stage_presets(preset, stages, "xchip.xmult")
     return f"""* carvest whole chain at {pin_dbm} dBm
 {ngspice.header_at(env['header'])}
