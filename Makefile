@@ -4,7 +4,7 @@ CROSSINGS := ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low
 CROSSING_BENCHES := reframp startup storage loop quiescent sense
 JOBS ?= 8
 
-.PHONY: setup build test typical signoff fit plots clean layout crossings mismatch
+.PHONY: setup build test typical signoff fit plots clean layout crossings mismatch ook
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -41,6 +41,10 @@ mismatch: build layout
 	-signoff sim $(CONFIG) startup --corner tt --samples 30 -j $(JOBS) --out build/mismatch/startup > build/mismatch-startup.log 2>&1
 	-signoff sim $(CONFIG) rail --corner tt --samples 30 -j $(JOBS) --out build/mismatch/rail > build/mismatch-rail.log 2>&1
 	$(PYTHON) -m carvest.sweeps mismatch build/mismatch doc/mismatch.md 30
+
+ook: build layout
+	-signoff sim sweeps/ook.toml ook --corner tt --out build/ook > build/ook.log 2>&1
+	$(PYTHON) -m carvest.ook record build/ook doc/ook.md
 
 clean:
 	rm -rf build spec .pytest_cache
