@@ -109,6 +109,7 @@ and the tests pass with
 | `make fit` | the multiplier sweeps and the fit of Vn = n(Vi - Vd) that chose the stage count |
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make mismatch` | the rail and startup benches over 30 fixed-seed mismatch samples at tt, recorded in `doc/mismatch.md` |
+| `make ook` | the whole chain at tt through an on-off-keyed carrier pattern from -6 dBm and 2 uA, recorded against the envelope model in `doc/ook.md` (needs the model) |
 | `make plots` | the datasheet's curves from the run folder of a `make signoff` |
 
 `.ci/run` installs the Python packages, runs the tests, draws the layout, runs `signoff run` on
@@ -121,9 +122,9 @@ every configuration in `signoff/` (`carvest.toml` of kind models, and `multiplie
 |---|---|
 | `spice/` | one subcircuit a block, and the `regulator` and `carvest` levels above them |
 | `layout/` | one gdstk script a drawn cell (`multiplier.py`, `limiter.py`) |
-| `benches/` | ngspice decks (`quiescent`, `startup`, `reframp`, `loop`, `storage`, `leak`) and the command benches (`sense`, `rail`, `carrier`, `storage`, `drive`, `clamp`, `rise`) |
-| `carvest/` | measurement code, the RF chain searches, the L-match, the multiplier law fit, plots and the sweep records |
+| `benches/` | ngspice decks (`quiescent`, `startup`, `reframp`, `loop`, `storage`, `leak`) and the command benches (`sense`, `rail`, `carrier`, `storage`, `drive`, `clamp`, `rise`, `ook`) |
+| `carvest/` | measurement code, the RF chain searches, the L-match, the multiplier law fit, plots, the sweep records and the on-off-keyed comparison |
 | `signoff/` | the three sign-off configurations, the locked limits they include, and the pending list |
-| `sweeps/` | the configuration of the range crossings, run outside CI |
+| `sweeps/` | the configurations of the range crossings and the on-off-keyed pattern, run outside CI |
 | `tests/` | unit tests, their cases and the planted faults |
 | `doc/` | the datasheet, the design review, the multiplier and limiter notes, the sweep records and notes on design failures |
