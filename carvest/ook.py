@@ -74,7 +74,7 @@ def gaps(envelope):
 
 
 def windows(envelope):
-    """(fall, return, end) of every gap; a gap's window runs on to the next fall or the run's end."""
+    """(fall, return, end) of every gap, where end is the next fall or the run's end."""
     found = gaps(envelope)
     ends = [fall for fall, _ in found[1:]] + [envelope[-1][0]]
     return [(fall, back, end) for (fall, back), end in zip(found, ends)]
@@ -116,14 +116,16 @@ def read_trace(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
-    with path.open() as handle:
-        head = handle.readline().strip()
-        if head != ",".join(COLUMNS):
-            raise SimulationError(f"{path}: header {head!r}, not {','.join(COLUMNS)!r}")
-        try:
-            data = np.loadtxt(handle, delimiter=",", ndmin=2)
-        except ValueError as error:
-            raise SimulationError(f"{path}: {error}") from None
+    lines = path.read_text().splitlines()
+    head = lines[0].strip() if lines else ""
+    if head != ",".join(COLUMNS):
+        raise SimulationError(f"{path}: header {head!r}, not {','.join(COLUMNS)!r}")
+    if len(lines) < 2:
+        raise SimulationError(f"{path} holds no samples")
+    try:
+        data = np.loadtxt(lines[1:], delimiter=",", ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
     if data.shape[1] != len(COLUMNS):
         raise SimulationError(f"{path}: {data.shape[1]} columns, not {len(COLUMNS)}")
     try:
@@ -166,7 +168,8 @@ def low_time(intervals, start, end):
 
 
 def figures(record, envelope=ENVELOPE):
-    """Rail before the first gap, and per gap its rail and storage minima, rail peak and pg low time."""
+    """Rail before the first gap and, per gap, the rail and storage minima inside it, the rail's
+    peak and minimum from its return to the next fall, and pg's low time from its fall to the next."""
     t = record["time"]
     intervals = low_intervals(t, record["pg"])
     spans = windows(envelope)
@@ -178,9 +181,10 @@ def figures(record, envelope=ENVELOPE):
             "fall": fall,
             "back": back,
             "end": end,
-            "rail_min": _extreme(t, record["rail"], fall, end, np.min),
+            "rail_min": _extreme(t, record["rail"], fall, back, np.min),
             "vstore_min": _extreme(t, record["vstore"], fall, back, np.min),
             "rail_peak": _extreme(t, record["rail"], back, end, np.max),
+            "rail_after": _extreme(t, record["rail"], back, end, np.min),
             "pg_low": low_time(intervals, fall, end),
         })
     return found
@@ -194,6 +198,7 @@ def bench_figures(record, envelope=ENVELOPE):
         printed_figures[f"gap{k}_rail_min"] = gap["rail_min"]
         printed_figures[f"gap{k}_vstore_min"] = gap["vstore_min"]
         printed_figures[f"return{k}_rail_peak"] = gap["rail_peak"]
+        printed_figures[f"return{k}_rail_min"] = gap["rail_after"]
         if gap["pg_low"] > 0:
             printed_figures[f"gap{k}_pg_low_us"] = gap["pg_low"] * 1e6
     return printed_figures
@@ -225,7 +230,7 @@ def compare(model, transistors, envelope=ENVELOPE):
     }
     for mine, other in zip(ours["gaps"], theirs["gaps"]):
         gap = {key: mine[key] for key in ("fall", "back", "end")}
-        for key in ("rail_min", "vstore_min", "rail_peak", "pg_low"):
+        for key in ("rail_min", "vstore_min", "rail_peak", "rail_after", "pg_low"):
             gap[key] = _pair(mine[key], other[key])
         result["gaps"].append(gap)
     return result
@@ -240,9 +245,13 @@ def misses(result):
     found = []
     for k, gap in enumerate(result["gaps"], 1):
         low, peak, store, pg = gap["rail_min"], gap["rail_peak"], gap["vstore_min"], gap["pg_low"]
+        after = gap["rail_after"]
         if abs(low["difference"]) > RAIL_MISS:
             found.append(f"In gap {k} the model's rail falls to {low['model']:.4f} V and the transistors' "
                          f"to {low['transistors']:.4f} V, {_side(low['difference'])}.")
+        if abs(after["difference"]) > RAIL_MISS:
+            found.append(f"After return {k} the model's rail falls to {after['model']:.4f} V and the "
+                         f"transistors' to {after['transistors']:.4f} V, {_side(after['difference'])}.")
         if peak["difference"] < -RAIL_MISS:
             rise = peak["transistors"] - result["rail_before"]["transistors"]
             found.append(f"After return {k} at {gap['back'] * 1e6:.2f} us the model's rail peaks at "
@@ -368,23 +377,26 @@ def render(setup, result, commit):
         "",
         "## Figures",
         "",
-        fill("A gap's rail minimum is taken from the carrier's fall to the next fall (or the end of the "
-             "run), so that it includes any dip after the return, and its rail peak from the return to "
-             "the same point. The storage minimum is taken inside the gap. Power-good counts as low "
-             f"below {PG_LEVEL:g} V. Differences are the model less the transistors, and the largest "
-             "rail difference is taken with both traces interpolated on the union of their time steps."),
+        fill("A gap runs from the start of the carrier's fall to the start of its return. The rail's peak "
+             "and minimum after a return are taken up to the next fall (or the end of the run), and "
+             "power-good's low time from a fall to the next, so that the recovery counts with its gap. "
+             f"Power-good counts as low below {PG_LEVEL:g} V. Differences are the model less the "
+             "transistors, and the largest rail difference is taken with both traces interpolated on "
+             "the union of their time steps."),
         "",
         "| Figure | Model | Transistors | Difference |",
         "|---|---|---|---|",
         _row("Rail before the first gap", result["rail_before"]),
     ]
     for k, gap in enumerate(result["gaps"], 1):
-        where = f"gap {k} ({_us(gap['fall'])} to {_us(gap['back'])} us)"
+        inside = f"gap {k} ({_us(gap['fall'])} to {_us(gap['back'])} us)"
+        after = f"return {k} ({_us(gap['back'])} to {_us(gap['end'])} us)"
         lines += [
-            _row(f"Rail minimum, {where}", gap["rail_min"]),
-            _row(f"Storage minimum, {where}", gap["vstore_min"]),
-            _row(f"Rail peak after return {k}", gap["rail_peak"]),
-            _row(f"Power-good low, {where}", gap["pg_low"], "us"),
+            _row(f"Rail minimum in {inside}", gap["rail_min"]),
+            _row(f"Storage minimum in {inside}", gap["vstore_min"]),
+            _row(f"Rail peak after {after}", gap["rail_peak"]),
+            _row(f"Rail minimum after {after}", gap["rail_after"]),
+            _row(f"Power-good low, {_us(gap['fall'])} to {_us(gap['end'])} us", gap["pg_low"], "us"),
         ]
     largest = result["largest"]
     lines += [

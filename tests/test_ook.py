@@ -12,11 +12,12 @@ from carvest.ngspice import SimulationError
 CASES = Path(__file__).parent / "cases"
 US = 1e-6
 
-# transistor rail: a 50 mV dip in gap 1, a 60 mV overshoot after return 1, a 100 mV dip in gap 2
-TRANSISTOR_RAIL = [(0, 1.20), (2, 1.20), (3.5, 1.15), (4, 1.20), (4.5, 1.26), (5, 1.20), (9, 1.20),
-                   (13, 1.10), (14, 1.20), (14.5, 1.24), (15, 1.20), (20, 1.20)]
-MODEL_RAIL = [(0, 1.20), (2, 1.20), (3.5, 1.17), (4, 1.20), (4.5, 1.21), (5, 1.20), (9, 1.20),
-              (13, 1.14), (14, 1.20), (14.5, 1.22), (15, 1.20), (20, 1.20)]
+# transistor rail: a 50 mV dip in gap 1, a 60 mV overshoot and a deeper 70 mV undershoot after
+# return 1, a 100 mV dip in gap 2 and a 40 mV overshoot after return 2
+TRANSISTOR_RAIL = [(0, 1.20), (2, 1.20), (3.5, 1.15), (4, 1.20), (4.5, 1.26), (5, 1.20), (6, 1.13),
+                   (7, 1.20), (9, 1.20), (13, 1.10), (14, 1.20), (14.5, 1.24), (15, 1.20), (20, 1.20)]
+MODEL_RAIL = [(0, 1.20), (2, 1.20), (3.5, 1.17), (4, 1.20), (4.5, 1.21), (5, 1.20), (6, 1.19),
+              (7, 1.20), (9, 1.20), (13, 1.14), (14, 1.20), (14.5, 1.22), (15, 1.20), (20, 1.20)]
 STORAGE = [(0, 2.8), (2, 2.8), (4, 2.3), (4.5, 2.8), (9, 2.8), (14, 1.8), (15, 2.8), (20, 2.8)]
 PG_HIGH = [(0, 1.2), (20, 1.2)]
 # power-good crosses 0.6 V at 12.00 us going down and at 14.20 us going up
@@ -88,10 +89,12 @@ def test_figures_of_a_known_transistor_trace():
     assert first["rail_min"] == pytest.approx(1.15, abs=1e-9)
     assert first["vstore_min"] == pytest.approx(2.3, abs=1e-9)
     assert first["rail_peak"] == pytest.approx(1.26, abs=1e-9)
+    assert first["rail_after"] == pytest.approx(1.13, abs=1e-9)
     assert first["pg_low"] == 0
     assert second["rail_min"] == pytest.approx(1.10, abs=1e-9)
     assert second["vstore_min"] == pytest.approx(1.8, abs=1e-9)
     assert second["rail_peak"] == pytest.approx(1.24, abs=1e-9)
+    assert second["rail_after"] == pytest.approx(1.20, abs=1e-9)
     assert second["pg_low"] == pytest.approx(2.2 * US, rel=1e-6)
     assert _flat(found["pg_low"]) == pytest.approx([12 * US, 14.2 * US], rel=1e-6)
 
@@ -101,6 +104,7 @@ def test_coarse_trace_gives_its_extremes_between_samples():
     found = ook.figures(_model())
     assert [g["rail_min"] for g in found["gaps"]] == pytest.approx([1.17, 1.14], abs=1e-9)
     assert [g["rail_peak"] for g in found["gaps"]] == pytest.approx([1.21, 1.22], abs=1e-9)
+    assert [g["rail_after"] for g in found["gaps"]] == pytest.approx([1.19, 1.20], abs=1e-9)
 
 
 def test_bench_prints_a_gap_low_time_only_where_pg_falls():
@@ -108,6 +112,8 @@ def test_bench_prints_a_gap_low_time_only_where_pg_falls():
     assert "gap1_pg_low_us" not in printed
     assert printed["gap2_pg_low_us"] == pytest.approx(2.2, rel=1e-6)
     assert printed["return1_rail_peak"] == pytest.approx(1.26, abs=1e-9)
+    assert printed["return1_rail_min"] == pytest.approx(1.13, abs=1e-9)
+    assert printed["gap1_rail_min"] == pytest.approx(1.15, abs=1e-9)
     assert printed["gap2_vstore_min"] == pytest.approx(1.8, abs=1e-9)
 
 
@@ -128,24 +134,25 @@ def test_comparison_of_known_traces():
     first, second = result["gaps"]
     assert first["rail_min"]["difference"] == pytest.approx(0.020, abs=1e-9)
     assert first["rail_peak"]["difference"] == pytest.approx(-0.050, abs=1e-9)
+    assert first["rail_after"]["difference"] == pytest.approx(0.060, abs=1e-9)
     assert second["rail_min"]["difference"] == pytest.approx(0.040, abs=1e-9)
     assert second["rail_peak"]["difference"] == pytest.approx(-0.020, abs=1e-9)
     assert second["rail_min"]["model"] == pytest.approx(1.14, abs=1e-9)
     assert second["rail_min"]["transistors"] == pytest.approx(1.10, abs=1e-9)
     assert second["pg_low"]["difference"] == pytest.approx(-2.2 * US, rel=1e-6)
     assert result["pg_low"]["model"] == []
-    assert result["largest"] == pytest.approx({"difference": -0.050, "time": 4.5 * US})
+    assert result["largest"] == pytest.approx({"difference": 0.060, "time": 6 * US})
 
 
 def test_largest_difference_keeps_its_sign_in_either_order():
     assert ook.compare(_transistors(), _model())["largest"] == pytest.approx(
-        {"difference": 0.050, "time": 4.5 * US})
-    # a deeper miss in gap 2 (+70 mV) outweighs the -50 mV peak
-    deeper = [(t, 1.17) if t == 13 else (t, v) for t, v in MODEL_RAIL]
-    assert ook.compare(_trace(deeper), _transistors())["largest"] == pytest.approx(
-        {"difference": 0.070, "time": 13 * US})
-    assert ook.compare(_transistors(), _trace(deeper))["largest"] == pytest.approx(
-        {"difference": -0.070, "time": 13 * US})
+        {"difference": -0.060, "time": 6 * US})
+    # a lower model peak after return 1 (-80 mV) outweighs the +60 mV undershoot
+    flat = [(t, 1.18) if t == 4.5 else (t, v) for t, v in MODEL_RAIL]
+    assert ook.compare(_trace(flat), _transistors())["largest"] == pytest.approx(
+        {"difference": -0.080, "time": 4.5 * US})
+    assert ook.compare(_transistors(), _trace(flat))["largest"] == pytest.approx(
+        {"difference": 0.080, "time": 4.5 * US})
 
 
 def test_misses_name_the_overshoot_and_the_pg_drop():
@@ -155,7 +162,8 @@ def test_misses_name_the_overshoot_and_the_pg_drop():
     assert "60.0 mV above its level before the gaps" in text
     assert "In gap 2 the model's rail falls to 1.1400 V and the transistors' to 1.1000 V, 40.0 mV above" in text
     assert "In gap 2 power-good is low for 0.00 us in the model and 2.20 us" in text
-    assert "In gap 1 the model's rail" not in text
+    assert "After return 1 the model's rail falls to 1.1900 V and the transistors' to 1.1300 V" in text
+    assert "In gap 1 the model's rail" not in text and "return 2 at" not in text
     assert ook.misses(ook.compare(_transistors(), _transistors())) == []
 
 
@@ -197,7 +205,7 @@ def test_trace_file_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["ook_short_row.csv", "ook_header.csv", "ook_text.csv", "ook_backwards.csv",
-                                  "no_such_file.csv"])
+                                  "ook_no_samples.csv", "no_such_file.csv"])
 def test_trace_file_rejects_garbled_input(name):
     with pytest.raises(SimulationError):
         ook.read_trace(CASES / name)
@@ -253,9 +261,11 @@ def test_record_sets_model_and_transistors_side_by_side(tmp_path, model):
     text = " ".join(" ".join(lines).split())
     assert "at corner tt (trim code -1, settled storage 2.8012 V)" in text
     assert "the multiplier and limiter extracted by Magic (capacitance only) and the reference on" in text
-    assert "| Rail peak after return 1 | 1.2100 V | 1.2600 V | -50.0 mV |" in lines
-    assert "| Rail minimum, gap 2 (9.00 to 14.00 us) | 1.1400 V | 1.1000 V | +40.0 mV |" in lines
-    assert "| Largest rail difference | | | -50.0 mV at 4.50 us |" in lines
+    assert "| Rail peak after return 1 (4.00 to 9.00 us) | 1.2100 V | 1.2600 V | -50.0 mV |" in lines
+    assert "| Rail minimum after return 1 (4.00 to 9.00 us) | 1.1900 V | 1.1300 V | +60.0 mV |" in lines
+    assert "| Rail minimum in gap 2 (9.00 to 14.00 us) | 1.1400 V | 1.1000 V | +40.0 mV |" in lines
+    assert "| Power-good low, 9.00 to 20.00 us | 0.00 us | 2.20 us | -2.20 us |" in lines
+    assert "| Largest rail difference | | | +60.0 mV at 6.00 us |" in lines
     assert "| Transistors | 12.00 to 14.20 us |" in lines
     assert "misses the rail's overshoot" in text
     assert copy.read_bytes() == (run / "spec" / "ook" / "tt" / ook.TRACE).read_bytes()
