@@ -362,8 +362,8 @@ def render(setup, result, commit):
              f"load at corner {setup['corner']} (trim code {setup['code']}, settled storage "
              f"{setup['vmult']:.4f} V), and the carrier is then keyed off and on with {EDGE * 1e9:g} ns "
              f"edges. The transistor trace is one run of `signoff sim sweeps/ook.toml ook` with "
-             f"{_netlists(setup)}. The model trace is the envelope model's on the same envelope, "
-             f"from the same settled point."),
+             f"{_netlists(setup)}. The model trace is the one that the envelope model's "
+             f"`carvest.envelope.pattern_trace` gives for the same envelope."),
         "",
         "| Segment | From | To | Carrier |",
         "|---|---|---|---|",
