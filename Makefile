@@ -48,8 +48,9 @@ mismatch: build layout
 	$(PYTHON) -m carvest.sweeps mismatch build/mismatch doc/mismatch.md 30
 
 ook: build layout
+	-signoff sim signoff/carvest.toml model --corner tt --out build/ook-model > build/ook-model.log 2>&1
 	-signoff sim sweeps/ook.toml ook --corner tt --out build/ook > build/ook.log 2>&1
-	$(PYTHON) -m carvest.ook record build/ook doc/ook.md
+	$(PYTHON) -m carvest.ook record build/ook build/ook-model doc/ook.md
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -418,21 +418,31 @@ def render(setup, result, commit):
     return "\n".join(lines) + "\n"
 
 
-def record(run, out, copy=ROOT / "build" / TRACE):
+def model_folder(run):
+    """The model bench's own run folder below RUN, which holds its fitted parameters."""
+    run = Path(run)
+    if (run / "params.json").is_file():
+        return run
+    found = sorted(path.parent for path in (run / "spec" / "model").glob("*/params.json"))
+    if len(found) != 1:
+        raise SimulationError(f"{run}: {len(found)} model runs hold params.json, not one")
+    return found[0]
+
+
+def record(run, model_run, out, copy=ROOT / "build" / TRACE):
     """Write the record of the transistor run in RUN against the envelope model's trace.
 
-    The model's trace comes from carvest.envelope.pattern_trace(folder, envelope), given the
-    bench's own run folder and ENVELOPE, and must be a mapping of time, vstore, rail and pg arrays
-    over the whole pattern. Nothing is written unless both traces are read and compared."""
+    The model's trace comes from carvest.envelope.pattern_trace with the parameters that the
+    model bench fitted in MODEL_RUN at the same corner. Nothing is written unless both traces
+    are read and compared."""
     folder = bench_folder(run)
     transistors = read_trace(folder / TRACE)
     setup = run_setup(folder)
-    try:
-        from carvest.envelope import pattern_trace
-    except ImportError as error:
-        raise SimulationError(f"no model trace, so {out} is not written: carvest.envelope.pattern_trace "
-                              f"cannot be imported ({error})") from None
-    result = compare(pattern_trace(folder, list(ENVELOPE)), transistors)
+    fitted = model_folder(model_run)
+    if run_setup_corner(fitted) != setup["corner"]:
+        raise SimulationError(f"the model in {fitted} was fitted at another corner than {setup['corner']}")
+    from carvest.envelope import pattern_trace
+    result = compare(pattern_trace(fitted, list(ENVELOPE)), transistors)
     text = render(setup, result, sweeps._commit())
 
     copy = Path(copy)
@@ -444,15 +454,23 @@ def record(run, out, copy=ROOT / "build" / TRACE):
     partial.replace(out)
 
 
+def run_setup_corner(folder):
+    head = (Path(folder) / "header.spice").read_text().splitlines()
+    corner = re.fullmatch(r"\*\s*(\S+).*", head[0]) if head else None
+    if corner is None:
+        raise SimulationError(f"{folder}/header.spice names no corner on its first line")
+    return corner.group(1)
+
+
 def main(argv):
-    if len(argv) == 4 and argv[1] == "record":
+    if len(argv) == 5 and argv[1] == "record":
         try:
-            record(argv[2], argv[3])
+            record(argv[2], argv[3], argv[4])
         except (SimulationError, MeasureError) as error:
             print(f"carvest.ook: {error}", file=sys.stderr)
             return 1
     else:
-        print("usage: python3 -m carvest.ook record RUN OUT", file=sys.stderr)
+        print("usage: python3 -m carvest.ook record RUN MODEL_RUN OUT", file=sys.stderr)
         return 2
     return 0
 

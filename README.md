@@ -7,7 +7,9 @@ once the rail is usable. A clamp stage and three nfet_03v3_nvt diodes multiply t
 subthreshold reference, a two-stage Miller error amplifier with an NMOS output stage, a native
 source-follower pass device, a trimmed res_xhigh_po divider and a hysteretic comparator) makes
 `vrail` and `pg`. The multiplier and limiter are drawn in gdstk and simulated from their extracted
-netlists. Nothing is clocked, and the IP has no logic: the trim pins are static and power-good is the
+netlists. An envelope model in Verilog-A, compiled by OpenVAF and fitted from block runs at each
+corner, takes input power to storage, rail and power-good for patterns too long for transistors.
+Nothing is clocked, and the IP has no logic: the trim pins are static and power-good is the
 comparator's output.
 
 ```
@@ -22,72 +24,75 @@ comparator's output.
 ## Results
 
 Every figure is from ngspice, as judged by `signoff run` on the three configurations in the CI run
-of commit c5bd2ee (a clean clone, `bash .ci/run`). In `signoff/carvest.toml` the multiplier and
+of commit ee9101f (a clean clone, `bash .ci/run`). In `signoff/carvest.toml` the multiplier and
 limiter are simulated from their extracted layouts (capacitance only) and the regulator's blocks
 from their schematics with junction areas and estimated wire loads. Signoff's own status column
-calls such a mixed run "on the schematic". The rows of `signoff/multiplier.toml` and
-`signoff/limiter.toml` are on the extracted cell alone. Each worst value is over the three corners
-(tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points its row names. The model rows wait for
-the envelope model.
+calls such a mixed run "on the schematic". The three wake and agreement rows come from the
+envelope model, whose parameters the model bench fits from block runs at the same corner. The rows
+of `signoff/multiplier.toml` and `signoff/limiter.toml` are on the extracted cell alone. Each worst
+value is over the three corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points its
+row names.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.1067 V | ff_hot | met, extracted multiplier and limiter |
-| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1667 V | ff_hot | met |
-| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | met |
-| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1666 V | ff_hot | met |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1666 V | ff_hot | met |
-| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0836 V | ss_cold | met, extracted multiplier and limiter |
-| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.838 % | ff_hot | met |
-| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | met |
-| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.08 mV | ff_hot | met |
-| Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | measured |
-| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | met |
-| Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | met |
-| Power-good high after the same ramp | at most 50 us | 44.17 us | ss_cold, 2 uA | met |
-| Power-good high after the same ramp, 5 mismatch samples | at most 50 us | 37.47 us | tt sample 1 | met (project row) |
-| Reference within 2% after a 1 ms supply ramp ends | at most 50 us | 0 us | every corner | met |
-| Loop phase margin by double injection, worst crossing | at least 45 deg | 53.89 deg | ff_hot, 0 uA | met |
-| Rail peak, storage 1.6 to 3.3 V with a 1 us edge | at most 1.284 V | 1.2590 V | ss_cold, 2 uA | met (project row) |
-| Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | met (project row) |
-| Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | met (project row) |
-| Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | met (project row) |
-| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 0.7415 V | ff_hot | **missed** (project row, pending; 1.178 V at tt, 1.206 V at ss_cold) |
-| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2677 V | ss_cold | met (project row) |
-| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2592 V | ss_cold | met (project row) |
-| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.0174 V | ff_hot | met, extracted |
-| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0842 V | ss_cold | met, extracted |
-| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2565 V | ss_cold | met, extracted (project row) |
-| Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | met, extracted (project row) |
-| Model: rail within 2% from discharged capacitors at -6 dBm | at most 100 us | no value | | not built (pending) |
-| Model: power-good high from discharged capacitors at -6 dBm | at most 100 us | no value | | not built (pending) |
-| Model against extracted transistors at -10 dBm and 2 uA | at most 5 % | no value | | not built (pending) |
-| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.3718 V | tt | missed (stretch) |
-| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1358 V | tt | missed (stretch) |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.1067 V | ff_hot | extracted and schematic | met |
+| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1667 V | ff_hot | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1666 V | ff_hot | extracted and schematic | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1666 V | ff_hot | extracted and schematic | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0836 V | ss_cold | extracted and schematic | met |
+| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.838 % | ff_hot | extracted and schematic | met |
+| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | extracted and schematic | met |
+| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.08 mV | ff_hot | extracted and schematic | met |
+| Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | schematic | measured |
+| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | schematic | met |
+| Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | schematic | met |
+| Power-good high after the same ramp | at most 50 us | 44.17 us | ss_cold, 2 uA | schematic | met |
+| Power-good high after the same ramp, 5 mismatch samples | at most 50 us | 37.47 us | tt sample 1 | schematic | met (project row) |
+| Reference within 2% after a 1 ms supply ramp ends | at most 50 us | 0 us | every corner | schematic | met |
+| Loop phase margin by double injection, worst crossing | at least 45 deg | 53.89 deg | ff_hot, 0 uA | schematic | met |
+| Rail peak, storage 1.6 to 3.3 V with a 1 us edge | at most 1.284 V | 1.2590 V | ss_cold, 2 uA | schematic | met (project row) |
+| Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | schematic | met (project row) |
+| Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | schematic | met (project row) |
+| Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | schematic | met (project row) |
+| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 0.7415 V | ff_hot | extracted and schematic | **missed** (project row, pending; 1.178 V at tt, 1.206 V at ss_cold) |
+| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2677 V | ss_cold | extracted and schematic | met (project row) |
+| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2592 V | ss_cold | extracted and schematic | met (project row) |
+| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 63.77 us | ss_cold | model | met |
+| Wake at -6 dBm: power-good high | at most 100 us | 62.28 us | ss_cold | model | met |
+| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 1.134 % | ff_hot | model and extracted chain | met |
+| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.0174 V | ff_hot | extracted | met |
+| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0842 V | ss_cold | extracted | met |
+| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2565 V | ss_cold | extracted | met (project row) |
+| Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | extracted | met (project row) |
+| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.3718 V | tt | extracted and schematic | missed (stretch) |
+| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1358 V | tt | extracted and schematic | missed (stretch) |
 
-Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the same run, and the
-planted layout fault (a capacitor's strap to `rf` left out) and the planted circuit fault (the
-reference's start-up device removed) are both caught. `signoff/carvest.toml` ends `SIGNOFF OPEN`
-and the two drawn configurations `SIGNOFF PASS`. That CI run took 33 minutes of wall time on 8
-cores (1990 s, of which 31 minutes were the models configuration's rows), while a three-job
-mismatch sweep and a two-process study shared the machine. Its wall time on an otherwise idle
-machine was not measured. The longest single runs are the five-point rail bench (about 20 minutes
-each in that run) and the carrier bench (about 6 minutes). One whole-chain RF run of 400 cycles takes about 20 s of one core.
+Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the same run. The planted
+layout fault (a capacitor's strap to `rf` left out) and the two planted circuit faults (the
+reference's start-up device removed, and the Miller capacitor drawn at 5 pF, which slows the rail
+so that the model's wake row fails) are caught. `signoff/carvest.toml` ends `SIGNOFF OPEN` and the
+two drawn configurations `SIGNOFF PASS`. CI_TIME_SENTENCE
 
-The list `signoff/pending`, which CI prints, holds what is not met or not built: the envelope model
-and its three rows, the second circuit fault, the carrier gap at ff_hot (storage runs down through
-the native diodes' reverse leakage, see `doc/failures/carrier-gap-ff-hot.md`), the even stage count
-that the clamp stage brings against the specification's odd-stage multiplier, the clamp node's
-swing of about 0.4 V below `vss`, the power-good falling trip, which lies at about 88% of the rail
-instead of 87% with storage held high, and the untrimmed rail, which leaves the 7% band at two
-resistor crossings, so that the benches run at code 0 give no figure there. The sweeps outside CI are recorded in
-`doc/crossings.md` and `doc/mismatch.md`, and each design failure met so far has a note in
-`doc/failures/`. The datasheet is `doc/datasheet.md`.
+RELEASE_SENTENCE
+
+The IP has no logic: the trim pins are static straps and power-good is the comparator's own output.
+So no logic bench, Icarus reset test, OpenROAD flow or logic fault applies, and none is run.
+
+The list `signoff/pending`, which CI prints, holds what is not met: the carrier gap at ff_hot
+(storage runs down through the native diodes' reverse leakage, see
+`doc/failures/carrier-gap-ff-hot.md`), the even stage count that the clamp stage brings against the
+specification's odd-stage multiplier, the clamp node's swing of about 0.4 V below `vss`, the
+power-good falling trip, which lies at about 88% of the rail instead of 87% with storage held high,
+and the untrimmed rail, which leaves the 7% band at two resistor crossings, so that the benches run
+at code 0 give no figure there. The sweeps outside CI are recorded in `doc/crossings.md`,
+`doc/mismatch.md` and `doc/ook.md`, and each design failure met so far has a note in
+`doc/failures/`. The datasheet, written as a reference manual, is `doc/datasheet.md`.
 
 ## Set-up and use
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, Magic and netgen, Python
-3.11 with pip, and `signoff`, the sign-off command installed on the design machines. `signoff`
+The project needs the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, OpenVAF, Magic and
+netgen, Python 3.11 with pip, and `signoff`, the sign-off command installed on the design machines. `signoff`
 judges every row of the specification from the benches here, runs DRC, LVS and extraction of the
 drawn cells, and plants the faults. Only a last line of `SIGNOFF PASS` means signed off. A last line
 of `SIGNOFF OPEN` means that everything which failed is on the pending list, `signoff/pending`.
@@ -102,14 +107,15 @@ and the tests pass with
 
 | Target | What it does |
 |---|---|
+| `make build` | checks the tools and compiles the envelope model `model/carvest.va` with OpenVAF into `build/carvest.osdi` |
 | `make layout` | draws the multiplier and limiter with their gdstk scripts into `build/gds/` |
 | `make typical` | the `sense` bench at tt on the extracted cells: trim search, settled multiplier output at -10, +3 and -14 dBm, whole-chain rail and power-good |
-| `make test` | unit tests of the measurement, search, fit and layout code (pytest) |
-| `make signoff` | `signoff run signoff/carvest.toml`, every bench at every corner, the mismatch samples and the planted fault |
+| `make test` | unit tests of the measurement, search, fit, model and layout code (pytest) |
+| `make signoff` | `signoff run signoff/carvest.toml`, every bench at every corner, the model, the mismatch samples and the planted faults |
 | `make fit` | the multiplier sweeps and the fit of Vn = n(Vi - Vd) that chose the stage count |
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make mismatch` | the rail and startup benches over 30 fixed-seed mismatch samples at tt, recorded in `doc/mismatch.md` |
-| `make ook` | the whole chain at tt through an on-off-keyed carrier pattern from -6 dBm and 2 uA, recorded against the envelope model in `doc/ook.md` (needs the model) |
+| `make ook` | the model bench at tt, then the whole transistor chain at tt through a short on-off-keyed pattern from -6 dBm and 2 uA (gaps of 2 and 5 us), recorded against the model in `doc/ook.md` |
 | `make plots` | the datasheet's curves from the run folder of a `make signoff` |
 
 `.ci/run` installs the Python packages, runs the tests, draws the layout, runs `signoff run` on
@@ -121,9 +127,10 @@ every configuration in `signoff/` (`carvest.toml` of kind models, and `multiplie
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the `regulator` and `carvest` levels above them |
+| `model/` | the Verilog-A envelope model |
 | `layout/` | one gdstk script a drawn cell (`multiplier.py`, `limiter.py`) |
-| `benches/` | ngspice decks (`quiescent`, `startup`, `reframp`, `loop`, `storage`, `leak`) and the command benches (`sense`, `rail`, `carrier`, `storage`, `drive`, `clamp`, `rise`, `ook`) |
-| `carvest/` | measurement code, the RF chain searches, the L-match, the multiplier law fit, plots, the sweep records and the on-off-keyed comparison |
+| `benches/` | ngspice decks (`quiescent`, `startup`, `reframp`, `loop`, `storage`, `leak`) and the command benches (`sense`, `rail`, `carrier`, `storage`, `model`, `drive`, `clamp`, `rise`, `ook`) |
+| `carvest/` | measurement code, the RF chain searches, the L-match, the multiplier law fit, the envelope model's fit and decks, plots, the sweep records and the on-off-keyed comparison |
 | `signoff/` | the three sign-off configurations, the locked limits they include, and the pending list |
 | `sweeps/` | the configurations of the range crossings and the on-off-keyed pattern, run outside CI |
 | `tests/` | unit tests, their cases and the planted faults |

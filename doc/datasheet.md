@@ -1,22 +1,38 @@
 # Carvest datasheet
 
-Carvest takes a 900 MHz carrier from a 50 ohm antenna through an off-chip L-match, multiplies it
-into the storage node `vstore`, clamps storage below 3.3 V, and regulates it down to the 1.20 V rail
-`vrail` with power-good on `pg`. The multiplier and limiter are drawn (gdstk) and are simulated
-from their extracted netlists, with capacitance only. The regulator's blocks are simulated from
-their schematics with junction areas and estimated wire loads. Every figure below names its run.
-The envelope model is not built yet.
+Carvest is the power section of a battery-free 900 MHz sensor patch on SKY130. It takes the
+reader's carrier from a 50 ohm antenna through an off-chip L-match, multiplies it into the storage
+node `vstore`, clamps storage below 3.3 V, and regulates it down to a trimmed 1.20 V rail `vrail`
+with power-good on `pg`. It works from -10 dBm of available power and wakes within 100 us at
+-6 dBm. The multiplier and limiter are drawn (gdstk) and every figure of theirs below comes from
+their extracted netlists with capacitance only. The regulator's blocks are simulated from their
+schematics with junction areas and estimated wire loads. An envelope model in Verilog-A stands in
+for the whole chain where a transistor run would be too long. Every figure names its run and says
+whether it comes from the model, the schematic or an extracted layout.
+
+```
+ 50 ohm  L-match        +------------+  vstore  +------------------- regulator -------------------+
+ source --L(Q=30)--+--->| multiplier |---+----->| reference -> amplifier -> follower ------------+-|--> vrail
+                   C    | clamp, n=4 |   |      |      (vref)                                    | |
+                   |    +------------+ limiter  |                  +-- fb -- divider (trim3:0) -+ |
+                  vss                  20 pF    |   comparator <-- pgsense     (rail domain out) -|--> pg
+                                                +-------------------------------------------------+
+```
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
 | `rf` | input | carrier from the L-match; inside the block it reaches only capacitor plates |
-| `vss` | supply | ground |
+| `vss` | supply | ground and substrate |
 | `vstore` | output | multiplier output and regulator supply, 20 pF of storage on the board side of the pin |
 | `vrail` | output | regulated 1.20 V rail, 5 pF and up to 2 uA of load |
-| `pg` | output | power-good in the rail domain, high once the rail passes 92% of its trimmed value |
-| `trim0` to `trim3` | input | rail trim code, two's complement with `trim3` as the sign, driven from the rail domain |
+| `pg` | output | power-good in the rail domain, high once the rail passes 95% to 97% of its trimmed value, low again below 86% to 87% |
+| `trim0` to `trim3` | input | rail trim code, two's complement with `trim3` as the sign, static, tied in the rail domain |
+
+The IP contains no logic. The trim pins are static straps and power-good is the comparator's own
+output, so nothing is clocked and no state is held outside the analog blocks. For that reason no
+logic bench, Icarus reset test, OpenROAD flow or logic fault applies to Carvest.
 
 ## Blocks
 
@@ -28,7 +44,7 @@ The envelope model is not built yet.
 | amplifier | g5v0d10v5, 0.5 pF Miller capacitor with a 1 Mohm zero resistor, 3 Mohm and 1 pF on its vref input | NMOS pair with a PMOS mirror, NMOS common-source output against a 100 nA pull-up mirrored from a bias diode on `vstore`, a floor on the first stage's output, a fast pull-down and a gate hold until `nbias` is valid |
 | follower | four nfet_05v0_nvt (w=50, l=1), four unit sinks | native source follower, 100 nA bleed |
 | divider | res_xhigh_po, about 8 Mohm, pfet_01v8 trim switches | trim segments of 1, 2, 4 and 8% at the top, then `pgsense`, then `fb` |
-| comparator | g5v0d10v5 latch, open drain, 20 nA pull-up, two 01v8 inverters | rises at about 93% and, with storage held high, falls at about 88% of the trimmed rail |
+| comparator | g5v0d10v5 latch, open drain, 20 nA pull-up, two 01v8 inverters | rises at 95% to 97% and, with storage held high, falls at about 88% of the trimmed rail |
 
 Every current sink in the regulator is the unit device (nfet_g5v0d10v5, w=1, l=8) on `nbias`,
 repeated as separate instances for ratios. Two nanoampere pull-ups, in the reference's start-up and
@@ -38,108 +54,205 @@ storage voltage.
 
 ## Operating modes
 
-**Wake.** From discharged capacitors the carrier charges storage, and the regulator starts once
-storage passes about 1.2 V. The gate hold keeps the pass gate at `vss` until the reference's
-`nbias` is valid, so the rail cannot follow storage up. On the specification's ramp (storage 0 to
-1.8 V in 1 us through 10 kohm) the rail is within 2% after 28.8 to 44.3 us and power-good rises after
-24.9 to 44.2 us, once the rail has passed 94% to 98% of its final value. On a ramp to 3.3 V the rail
-peaks at 1.165 to 1.216 V. The wake from the carrier itself at -6 dBm is a row of the envelope
-model, which is not built yet.
+**Wake.** From discharged capacitors the carrier charges storage. The gate hold keeps the pass
+gate at `vss` until the reference's `nbias` is valid, so the rail cannot follow storage up. Once
+the reference runs, the rail steps to about a third of its value and then slews at 0.03 to
+0.07 V/us to regulation, and power-good rises at 95% to 97% of the rail. At -6 dBm and 2 uA the
+model puts the rail within 2% after 32.2 us at tt, 63.8 us at ss_cold and 16.7 us at ff_hot, with
+power-good high 31.1, 62.3 and 15.5 us after the carrier starts. On the regulator's own start-up
+ramp (storage 0 to 1.8 V in 1 us through 10 kohm, transistors) the rail is within 2% after 28.8 to
+44.3 us and power-good rises after 24.9 to 44.2 us. On a ramp to 3.3 V the rail peaks at 1.165 to
+1.216 V.
 
 **Regulation.** The rail is 1.20 V after trim, within 0.40% at tt, 1.39% at ss_cold and 2.84% at
 ff_hot over -10 to +3 dBm and 0 to 2 uA, and it moves by under 0.1 mV from -7 to +3 dBm. The
-regulator draws 0.83 to 0.87 uA at tt from 1.6 to 3.3 V of storage. The loop crosses unity at 42 to
-110 kHz with 53.9 to 83.7 degrees of phase margin, measured by voltage and current injection at `fb`
-and judged over every crossing up to 1 GHz. At ss_cold with storage at 1.6 V and 2 uA of load the
-pull-up of the amplifier's output stage has only about 30 mV of headroom, so the loop's dc gain
-falls to 19 dB there, and the rail still regulates.
+regulator draws 0.83 to 0.87 uA at tt from 1.6 to 3.3 V of storage. At -10 dBm and 2 uA storage
+settles at 2.79 V at tt and 3.05 V at ss_cold, where the limiter already clamps it, and at 2.11 V at
+ff_hot, where it does not. The loop crosses unity at 42 to 110 kHz with 53.9 to 83.7 degrees of
+phase margin, measured by voltage and current injection at `fb` and judged over every crossing up
+to 1 GHz. At ss_cold with storage at 1.6 V and 2 uA of load the pull-up of the amplifier's output
+stage has only about 30 mV of headroom, so the loop's dc gain falls to 19 dB there, and the rail
+still regulates.
 
 **Carrier gaps and returns.** The current that lifts the pass gate is a mirror of `nbias`, so the
-rail no longer follows a moving storage. A storage step from 1.6 to 3.3 V with a 1 us edge lifts
-the rail to at most 1.259 V, the same step from dropout at 1.3 V to 1.257 V, and a fall from 3.3
-to 1.6 V at 0.15 V/us lowers it to no less than 1.152 V. With the whole chain settled at -10 dBm
-and 2 uA, a 5 us carrier gap leaves the rail at 1.178 V at tt and 1.206 V at ss_cold, and the
-return at +3 dBm lifts the rail to at most 1.268 V and storage to at most 3.259 V. At ff_hot the
-chain settles at only 2.11 V, and in the gap the 20 pF storage loses 5.9 uA, 2.9 uA of it back
-through the multiplier's native diodes, so storage falls to 0.75 V and the rail to 0.741 V. That
-row is unmet.
+rail does not follow a moving storage. A storage step from 1.6 to 3.3 V with a 1 us edge lifts the
+rail to at most 1.259 V, the same step from dropout at 1.3 V to 1.257 V, and a fall from 3.3 to
+1.6 V at 0.15 V/us lowers it to no less than 1.152 V. With the whole chain settled at -10 dBm and
+2 uA, a 5 us carrier gap leaves the rail at 1.178 V at tt and 1.206 V at ss_cold, and the return at
++3 dBm lifts the rail to at most 1.268 V and storage to at most 3.259 V. At ff_hot the chain
+settles at only 2.11 V, and in the gap the 20 pF storage loses 5.9 uA, 2.9 uA of it back through
+the multiplier's native diodes, so storage falls to 0.75 V and the rail to 0.741 V. That row is
+unmet. In the model at -6 dBm, gaps of 2 and 5 us leave the rail in regulation at tt and ss_cold,
+while at ff_hot a 5 us gap lowers it to 0.78 V and power-good drops for about 2 us. A 20 us gap
+empties storage at every corner, and the rail comes back through a new start-up.
 
-**Brown-out.** As storage falls slowly below the regulator's dropout, power-good falls at 86.3% to
-87.4% of the rail (startup bench, storage ramped from 1.8 to 0.8 V). With storage held high and the
-rail pulled down by its load, it falls at about 88% of the rail, because the falling trip sits
-about 29 mV below `vref` to allow for `vref`'s sag at low storage.
+**Brown-out.** As storage falls slowly below the regulator's dropout, the rail follows storage
+down at 0.10 V (ff_hot) to 0.25 V (ss_cold) below it, and power-good falls at 86.1% to 87.4% of
+the rail. With storage held high and the rail pulled down by its load, it falls at about 88% of the
+rail, because the falling trip sits about 29 mV below `vref` to allow for `vref`'s sag at low
+storage. The reference leaves its band once storage is below 0.90 to 1.03 V.
 
-The figures of this section are from the CI run of commit c5bd2ee (startup, storage, carrier,
-rail, quiescent and loop benches), except the held-storage trip, which comes from the design notes
-on the reference's sag at low storage (schematic, scratch decks).
+The figures of this section are from the CI run of commit ee9101f (startup, storage, carrier,
+rail, quiescent, loop and model benches), except the held-storage trip, which comes from the
+design notes on the reference's sag at low storage (schematic, scratch decks).
 
-## Input stage and L-match
+## Results
 
-`rf` reaches the multiplier only through a series cap_mim_m3_1, and the clamp conducts from `vss`
-into the first node on every negative half cycle. No n+ junction is on `rf`, and the lowest stage
-node goes 0.37 to 0.40 V below `vss` at the +3 dBm peak and 0.15 to 0.16 V at -10 dBm
-(`nplus_min` of sense, CI run of commit c5bd2ee, extracted). A p+ guard ring on `vss` surrounds the
-multiplier and an n-well ring on `vstore` surrounds that. Counting the clamp, the chain has four
-diodes: a clamp on `vss` with the output held against `vss` always gives an even count.
+The rows of the three sign-off configurations in the CI run of commit ee9101f (`bash .ci/run` on
+a clean clone). In `signoff/carvest.toml` the multiplier and limiter are extracted and the
+regulator is schematic, a mixed run that signoff's own status calls "on the schematic". Each worst
+value is over the three corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points that
+its row names.
 
-The board match is a series coil of 110.45 nH with its loss resistance of 20.82 ohm (Q = 30) and a
-shunt capacitor of 198.7 fF at the multiplier side, tuned at -10 dBm with 3.5 uA drawn from
-storage on the extracted multiplier at tt. One set serves every corner. There the multiplier's
-input is 13.40 kohm in parallel with 83.8 fF and the `rf` amplitude is 1.25 V (see `multiplier.md`).
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.1067 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
+| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1667 V | ff_hot | schematic regulator, source from the extracted chain | met |
+| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1666 V | ff_hot | extracted and schematic | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1666 V | ff_hot | extracted and schematic | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0836 V | ss_cold | extracted and schematic | met |
+| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.838 % | ff_hot | extracted and schematic | met |
+| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | extracted and schematic | met |
+| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.08 mV | ff_hot | extracted and schematic | met |
+| Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | schematic | measured |
+| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | schematic | met |
+| Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | schematic | met |
+| Power-good high after the same ramp | at most 50 us | 44.17 us | ss_cold, 2 uA | schematic | met |
+| Power-good high after the same ramp, 5 mismatch samples | at most 50 us | 37.47 us | tt sample 1 | schematic | met (project row) |
+| Reference within 2% after a 1 ms supply ramp ends | at most 50 us | 0 us | every corner | schematic | met |
+| Loop phase margin by double injection, worst crossing | at least 45 deg | 53.89 deg | ff_hot, 0 uA | schematic | met |
+| Rail peak, storage 1.6 to 3.3 V with a 1 us edge | at most 1.284 V | 1.2590 V | ss_cold, 2 uA | schematic | met (project row) |
+| Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | schematic | met (project row) |
+| Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | schematic | met (project row) |
+| Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | schematic | met (project row) |
+| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 0.7415 V | ff_hot | extracted and schematic | **missed** (project row, pending; 1.178 V at tt, 1.206 V at ss_cold) |
+| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2677 V | ss_cold | extracted and schematic | met (project row) |
+| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2592 V | ss_cold | extracted and schematic | met (project row) |
+| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 63.77 us | ss_cold | model | met |
+| Wake at -6 dBm: power-good high | at most 100 us | 62.28 us | ss_cold | model | met |
+| Model against the transistors, storage at -10 dBm and 2 uA plus the regulator's draw | at most 5 % | 1.134 % | ff_hot | model and extracted chain | met |
+| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.0174 V | ff_hot | extracted | met |
+| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0842 V | ss_cold | extracted | met |
+| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2565 V | ss_cold | extracted | met (project row) |
+| Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | extracted | met (project row) |
+| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.3718 V | tt | extracted and schematic | missed (stretch) |
+| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1358 V | tt | extracted and schematic | missed (stretch) |
+
+Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the same run. Three
+planted faults are caught: the reference's start-up device removed (the reference's slow-start row
+fails), the Miller capacitor drawn at 5 pF instead of 0.5 pF (the rail slews about four times slower
+and the model's wake row fails at tt with 109.1 us) and a capacitor's strap to `rf` left out of
+the multiplier's layout (LVS fails).
+
+![Storage and rail against input power](power.png)
 
 ## Trim
 
 The code is chosen per process corner at 27 C from the regulator alone at the corner's storage
 voltage and 1 uA of load, as the code whose rail lies nearest 1.20 V. The rail is linear in the code,
-from -8% to +7% in steps of 0.97% to 1.01% (`step_max_pct`). Code 0 (all pins low, as while the
-rail is down) is the centre. Untrimmed, the rail lies -2.38% (ff_hot) to +2.07% (ss_cold) from
-1.20 V, and over the five mismatch samples at tt -3.17% to +2.03%, where the codes are -2 to 3
-(rail bench, CI run of commit c5bd2ee). Over 30 samples at tt (`mismatch.md`, `make mismatch` at
-commit 24bd49d) the untrimmed rail spans -5.25% to +3.97%, the codes -4 to 6, and the trimmed error
-is at most 0.61%; untrimmed, power-good rises at 94.9% to 98.6% and falls at 85.1% to 89.7% of the
-rail, and it is high 28.8 to 40.1 us after the start-up ramp.
+from -8% to +7% in steps of 0.97% to 1.01% (`step_max_pct`). Code 0 (all pins low) is the centre.
+Untrimmed, the rail lies -2.38% (ff_hot) to +2.07% (ss_cold) from 1.20 V, and over the five
+mismatch samples at tt -3.17% to +2.03%, where the codes are -2 to 3 (rail bench, CI run of commit
+ee9101f, schematic). Over 30 samples at tt (`mismatch.md`, `make mismatch` at commit 24bd49d) the
+untrimmed rail spans -5.25% to +3.97%, the codes -4 to 6, and the trimmed error is at most 0.61%.
+Untrimmed, power-good rises at 94.9% to 98.6% and falls at 85.1% to 89.7% of the rail, and it is
+high 28.8 to 40.1 us after the start-up ramp. At the resistor crossings outside the corners the
+untrimmed rail reaches -7.8% and +6.3% (`crossings.md`).
 
 ![Rail against trim code](trim.png)
 
-## Results
+## Input stage and L-match
 
-The rows of the three sign-off configurations in the CI run of commit c5bd2ee. In
-`signoff/carvest.toml` the multiplier and limiter are extracted and the regulator is schematic.
+`rf` reaches the multiplier only through a series cap_mim_m3_1, and the clamp conducts from `vss`
+into the first node on every negative half cycle. No n+ junction is on `rf`. The lowest stage node,
+the clamp's n+ source, goes 0.37 to 0.40 V below `vss` at the +3 dBm peak and 0.15 to 0.16 V at
+-10 dBm (`nplus_min` of sense, CI run of commit ee9101f, extracted). That is the forward bias of
+its junction to the substrate at the peak of each negative half cycle. A p+ guard ring on `vss`
+surrounds the multiplier and an n-well ring on `vstore` surrounds that. Counting the clamp, the
+chain has four diodes, because a clamp on `vss` with the output held against `vss` always gives an
+even count.
 
-| Row | Limit | Worst | Where | Status |
+The board match is a series coil of 110.45 nH with its loss resistance of 20.82 ohm (Q = 30) and a
+shunt capacitor of 198.7 fF at the multiplier side, tuned at -10 dBm with 3.5 uA drawn from
+storage on the extracted multiplier at tt. One set serves every corner. There the multiplier's
+input is 13.40 kohm in parallel with 83.8 fF and the `rf` amplitude is 1.25 V (see `multiplier.md`).
+The tuning did not include the top cell's 10 fF wire estimate on `rf`, which the whole chain
+carries. At ff_hot, -10 dBm and 2.1 V of storage that estimate lowers the multiplier's net output
+current from 4.50 to 3.08 uA (multiplier alone, scratch decks at commit ee9101f, extracted), so the
+board capacitor should be about 10 fF smaller for the chain as drawn
+(`failures/lmatch-top-wire.md`).
+
+## Envelope model
+
+`model/carvest.va` is compiled by OpenVAF (`make build`) into `build/carvest.osdi`. Its ports are
+`pin`, `vstore`, `rail`, `pg` and `vss`. Input power in dBm is the voltage on `pin`, so a carrier
+pattern is a PWL source, and a gap is -100 dBm. Storage and the rail's load are outside the model,
+as they are outside the IP. Every state is a continuous-time node, because OpenVAF has no working
+events.
+
+| Part | Equation | Parameters |
+|---|---|---|
+| multiplier | I = max(Voc - V, 0)/Rout - ileak V^mleak, Voc = n(Vi - vd), Vi = vi0 10^(P/20), Rout = rpump + rdiode/Vi^2 | n, vi0, vd, rpump, rdiode, ileak, mleak |
+| limiter | I = glim V + gclamp vsoft ln(1 + exp((V - vclamp)/vsoft)) | glim, vclamp, vsoft, gclamp |
+| reference | a state that passes its threshold tref after storage exceeds vstart, and resets below it | vstart, tref |
+| loop | the rail steps to jump times its target, then follows it with one pole at the crossing fc and a slew limit srate, never above storage less vdo | vrail, jump, fc, srate, vdo |
+| power-good | a hysteresis state whose threshold moves from pgon to pgoff of vrail as it rises, time constant tpg | pgon, pgoff, tpg |
+| draw | iq0 + giq (V - vq) from storage, with the rail's load current | iq0, giq, vq |
+
+The `model` bench fits every parameter at its own corner and then runs the compiled model. The
+multiplier's law and output resistance come from runs of the extracted multiplier alone, with the
+top cell's wire estimates, at -14, -8, -2 and +3 dBm and two held storage voltages each (0.8 and
+1.0 of the settled storage at that power). The two runs give the open-circuit voltage and
+resistance at each power, and least squares on relative error fit the law to the four. -10 dBm is
+never a fitted point. The leakage with no carrier comes from a dc sweep of the multiplier alone,
+and the soft clamp from a slow storage ramp on the extracted limiter alone, through 0.3 and 30 uA.
+The regulator's parameters come from regulator-alone runs at the corner's trim code and 2 uA: a
+storage ramp, hold and slow fall (start delay, start step, slew, dropout, start voltage and the
+two power-good trips), three settled points (draw), and the loop bench's double injection
+(crossing). The bench then runs the model from discharged capacitors at -6 dBm for the wake, with
+carrier gaps of 2, 5 and 20 us after 300 us, sweeps input power from -14 to +3 dBm at 2 uA, and
+finds the model's storage at -10 dBm and 2 uA. Last, the whole transistor chain at -10 dBm and 2 uA
+is settled by the search of the sense bench, from the model's answer, for the agreement row.
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.1067 V | ff_hot | met, extracted multiplier and limiter |
-| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1667 V | ff_hot | met |
-| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | met |
-| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1666 V | ff_hot | met |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1666 V | ff_hot | met |
-| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0836 V | ss_cold | met, extracted multiplier and limiter |
-| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.838 % | ff_hot | met |
-| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | met |
-| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.08 mV | ff_hot | met |
-| Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | measured |
-| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | met |
-| Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | met |
-| Power-good high after the same ramp | at most 50 us | 44.17 us | ss_cold, 2 uA | met |
-| Power-good high after the same ramp, 5 mismatch samples | at most 50 us | 37.47 us | tt sample 1 | met (project row) |
-| Reference within 2% after a 1 ms supply ramp ends | at most 50 us | 0 us | every corner | met |
-| Loop phase margin by double injection, worst crossing | at least 45 deg | 53.89 deg | ff_hot, 0 uA | met |
-| Rail peak, storage 1.6 to 3.3 V with a 1 us edge | at most 1.284 V | 1.2590 V | ss_cold, 2 uA | met (project row) |
-| Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | met (project row) |
-| Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | met (project row) |
-| Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | met (project row) |
-| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 0.7415 V | ff_hot | **missed** (project row, pending; 1.178 V at tt, 1.206 V at ss_cold) |
-| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2677 V | ss_cold | met (project row) |
-| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2592 V | ss_cold | met (project row) |
-| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.0174 V | ff_hot | met, extracted |
-| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0842 V | ss_cold | met, extracted |
-| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2565 V | ss_cold | met, extracted (project row) |
-| Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | met, extracted (project row) |
-| Model: rail within 2% from discharged capacitors at -6 dBm | at most 100 us | no value | | not built (pending) |
-| Model: power-good high from discharged capacitors at -6 dBm | at most 100 us | no value | | not built (pending) |
-| Model against extracted transistors at -10 dBm and 2 uA | at most 5 % | no value | | not built (pending) |
-| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.3718 V | tt | missed (stretch) |
-| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1358 V | tt | missed (stretch) |
+| vi0 | 2.934 | 3.011 | 2.624 | V |
+| vd | 0.078 | 0.038 | 0.057 | V |
+| rpump | 101.7 | 105.6 | 90.1 | kohm |
+| rdiode | 28.5 | 37.4 | 43.9 | kohm V^2 |
+| ileak, mleak | 0.77, 0.128 | 0.18, 0.120 | 2.89, 0.138 | uA, 1 |
+| vclamp, vsoft | 2.811, 6.3 | 3.066, 5.0 | 2.478, 9.1 | V, mV |
+| vrail | 1.197 | 1.218 | 1.165 | V |
+| tref | 10.6 | 29.2 | 2.9 | us |
+| srate | 0.045 | 0.031 | 0.070 | V/us |
+| fc | 84.0 | 41.6 | 110.1 | kHz |
+| vdo | 0.186 | 0.250 | 0.097 | V |
+| vstart | 0.963 | 1.025 | 0.902 | V |
+| pgon, pgoff | 0.967, 0.869 | 0.974, 0.874 | 0.951, 0.861 | of vrail |
+| iq0 at vq | 0.84 at 2.0 | 0.69 at 1.6 | 1.10 at 3.3 | uA at V |
+| law rms residual | 0.47 | 0.48 | 0.07 | V |
+| output resistance rms residual | 10.5 | 11.0 | 2.5 | % |
+| model storage at -10 dBm, 2 uA | 2.7879 | 3.0496 | 2.1306 | V |
+| transistor storage, same point | 2.7911 | 3.0501 | 2.1067 | V |
+| agreement | 0.12 | 0.02 | 1.13 | % |
+
+At tt and ss_cold the -10 dBm point lies on the limiter's clamp, so there the agreement tests the
+soft clamp more than the law. At ff_hot it lies 0.37 V below the clamp and the law sets it. The
+law's residual is large at tt and ss_cold because the -14 dBm point falls well below a line in Vi,
+and the relative weighting gives that end its due. The model bench takes 155 to 157 s of one core
+per corner, against a budget of 6 minutes (`cpu_s`, dev runs at commit ee9101f).
+
+The model leaves out what its equations do not hold. The rail never rises above its target, so
+the storage-step overshoot of the transistors on a carrier return (up to 1.268 V) is missing. The
+limiter's feed-forward is missing too, so the model's storage does not overshoot the clamp on a
+return. The comparator's delay is a fixed 0.2 us. The regulator's draw does not follow storage
+below its dropout. `make ook` compares the model with the transistor chain over a short keyed
+pattern at tt (`ook.md`).
+
+![Wake at -6 dBm](wake.png)
+
+![Carrier gaps at -6 dBm](keyed.png)
 
 ## Layout
 
@@ -154,11 +267,13 @@ The rows of the three sign-off configurations in the CI run of commit c5bd2ee. I
 
 ## Start-up and loop
 
-The plots are drawn by `make plots` from the run folders of the CI run of commit c5bd2ee.
-
 ![Start-up and brown-out](startup.png)
 
 ![Loop gain](loop.png)
+
+The plots are drawn by `make plots` from the run folders of the CI run of commit ee9101f. The
+start-up, loop and trim plots are of the schematic regulator, the power plot of the model (lines)
+and the extracted chain (points), and the wake and keyed plots of the model.
 
 ## Moving to SKY130
 
@@ -189,9 +304,7 @@ III.C). Both were designed in 0.35 um CMOS. The changes for SKY130 are these:
 
 ## Limits of this release
 
-The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI
-prints: the envelope model and its rows, the carrier gap at ff_hot, the even stage count, the clamp
-node's swing, the power-good falling trip, and the untrimmed rail at the resistor crossings
-(`crossings.md`). The IP has no logic (the trim pins are static and
-power-good is the comparator's output), so no logic bench, reset test or digital flow applies.
-Notes on each design failure met so far are in `doc/failures/`.
+The rows that are not met, and the parts not settled, are listed in `signoff/pending`, which CI
+prints: the carrier gap at ff_hot, the even stage count, the clamp node's swing, the power-good
+falling trip, and the untrimmed rail at the resistor crossings (`crossings.md`). Notes on each
+design failure met so far are in `doc/failures/`.
