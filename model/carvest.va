@@ -74,12 +74,14 @@ module carvest(pin, vstore, rail, pg, vss);
         I(start) <+ -cstate * (on * (2 - V(start)) * ln(2) / tref - (1 - on) * V(start) / 1e-6);
         ready = `STEP(V(start) - 1, 0.05);
 
-        // loop: a start step, then one pole at the crossing, slew limited, in dropout below storage
+        // loop: a start step, then one pole at the crossing, slew limited, in dropout below storage;
+        // the rail state clears while the reference is down, so a restart begins from zero
         target = vrail * ready;
         limit = `SMIN(target, v - vdo, width);
         I(track) <+ cstate * ddt(V(track));
         I(track) <+ -cstate * srate * tanh(2 * `M_PI * fc * (limit - V(track)) / srate);
         I(track) <+ -cstate * `SMAX(jump * `SMIN(target, v - vdo, width) - V(track), width) / tjump;
+        I(track) <+ cstate * (1 - ready) * V(track) / 1e-6;
         out = `SMAX(`SMIN(V(track), v - vdo, width), width);
         V(follower) <+ out;
 
