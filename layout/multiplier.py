@@ -17,7 +17,6 @@ TEXT = {"met1": (68, 5), "met3": (70, 5)}
 
 GATE = 0.9
 SOURCE_DRAIN = 0.31  # licon 0.17 with 0.07 to the gate and to the diffusion edge
-PITCH = GATE + SOURCE_DRAIN
 JOINT = 0.3  # uncontacted diffusion between the two gates of a stacked pair
 CAP = 16.0
 CAP_CLEAR = 2.0  # capm.11 keeps unrelated metal3 1.34 um from the capacitor
@@ -25,6 +24,7 @@ PAD = 1.0
 SMALL_W = 4.0
 CLAMP_W = 10.0
 CLAMP_PAIRS = 8
+STAGES = 6  # clamp and five diode pairs
 
 
 def snap(value):
@@ -165,19 +165,19 @@ def build():
     d.stack(stack_x, n1_y)
     pieces = [("clamp", stack_x, n1_y)]
 
-    # capacitors and diodes in chain order
+    # capacitors and diode pairs in chain order
     x = stack_x + PAD / 2 + CAP_CLEAR
     caps = []
-    for k in range(1, 4):
+    for k in range(1, STAGES):
         caps.append(x)
         d.capacitor(x, 0.0)
         x += CAP + CAP_CLEAR
-        # diode k + 1 from node k to node k + 1 (vstore after the third capacitor)
+        # pair k + 1 from node k to node k + 1 (vstore after the last capacitor), both gates on node k
         anode_x = x + PAD / 2
         x0 = anode_x + PAD / 2 + 1.0
-        columns = d.native(x0, small_y, SMALL_W, 1)
-        gate = x0 + SOURCE_DRAIN
-        d.box("li", columns[0] - 0.085, small_y + SMALL_W + 0.19, gate + GATE, small_y + SMALL_W + 0.36)
+        columns = d.native(x0, small_y, SMALL_W, 2, stacked=True)
+        gate_end = x0 + SOURCE_DRAIN + 2 * GATE + JOINT
+        d.box("li", columns[0] - 0.085, small_y + SMALL_W + 0.19, gate_end, small_y + SMALL_W + 0.36)
         d.box("li", columns[0] - 0.085, small_y + SMALL_W - 0.02, columns[0] + 0.085,
               small_y + SMALL_W + 0.36)
         y = small_y - 0.45
@@ -186,10 +186,10 @@ def build():
         d.box("met1", anode_x, y - strip / 2, columns[0] + 0.115, y + strip / 2)
         d.stack(anode_x, y)
         pieces.append((f"anode{k}", anode_x, y))
-        right = x0 + SOURCE_DRAIN + PITCH
+        right = gate_end + SOURCE_DRAIN
         cathode_x = right + 1.0 + PAD / 2
         d.box("met1", columns[1] - 0.115, y - strip / 2, cathode_x, y + strip / 2)
-        if k < 3:
+        if k < STAGES - 1:
             d.stack(cathode_x, y)
             pieces.append((f"cathode{k}", cathode_x, y))
             x = cathode_x + PAD / 2 + CAP_CLEAR
@@ -200,17 +200,17 @@ def build():
 
     # stage nodes: each capacitor's metal4 plate runs out to the stacks of its node
     spots = dict((name, (sx, sy)) for name, sx, sy in pieces)
-    nodes = [("clamp", "anode1"), ("cathode1", "anode2"), ("cathode2", "anode3")]
+    nodes = [("clamp", "anode1")] + [(f"cathode{k - 1}", f"anode{k}") for k in range(2, STAGES)]
     for cap_x, (left, right) in zip(caps, nodes):
         lx, ly = spots[left]
         rx, ry = spots[right]
         d.box("met4", lx - PAD / 2, ly - PAD / 2, cap_x + 1.0, ly + PAD / 2)
         d.box("met4", cap_x + CAP - 1.0, ry - PAD / 2, rx + PAD / 2, ry + PAD / 2)
 
-    # bottom plates: coupling capacitors to the rf bus below, holding capacitor to vss above
+    # bottom plates: coupling capacitors to the rf bus below, holding capacitors to vss above
     rf_y = -2.0 - 1.0
-    d.box("met3", caps[0] - 2.0, rf_y, caps[2] + CAP, rf_y + 1.0)
-    for k in (0, 2):
+    d.box("met3", caps[0] - 2.0, rf_y, caps[-1] + CAP, rf_y + 1.0)
+    for k in (0, 2, 4):
         d.box("met3", caps[k] + 2.0, rf_y, caps[k] + CAP - 2.0, -0.2)
     d.label("met3", "rf", caps[0] - 1.5, rf_y + 0.5)
 
@@ -219,8 +219,9 @@ def build():
     ring_right, ring_top = right_edge + 3.0, CAP + 4.0
     d.ring("p", left, bottom, ring_right, ring_top)
     vss_y = ring_top - 0.3
-    d.box("met3", caps[1] + 2.0, CAP + 0.2, caps[1] + CAP - 2.0, vss_y + PAD / 2)
-    d.stack(caps[1] + CAP / 2, vss_y, top="met3")
+    for k in (1, 3):
+        d.box("met3", caps[k] + 2.0, CAP + 0.2, caps[k] + CAP - 2.0, vss_y + PAD / 2)
+        d.stack(caps[k] + CAP / 2, vss_y, top="met3")
     d.box("met1", 0.0, top + 0.16, 0.6, vss_y)
     d.label("met1", "vss", left + 0.3, bottom + 2.0)
     d.box("hvi", left - 0.5, bottom - 0.5, ring_right + 0.5, ring_top + 0.5)
