@@ -21,8 +21,8 @@ STAGES = (2, 4, 6, 8)
 AMPLITUDES = (0.99, 1.11, 1.23)
 LIGHT_LOAD = 0.5e-6
 SENSE_LOAD = 3.5e-6
-# rf amplitude at -10 dBm and 3.5 uA through the board match, four-diode chain at tt
-SENSE_AMPLITUDE = 1.23
+# rf amplitude at -10 dBm and 3.5 uA through the board match, extracted six-stage chain at tt
+SENSE_AMPLITUDE = 1.10
 TARGET = 1.8
 PRESET_SPAN = 0.4
 FINE_SPAN = 0.05
@@ -40,24 +40,28 @@ def header():
 
 def committed_sizes():
     """Clamp lines, diode and capacitor sizes of the committed block, so the sweep cannot
-    drift from it."""
+    drift from it. Every chain diode is a stacked pair sized like xd2a."""
     text = (ROOT / "spice" / "multiplier.spice").read_text()
     clamp = re.findall(r"(?m)^(xd1\w* .*?sky130_fd_pr__nfet_03v3_nvt .*?)(?:\s*\$.*)?$", text)
-    diode = re.search(r"(?m)^xd2 .*?sky130_fd_pr__nfet_03v3_nvt (.*?)(\s*\$.*)?$", text)
+    diode = re.search(r"(?m)^xd2a .*?sky130_fd_pr__nfet_03v3_nvt (.*?)(\s*\$.*)?$", text)
+    upper = re.search(r"(?m)^xd2b .*?sky130_fd_pr__nfet_03v3_nvt (.*?)(\s*\$.*)?$", text)
     cap = re.search(r"(?m)^xc1 .*?sky130_fd_pr__cap_mim_m3_1 (.*?)(\s*\$.*)?$", text)
-    if not (clamp and diode and cap):
-        raise ngspice.SimulationError("spice/multiplier.spice has no clamp, xd2 or xc1 line")
+    if not (clamp and diode and upper and cap):
+        raise ngspice.SimulationError("spice/multiplier.spice has no clamp, xd2a, xd2b or xc1 line")
+    if upper.group(1).strip() != diode.group(1).strip():
+        raise ngspice.SimulationError("xd2a and xd2b differ, so the pairs cannot be swept alike")
     return clamp, diode.group(1).strip(), cap.group(1).strip()
 
 
 def multiplier(n, clamp, diode, cap):
-    """The committed clamp and n - 1 diodes: rf reaches n1 through a series capacitor, odd
-    nodes couple to rf and even ones hold to vss."""
+    """The committed clamp and n - 1 stacked diode pairs: rf reaches n1 through a series
+    capacitor, odd nodes couple to rf and even ones hold to vss."""
     node = [f"n{k}" for k in range(1, n)] + ["vstore"]
     lines = [f".subckt multiplier{n} rf vstore vss"] + clamp
     for k in range(2, n + 1):
-        anode = node[k - 2]
-        lines.append(f"xd{k} {anode} {anode} {node[k - 1]} vss sky130_fd_pr__nfet_03v3_nvt {diode}")
+        anode, cathode = node[k - 2], node[k - 1]
+        lines.append(f"xd{k}a {anode} {anode} s{k} vss sky130_fd_pr__nfet_03v3_nvt {diode}")
+        lines.append(f"xd{k}b s{k} {anode} {cathode} vss sky130_fd_pr__nfet_03v3_nvt {diode}")
     for k in range(1, n):
         other = "rf" if k % 2 else "vss"
         lines.append(f"xc{k} {node[k - 1]} {other} sky130_fd_pr__cap_mim_m3_1 {cap}")

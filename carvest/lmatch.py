@@ -15,9 +15,9 @@ CARRIER = 900e6
 SOURCE = 50.0
 Q = 30.0
 
-# design point: -10 dBm, 3.5 uA out of vstore, tt, 27 C, on the extracted multiplier,
-# where rin = 13.40 kohm and cin = 83.8 fF
-BOARD = {"l": 110.45e-9, "r": 20.82, "c": 198.7e-15}
+# design point: -10 dBm, 3.5 uA out of vstore, tt, 27 C, on the extracted multiplier with the
+# top cell's wires, where rin = 9.55 kohm and cin = 126.1 fF
+BOARD = {"l": 97.12e-9, "r": 18.31, "c": 194.9e-15}
 
 
 def design(rin, cin, source=SOURCE, q=Q, frequency=CARRIER):
@@ -116,6 +116,9 @@ def antenna(pin_dbm, match=None, envelope=None):
 
 
 def _tuning_deck(netlist, header, match, preset, load, pin_dbm, table):
+    # imported here because chain imports this module
+    from carvest import chain
+
     period = 1 / CARRIER
     step = period / 40
     limiter = Path(__file__).resolve().parent.parent / "spice" / "limiter.spice"
@@ -127,6 +130,7 @@ def _tuning_deck(netlist, header, match, preset, load, pin_dbm, table):
 vport rf port dc 0
 xmult port vstore 0 multiplier
 xlim vstore 0 limiter
+{chain.top_wires(rf="port")}
 vist vstore storage dc 0
 chold storage 0 2n
 iload storage 0 {load:.6g}
