@@ -26,17 +26,17 @@ The feed-forward acts on every fast rise, so it caps the storage slope. With the
 
 ## Results
 
-The clamp, rise and leakage rows are those of `signoff/limiter.toml`, judged on the extracted netlist in the CI run of commit c5bd2ee. The rise bench starts from storage at 2.5 V (about its level at -10 dBm under the regulator's load) and steps the carrier to +3 dBm. The multiplier that feeds the limiter in these benches is the clamp-stage multiplier's schematic.
+The clamp, rise and leakage rows are those of `signoff/limiter.toml`, judged on the extracted netlist by `signoff run signoff/limiter.toml` on commit b3b7889, which ends `SIGNOFF PASS`. The rise bench starts from storage at 2.5 V (about its level at -10 dBm under the regulator's load) and steps the carrier to +3 dBm. The multiplier that feeds the limiter in these benches is the six-stage multiplier's schematic.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| settled storage at +3 dBm, no load (clamp.vstore) | 2.835 V | 3.084 V | 2.512 V | at most 3.3 V |
-| storage peak on the carrier step (rise.peak) | 3.043 V | 3.257 V | 2.579 V | at most 3.3 V |
+| settled storage at +3 dBm, no load (clamp.vstore) | 2.828 V | 3.078 V | 2.503 V | at most 3.3 V |
+| storage peak on the carrier step (rise.peak) | 3.011 V | 3.229 V | 2.523 V | at most 3.3 V |
 | current at 2.0 V (leak.ileak_na) | 8.7 nA | 3.4 nA | 20.6 nA | at most 50 nA |
 
-In the whole chain of the same CI run (`sense`, extracted multiplier and limiter) storage settles at 2.834, 3.084 and 2.510 V at +3 dBm with no load, and at -10 dBm and 2 uA at 2.791 V (tt), 3.050 V (ss_cold, on the limiter's knee) and 2.107 V (ff_hot). The `carrier` bench's return from a 5 us gap at +3 dBm peaks at 2.967 V at tt and 3.259 V at ss_cold.
+In the whole chain (`signoff sim signoff/carvest.toml sense` on commit ba03914, extracted multiplier and limiter) storage settles at 2.829, 3.079 and 2.503 V at +3 dBm with no load, and at -10 dBm and 2 uA on the limiter's knee at every corner, at 2.795 V (tt), 3.051 V (ss_cold) and 2.451 V (ff_hot). The `carrier` bench's return from a 5 us gap at +3 dBm peaks at 2.968 V at tt and 3.238 V at ss_cold (`signoff sim signoff/carvest.toml carrier` on commit b3b7889).
 
-At ff_hot the knee (about 2.5 V) lies close to the storage that -10 dBm gives with the weaker multiplier there. The spread of the thresholds in the sense path is about 0.55 V between ss_cold and ff_hot, so a knee much above 2.5 V at ff_hot would put the clamp above 3.3 V at ss_cold.
+At ff_hot the knee (about 2.45 V) is where -10 dBm already brings storage. The spread of the thresholds in the sense path is about 0.55 V between ss_cold and ff_hot, so a knee much above 2.5 V at ff_hot would put the clamp above 3.3 V at ss_cold.
 
 ## Layout
 

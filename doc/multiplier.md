@@ -1,10 +1,10 @@
 # Multiplier
 
-The multiplier is a clamp followed by a three-diode Dickson-type chain, all diode-connected sky130_fd_pr__nfet_03v3_nvt devices. `rf` reaches the first node `n1` only through a series cap_mim_m3_1 (xc1), and the clamp conducts from `vss` into `n1` on every negative half cycle. The clamp is eight units in parallel, each two native devices in series with both gates on `vss`. No n+ junction connects to `rf`, so the substrate never sees the carrier's negative swing. Node `n3` couples to `rf` through xc3, node `n2` holds against `vss` through xc2, and xd4 charges `vstore`. Counting the clamp, the chain follows Vn = n(Vi - Vd) with n = 4. The block contains no storage. The 20 pF storage capacitor on `vstore` is part of the testbench, as are the L-match and the load.
+The multiplier is a clamp followed by a Dickson-type chain of five diodes, all built from diode-connected sky130_fd_pr__nfet_03v3_nvt devices. `rf` reaches the first node `n1` only through a series cap_mim_m3_1 (xc1), and the clamp conducts from `vss` into `n1` on every negative half cycle. The clamp is eight units in parallel, each two native devices in series with both gates on `vss`. Every chain diode is likewise two native devices in series (xd2a and xd2b to xd6a and xd6b), with both gates on the diode's anode and an inner node `s2` to `s6`. No n+ junction connects to `rf`, so the substrate never sees the carrier's negative swing. Nodes `n3` and `n5` couple to `rf` through xc3 and xc5, nodes `n2` and `n4` hold against `vss` through xc2 and xc4, and the pair xd6a, xd6b charges `vstore`. Counting the clamp, the chain follows Vn = n(Vi - Vd) with n = 6. The block contains no storage. The 20 pF storage capacitor on `vstore` is part of the testbench, as are the L-match and the load.
 
 The count is even because of the clamp. Each diode adds Vi - Vd only when it passes from a node held against `vss` to one coupled to `rf`, or back. The clamp starts at `vss` and the output is held against `vss`, so every such chain has an even number of diodes. The earlier chain drove its first diode from `rf` itself and so had an odd count (n = 5), at the price of forward biasing that diode's n+ drain into the substrate (see the failure note on substrate injection). No single-ended chain can have both a clamp on `vss` and an odd count.
 
-The limiter on `vstore` is described in `limiter.md`.
+The limiter on `vstore` is described in the limiter note.
 
 ## Ports
 
@@ -18,52 +18,62 @@ The limiter on `vstore` is described in `limiter.md`.
 
 | Device | Size | Reason |
 |---|---|---|
-| clamp xd1a0 to xd1b7 | nfet_03v3_nvt w=10 l=0.9, eight stacked pairs | a 1.8 um channel in two devices has far less reverse leakage per forward current than one 0.9 um device, so `n1` stays about 0.4 V below `vss` at the +3 dBm peak and the sensitivity holds at ff and 70 C |
-| diodes xd2 to xd4 | nfet_03v3_nvt w=4 l=0.9 | longest length the model accepts, so reverse leakage stays under the load; w=4 gives 0.12 V more output at ff and 70 C than w=2 |
-| series, coupling and holding capacitors xc1 to xc3 | cap_mim_m3_1 16 um x 16 um, about 0.5 pF | about 10 mV ripple a stage at 3.5 uA; all alike |
+| clamp xd1a0 to xd1b7 | nfet_03v3_nvt w=10 l=0.9, eight stacked pairs | a 1.8 um channel in two devices has far less reverse leakage per forward current than one 0.9 um device, so `n1` stays within 0.37 V of `vss` at the +3 dBm peak and the sensitivity holds at ff and 70 C |
+| diodes xd2a to xd6b | nfet_03v3_nvt w=4 l=0.9, five stacked pairs, both gates on the anode | in reverse the lower device has zero gate drive and the upper one sees its gate below its source by the lower one's drop, which cuts the reverse current from storage at ff and 70 C to a third; w=8 pairs carry about twice the reverse current of w=4 and give less output there |
+| series, coupling and holding capacitors xc1 to xc5 | cap_mim_m3_1 16 um x 16 um, about 0.5 pF | about 10 mV ripple a stage at 3.5 uA; all alike |
 
 ## Stage count
 
-The stage count comes from ngspice sweeps of the multiplier alone, run by `make fit` (`python3 -m carvest.fit`). Each n from 2 to 8 is a clamp and n - 1 diodes with the committed device sizes, driven by an ideal 900 MHz sine of amplitude Vi on `rf`, with 20 pF on the output and a current load of 0.5 uA or 3.5 uA. Every run lasts 400 carrier cycles from a preset of the output and stage nodes. The settled output is the preset where the mean net current into storage over the last 100 cycles crosses zero, bracketed by presets under 0.15 V apart. The law's Vd is then fitted by least squares at the known n.
+The law of the chain comes from ngspice sweeps of the multiplier alone, run by `make fit` (`python3 -m carvest.fit`). Each n from 2 to 8 is the clamp and n - 1 stacked diode pairs with the committed device sizes, driven by an ideal 900 MHz sine of amplitude Vi on `rf`, with 20 pF on the output and a current load of 0.5 uA or 3.5 uA. Every run lasts 400 carrier cycles from a preset of the output and stage nodes. The settled output is the preset where the mean net current into storage over the last 100 cycles crosses zero, bracketed by presets under 0.15 V apart. The law's Vd is then fitted by least squares at the known n.
 
-| n | Vn at 0.99 V | Vn at 1.11 V | Vn at 1.23 V | Vd, 0.5 uA | rms, mV | Vd, 3.5 uA | rms, mV | law at 1.23 V, 3.5 uA |
+| n | Vn at 0.99 V | Vn at 1.11 V | Vn at 1.23 V | Vd, 0.5 uA | rms, mV | Vd, 3.5 uA | rms, mV | law at 1.10 V, 3.5 uA |
 |---|---|---|---|---|---|---|---|---|
-| 2 | 1.307 | 1.496 | 1.685 | 0.362 | 42 | 0.413 | 43 | 1.63 |
-| 4 | 2.596 | 2.959 | 3.331 | 0.370 | 92 | 0.455 | 98 | 3.10 |
-| 6 | 3.652 | 4.173 | 4.704 | 0.414 | 159 | 0.504 | 169 | 4.36 |
-| 8 | 4.477 | 5.131 | 5.796 | 0.468 | 245 | 0.547 | 254 | 5.46 |
+| 2 | 1.298 | 1.486 | 1.675 | 0.367 | 42 | 0.450 | 44 | 1.30 |
+| 4 | 2.462 | 2.823 | 3.188 | 0.404 | 96 | 0.519 | 106 | 2.32 |
+| 6 | 3.394 | 3.901 | 4.415 | 0.459 | 171 | 0.573 | 185 | 3.16 |
+| 8 | 4.089 | 4.715 | 5.355 | 0.520 | 267 | 0.619 | 280 | 3.85 |
 
-The output columns are at 0.5 uA, tt and 27 C (schematic, `make fit` on commit b90be5f, 5.7 minutes of one core beside other runs). The sweep spans the `rf` amplitude of 1.23 V that the four-diode chain reaches at -10 dBm through the board match (see below). With the clamp the input no longer limits itself, so that amplitude now depends on the chain and the match. The output rises by about 0.75n per volt of Vi instead of n, because Vd grows along the chain with the body effect. The residual grows with n for the same reason.
+The output columns are at 0.5 uA, tt and 27 C (schematic, `make fit` on commit b3b7889, 4.8 minutes of one core beside other runs). The sweep spans the `rf` amplitude of 1.10 V that the six-stage chain reaches at -10 dBm through the board match (see below). With the clamp the input does not limit itself, so that amplitude depends on the chain and the match. The output rises by about 0.7n per volt of Vi instead of n, because Vd grows along the chain with the body effect. The residual grows with n for the same reason. A stacked pair has a larger forward drop than one device, so Vd is up to 0.07 V higher than with single diodes.
 
-n = 4 is chosen. It is the smallest n whose law at 1.23 V and 3.5 uA clears 1.8 V by more than its own rms residual. n = 2, a clamp and one diode, reaches 1.63 V. A larger n only raises the output that the limiter must absorb at +3 dBm. `doc/multiplier_fit.png` plots the points and fitted lines.
+The law alone would choose n = 4, the smallest n whose law at 1.10 V and 3.5 uA clears 1.8 V by more than its own rms residual, and `make fit` prints that choice. The count is six because of the reverse current at ff and 70 C. There the native devices conduct as depletion devices with no gate drive, so the multiplier passes current back from storage whenever the carrier stops, and the storage must then carry the regulator through a 5 us gap (the `carrier_gap` row). The gap starts from storage no higher than the limiter's knee, about 2.44 V at ff and 70 C. The earlier chain (n = 4, single w=4 diodes) settled at 2.107 V there and passed 3.17 uA back at 1.9 V, and the rail fell to 0.741 V in the gap. The chain of six stages with stacked diodes reaches the limiter's knee at every corner and passes 0.97 uA back at 1.9 V, so the rail stays in its band (1.143 V at the lowest). The variants tried are recorded in the failure note on the carrier gap at ff and 70 C. `doc/multiplier_fit.png` plots the points and fitted lines.
+
+| Multiplier at ff, 70 C, `rf` to `vss` through the coil's loss resistance | Reverse current at 0.6 V (uA) | at 1.9 V (uA) | at 2.6 V (uA) |
+|---|---|---|---|
+| n = 4, single diodes, extracted | 2.68 | 3.17 | 3.30 |
+| n = 6, stacked pairs, extracted | 0.91 | 0.97 | 0.97 |
+
+The figures are dc sweeps of storage from 0.6 to 2.6 V with `vstore` held by a source. The four-stage row is from the failure note on the carrier gap, and the six-stage row is on the extracted netlist of the `signoff sim` sense run on commit ba03914, with 18.31 ohm on `rf`.
 
 ## L-match
 
-The board is a series coil with its loss resistor R = omega*L/Q (Q = 30) and a shunt capacitor at the multiplier side, both ideal in the benches. It is designed at -10 dBm with 3.5 uA drawn from `vstore` (2 uA load and about 1.5 uA for the regulator), tt and 27 C, by `python3 -m carvest.lmatch NETLIST`. Each pass settles the storage with the current match, takes Rin and Cin from the fundamental of the `rf` current against the `rf` voltage over the last 100 cycles, and redesigns the match with `carvest.lmatch.design`. Three passes converge.
+The board is a series coil with its loss resistor R = omega*L/Q (Q = 30) and a shunt capacitor at the multiplier side, both ideal in the benches. It is designed at -10 dBm with 3.5 uA drawn from `vstore` (2 uA load and about 1.5 uA for the regulator), tt and 27 C, by `python3 -m carvest.lmatch NETLIST`. The tuning deck holds the multiplier, the limiter's schematic, a 2 nF hold on storage and the top cell's wire estimates (10 fF on `rf` and 20 fF on `vstore`), so the match suits the chain as it is connected. Each pass settles the storage with the current match, takes Rin and Cin from the fundamental of the `rf` current against the `rf` voltage over the last 100 cycles, and redesigns the match with `carvest.lmatch.design`. Cin includes the 10 fF on `rf`.
 
-| Multiplier netlist | L (nH) | R (ohm) | C (fF) | Rin (kohm) | Cin (fF) | rf amplitude (V) | vstore at 3.5 uA (V) |
-|---|---|---|---|---|---|---|---|
-| schematic, commit 5f9ff77 | 108.52 | 20.46 | 238.7 | 12.78 | 48.8 | 1.227 | 2.810 |
-| extracted, commit 5f9ff77 | 110.45 | 20.82 | 198.7 | 13.40 | 83.8 | 1.249 | 2.815 |
+| Pass | L (nH) | C (fF) | vstore at 3.5 uA (V) | rf amplitude (V) | Rin (kohm) | Cin (fF) |
+|---|---|---|---|---|---|---|
+| 1, from the four-stage board | 110.45 | 198.7 | 1.798 | 0.774 | 8.84 | 130.9 |
+| 2 | 94.24 | 199.7 | 2.789 | 1.097 | 9.53 | 126.1 |
+| 3 | 97.06 | 195.0 | 2.791 | 1.099 | 9.54 | 126.1 |
+| 4 | 97.08 | 195.0 | 2.793 | 1.099 | 9.55 | 126.1 |
 
-The extraction adds 35 fF at `rf`, mostly the metal3 bottom plates of xc1 and xc3, the `rf` bus over the substrate and the wiring of the clamp, so the extracted tuning lowers C by 40 fF. That set, L = 110.45 nH, R = 20.82 ohm and C = 198.7 fF, is the board (`carvest.lmatch.BOARD`) and serves every corner and every bench.
+These are the passes of `python3 -m carvest.lmatch build/extracted/multiplier.spice --passes 4`, with the tuning deck of commit ba03914, on the extracted cell of commit 9f524e4. The storage settles at the limiter's knee from the second pass on. The last pass gives L = 97.12 nH, R = 18.31 ohm and C = 194.9 fF, which is the board (`carvest.lmatch.BOARD`) and serves every corner and every bench. The four-stage board was tuned without the wire estimates, which the whole chain carries.
 
 ## Layout
 
-`layout/multiplier.py` draws the cell `multiplier` with gdstk, and `make build/gds/multiplier.gds` builds it. The clamp, xc1, xd2, xc2, xd3, xc3 and xd4 are placed in one row in chain order, so every stage node runs only between its own capacitor and its two diodes. Each capacitor's metal4 top plate extends sideways at its node's height to via stacks beside the neighbouring diodes. The bottom plates of xc1 and xc3 join a metal3 `rf` bus below the row, and that of xc2 joins the `vss` guard ring above it, so no bottom plate loads a stage node. Every capacitor is the same 16 um square.
+`layout/multiplier.py` draws the cell `multiplier` with gdstk, and `make build/gds/multiplier.gds` builds it. The clamp, xc1, xd2, xc2, xd3, xc3, xd4, xc4, xd5, xc5 and xd6 are placed in one row in chain order, so every stage node runs only between its own capacitor and its two diodes. Each capacitor's metal4 top plate extends sideways at its node's height to via stacks beside the neighbouring diodes. The bottom plates of xc1, xc3 and xc5 join a metal3 `rf` bus below the row, and those of xc2 and xc4 join the `vss` guard ring above it, so no bottom plate loads a stage node. Every capacitor is the same 16 um square.
 
-The native devices carry the thick-oxide (75/20), LVTN, HVNTM and native-device (81/60) layers as the PDK's generator draws them. The clamp is one row of 16 gates, 10 um wide, in series pairs joined by uncontacted diffusion. Every gate and every other contacted column is on `vss`, and the columns between are `n1`. A p+ tap ring on `vss` surrounds the whole block inside the thick-oxide region, and a 2 um n-well ring, tied to `vstore` on metal2 across the guard ring, surrounds that. Ports are labelled in the top cell: `rf` on metal3, `vstore` and `vss` on metal1.
+The native devices carry the thick-oxide (75/20), LVTN, HVNTM and native-device (81/60) layers as the PDK's generator draws them. The clamp is one row of 16 gates, 10 um wide, in series pairs joined by uncontacted diffusion. Every gate and every other contacted column is on `vss`, and the columns between are `n1`. Each chain diode is two 4 um gates joined the same way, with both gates tied to the anode column on local interconnect. A p+ tap ring on `vss` surrounds the whole block inside the thick-oxide region, and a 2 um n-well ring, tied to `vstore` on metal2 across the guard ring, surrounds that. Ports are labelled in the top cell: `rf` on metal3, `vstore` and `vss` on metal1.
 
 | Figure | Value |
 |---|---|
-| size (outer edge of the n-well ring) | 115.2 um x 36.0 um, 4145 um2 |
+| size (outer edge of the n-well ring) | 172.2 um x 36.0 um, 6199 um2 |
 | Magic DRC (full rules) and KLayout DRC | no violation |
-| LVS (netgen) | 22 devices and 3 ports match |
-| extracted capacitance rf to vss | 17.9 fF |
-| extracted capacitance n1, n2, n3 to vss | 12.4, 27.3 (beside xc2), 4.4 fF |
-| extracted capacitance n1 and n3 to rf, parallel to xc1 and xc3 | 22.9 fF each |
+| LVS (netgen) | 31 devices and 3 ports match |
+| extracted capacitance rf to vss | 28.8 fF |
+| extracted capacitance to vss of n1, n2, n3, n4 and n5 | 12.7, 27.5 (beside xc2), 4.7, 27.5 (beside xc4), 4.7 fF |
+| extracted capacitance n1, n3 and n5 to rf, parallel to xc1, xc3 and xc5 | 22.9 fF each |
+| extracted capacitance vstore to vss, mostly the n-well ring | 148 fF |
 
-The figures are from `signoff run signoff/multiplier.toml` on commit b90be5f. `doc/multiplier_layout.png` is drawn from the built GDS by `python3 -m carvest.plots layout`.
+The figures are from `signoff run signoff/multiplier.toml` and `signoff extract signoff/multiplier.toml multiplier` on commit b3b7889. `doc/multiplier_layout.png` is drawn from the built GDS by `python3 -m carvest.plots layout`.
 
 ## Results
 
@@ -71,24 +81,24 @@ The multiplier alone is judged by the `drive` bench of `signoff/multiplier.toml`
 
 | Corner | vmult, extracted (V) | rout (kohm) | nplus_min (V) |
 |---|---|---|---|
-| tt, 27 C | 2.615 | 117 | -0.157 |
-| ss, 0 C | 2.783 | 122 | -0.173 |
-| ff, 70 C | 2.017 | 111 | -0.161 |
+| tt, 27 C | 2.577 | 159 | -0.151 |
+| ss, 0 C | 2.654 | 161 | -0.165 |
+| ff, 70 C | 2.208 | 159 | -0.158 |
 
-The row's limit is at least 1.6 V at every corner (`signoff run signoff/multiplier.toml`, commit b90be5f). The least margin is at ff and 70 C, where the clamp's and diodes' reverse leakage loads `rf`.
+The row's limit is at least 1.6 V at every corner (`signoff run signoff/multiplier.toml` on commit b3b7889, which ends `SIGNOFF PASS`). The least margin is at ff and 70 C, where the reverse current of the clamp and the diodes loads `rf`.
 
-The figures above are from the CI run of commit c5bd2ee, where the `drive` bench gives the same values as in the run of commit b90be5f. The whole chain is judged by `sense` in `signoff/carvest.toml`, on the extracted multiplier and limiter with the regulator's schematic (CI run of commit c5bd2ee):
+The whole chain is judged by `sense` in `signoff/carvest.toml`, on the extracted multiplier and limiter with the regulator's schematic (`signoff sim signoff/carvest.toml sense --corner tt,ss_cold,ff_hot` on commit ba03914):
 
-| Corner | vmult at -10 dBm, 2 uA (V) | chain_rail at -10 dBm, 2 uA (V) | rail (V) | vmult at +3 dBm, 0 uA (V) | nplus_min at +3 dBm (V) |
-|---|---|---|---|---|---|
-| tt, 27 C | 2.791 | 1.1956 | 1.1954 | 2.834 | -0.381 |
-| ss, 0 C | 3.050 | 1.2168 | 1.2166 | 3.084 | -0.402 |
-| ff, 70 C | 2.107 | 1.1666 | 1.1667 | 2.510 | -0.373 |
+| Corner | vmult at -10 dBm, 2 uA (V) | chain_rail at -10 dBm, 2 uA (V) | rail (V) | chain_pg (V) | vmult at +3 dBm, 0 uA (V) | nplus_min at +3 dBm (V) |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 2.795 | 1.1958 | 1.1953 | 1.1958 | 2.829 | -0.350 |
+| ss, 0 C | 3.051 | 1.2170 | 1.2166 | 1.2170 | 3.079 | -0.368 |
+| ff, 70 C | 2.451 | 1.1661 | 1.1661 | 1.1661 | 2.503 | -0.351 |
 
-At ss and 0 C, -10 dBm already brings storage to the limiter's knee. The stage nodes stay within 0.40 V of `vss` at +3 dBm at every corner, against about 0.3 V aimed at. A wider clamp comes closer but loses the sensitivity at ff and 70 C (see the failure note on the clamp's leakage). `nplus_min` watches the stage nodes only, since the clamp's inner nodes lie between `vss` and `n1` whichever way it conducts. At ff and 70 C the native devices also leak about 3 uA back from storage when the carrier stops, which empties storage in a 5 us gap (see the note on the carrier gap at ff and 70 C).
+At -10 dBm the storage reaches the limiter's knee at every corner. The stage nodes stay within 0.37 V of `vss` at +3 dBm at every corner, against about 0.3 V aimed at. A wider clamp comes closer but loses the sensitivity at ff and 70 C (see the failure note on the clamp's leakage). `nplus_min` watches the stage nodes only, since the inner nodes of the clamp and of the diode pairs lie between two stage nodes or between `vss` and `n1`, whichever way they conduct.
 
-At +3 dBm the devices see their largest reverse voltage. With the extracted multiplier alone and the storage held at its settled +3 dBm value (3.15 V at tt, 3.37 V at ss and 0 C), `n1` rises to 3.8 and 3.9 V, which the clamp's two series devices share, and the chain diodes see at most 3.1 and 3.2 V (xd3). The signoff checks do not cover device voltages.
+At -14 dBm and 2 uA (tt, the specification's stretch) the whole chain settles at 1.493 V, under the 1.6 V aimed at, and the rail through the fitted source is 1.197 V, which clears 1.14 V. The same run gives 1.686 V and 1.220 V at ss and 0 C, and 1.042 V and 0.447 V at ff and 70 C.
 
-At -14 dBm and 2 uA (tt, the specification's stretch) the whole chain settles at 1.372 V, under the 1.6 V aimed at, and the rail through the fitted source is 1.136 V, under 1.14 V (CI run of commit c5bd2ee). The unclamped five-diode chain reached 1.70 V there in the CI run of commit 20c7fe3.
+The device voltages at +3 dBm, the rail bench and the mismatch samples have not been run on the six-stage cell.
 
-One 400-cycle run (step Tc/40, 16008 points, four vectors saved) of source, L-match, multiplier, limiter, MIM storage and a 2 uA resistive load takes 2.4 s of one core with the models included directly. Each res_xhigh_po instance adds about 0.6 s, which is why the pull-down is two long segments. The regulator is not part of this figure.
+One 400-cycle run (step Tc/40, 16008 points, seven vectors saved) of source, L-match, extracted multiplier and limiter, MIM storage and a 600 kohm load takes 4.7 s of one core with the models included directly. Each res_xhigh_po instance adds about 0.6 s, which is why the pull-down is two long segments. The regulator is not part of this figure.

@@ -1,6 +1,6 @@
 # Carrier gap at ff and 70 C
 
-The `carrier` testbench settles the whole chain at -10 dBm and 2 uA, turns the carrier off for 5 us and brings it back at +3 dBm for 1500 cycles. The `carrier_gap` row asks for a rail of at least 1.116 V throughout. At tt and ss_cold the rail stays at 1.178 and 1.206 V. At ff_hot the chain settles at only 2.107 V of storage, storage falls from 2.105 to 0.751 V during the gap and the rail reaches 0.741 V just after the carrier returns (5.23 us). The rail has only recovered to 1.102 V at the end of the record, 1.67 us later. These are runs of the `carrier` bench on the extracted multiplier and limiter and the regulator's schematic, made while the project stood between commits 4816470 and f0cbfbe, which differ in neither extracted cell nor the regulator's netlist that the decks include.
+The `carrier` testbench settles the whole chain at -10 dBm and 2 uA, turns the carrier off for 5 us and brings it back at +3 dBm for 1500 cycles. The `carrier_gap` row asks for a rail of at least 1.116 V throughout. With the four-stage multiplier (a clamp and three single w=4 diodes), the chain settled at only 2.107 V of storage at ff_hot, storage fell from 2.105 to 0.751 V during the gap and the rail reached 0.741 V just after the carrier returned (5.23 us). The rail had only recovered to 1.102 V at the end of the record, 1.67 us later. At tt and ss_cold the rail stayed at 1.178 and 1.206 V. These were runs of the `carrier` bench on the extracted multiplier and limiter and the regulator's schematic, made while the project stood between commits 4816470 and f0cbfbe, which differ in neither extracted cell nor the regulator's netlist that the decks include.
 
 ## Cause
 
@@ -70,25 +70,18 @@ A last diode four times narrower cuts the reverse current by only 30%, because t
 
 The row can be met at ff_hot only with both a larger stage count and a match tuned for it. On the board match no variant reaches the limiter's knee at ff_hot, and no stacking alone lowers the reverse current enough to make up the missing storage. The best figure is attempt 4, a rail minimum of 1.143 V at ff_hot against the 1.116 V limit (the bench's keyed deck, schematic edits of the extracted cell, regulator schematic), with the tt and ss_cold carrier rows and the +3 dBm clamp kept. Attempt 3 gives 1.138 V with three devices fewer.
 
-The change is worth taking only together with the new match. For attempt 4, the chain diodes of `spice/multiplier.spice` are replaced by the lines below and the two capacitors are added.
+Attempt 4 was taken together with a new match, and it is now the multiplier (see the multiplier note for its devices, layout and match).
 
-```
-xd2a n1 n1 s2 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2b s2 n1 n2 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd3a n2 n2 s3 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd3b s3 n2 n3 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd4a n3 n3 s4 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd4b s4 n3 n4 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd5a n4 n4 s5 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd5b s5 n4 n5 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd6a n5 n5 s6 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd6b s6 n5 vstore vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xc5 n5 rf sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-```
+## Drawn cell
 
-The stacks' inner nodes are `s2` to `s6`, since `m0` to `m7` are the clamp's. Attempt 3 keeps xd2 and xd3 as single devices, ends xd4 at `n4`, and uses a single xd5 from `n4` to `n5` and the pair xd6a, xd6b. `carvest.lmatch.BOARD` becomes L = 96.90 nH, R = 18.27 ohm, C = 216.6 fF for attempt 4, and must be tuned again on the extracted cell, since the extraction of the present cell moved C by 40 fF.
+The six-stage cell is drawn as attempt 4 (commit 9f524e4) and passes Magic's and KLayout's DRC and netgen's LVS. The board match was tuned again on its extracted netlist at tt, with the top cell's wire estimates on `rf` and `vstore` in the tuning deck, and became L = 97.12 nH, R = 18.31 ohm, C = 194.9 fF. C is 21.7 fF below the schematic tuning of attempt 4 (216.6 fF), for the extracted capacitance at `rf` and the 10 fF wire estimate there. The runs below are `signoff sim signoff/carvest.toml carrier --corner tt,ss_cold,ff_hot` on commit b3b7889, on the extracted multiplier and limiter and the regulator's schematic.
 
-The row of the cell grows by two capacitors and seven devices, each pair sharing an uncontacted diffusion like the clamp. This is roughly 50 um on its 115.2 um length, an estimate made without a drawing. Every RF figure in the project (`sense`, `rail`, `carrier`, the multiplier's `drive` row, the fit and the model) moves with the match and would have to be run again, together with the extraction, DRC and LVS of the new cell. The stage count's fit in `doc/multiplier.md` chose n = 4 on the law at tt, and this note shows that the reverse current at ff_hot, not the law, sets the count. The margin of 27 mV at ff_hot is narrow, because the start is capped by the limiter's knee and the minimum now lies in the loop's undershoot after the return.
+| Corner | Settled storage (V) | Rail before the gap (V) | Storage minimum in the gap (V) | Rail minimum (V) | Rail peak after the return (V) | Storage peak after the return (V) |
+|---|---|---|---|---|---|---|
+| tt | 2.795 | 1.1948 | 2.106 | 1.1797 | 1.2558 | 2.968 |
+| ss_cold | 3.051 | 1.2161 | 2.451 | 1.2059 | 1.2654 | 3.238 |
+| ff_hot | 2.451 | 1.1655 | 1.479 | 1.1430 | 1.2503 | 2.552 |
 
-Not run: the sense, rail and stretch rows with the new multiplier, ff_hot at +3 dBm, the stage nodes' minimum at +3 dBm, the mismatch run and any extracted netlist of the new cell.
+The `carrier_gap` row is met at every corner, by 27 mV at ff_hot. The drawn cell passes 0.97 uA back from 1.9 V of storage at ff_hot (dc, extracted), as attempt 4 did. As in attempt 4, the rail at ff_hot falls only to 1.159 V in the gap itself, and the minimum of 1.143 V lies in the loop's undershoot after the return, 1.5 us after it. At tt the minimum of 1.180 V lies at the end of the record, and at ss_cold 1.206 V likewise. The bench's keyed deck at ff_hot and tt, run again outside `signoff` with the record lengthened by 4 us to 10.89 us, shows no lower point: the rail recovers to 1.170 V at ff_hot and 1.196 V at tt by 10.5 us. The ss_cold deck was not lengthened.
+
+The sense rows with the drawn cell (`signoff sim signoff/carvest.toml sense --corner tt,ss_cold,ff_hot` on commit ba03914) settle storage at the limiter's knee at every corner at -10 dBm and 2 uA (2.795, 3.051 and 2.451 V at tt, ss_cold and ff_hot), with the whole chain's rail at 1.1958, 1.2170 and 1.1661 V. The multiplier's stage nodes stay within 0.37 V of `vss` at +3 dBm, and the +3 dBm clamp keeps its margin (3.079 V at ss_cold). The rail and model benches and the mismatch samples have not been run with the drawn cell.
