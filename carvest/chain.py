@@ -467,7 +467,7 @@ def fitted_source(made, vmult, span=0.080):
     return voc, resistance
 
 
-# settled storage by process corner and input power, from the sense, rail and carrier benches
+# settled storage by process corner and input power, from the sense bench
 # on the extracted multiplier and limiter; the search only needs to start near its answer
 SETTLED = {
     "ss": {-14: 1.69, -10: 3.05, 3: 3.08},

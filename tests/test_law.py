@@ -159,3 +159,19 @@ def test_antenna_drives_the_available_power():
     assert "lmatch antenna coil 1e-07" in text
     assert "cmatch rf 0 2.5e-13" in text
     assert f"coil {lmatch.BOARD['l']:.6g}" in lmatch.antenna(-10.0)
+
+
+def test_tuning_deck_carries_the_top_cell_wires_on_the_measured_port():
+    from carvest import lmatch
+    deck = lmatch._tuning_deck("/x/multiplier.spice", "* header", lmatch.BOARD, 2.8, 3.5e-6, -10.0, "t.txt")
+    assert "cw_rf port 0 10f" in deck
+    assert "cw_vstore vstore 0 20f" in deck
+
+
+def test_fit_chain_of_six_is_the_committed_multiplier():
+    from carvest import fit
+    from carvest.ngspice import ROOT
+    committed = [line.split("$")[0].split() for line in (ROOT / "spice" / "multiplier.spice").read_text().splitlines()]
+    committed = sorted(" ".join(words) for words in committed if words and words[0].startswith("x"))
+    swept = fit.multiplier(6, *fit.committed_sizes()).splitlines()[1:-1]
+    assert sorted(" ".join(line.split()) for line in swept) == committed
