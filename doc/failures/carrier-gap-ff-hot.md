@@ -29,7 +29,7 @@ Every variant is the extracted multiplier of those runs with its stage nodes edi
 | 3: n = 6 with the last diode stacked as in attempt 2, match retuned | 2.451 / 2.790 / 3.051 | 1.62 | 4.44 | 1.291 | 1.138 | board match changed, two MIMs and three native devices more |
 | 4: n = 6 with every chain diode stacked as in attempt 2, match retuned | 2.437 / 2.787 / 3.050 | 0.97 | 3.80 | 1.467 | 1.143 (1.159 in the gap) | board match changed, two MIMs and seven native devices more |
 
-Attempts 3 and 4 settle at the limiter's knee at every corner. Each match was tuned at tt, 27 C with 3.5 uA by `carvest.lmatch.tune` on the variant's netlist and the limiter's schematic, where the storage sits at the knee (2.79 V). The board is 110.45 nH, 20.82 ohm, 198.7 fF.
+Attempts 3 and 4 settle at the limiter's knee at every corner. Each match was tuned at tt, 27 C with 3.5 uA by `carvest.lmatch.tune` on the variant's netlist and the limiter's schematic, where the storage sits at the knee (2.79 V). In these attempts "board match" is the four-stage board of 110.45 nH, 20.82 ohm, 198.7 fF.
 
 | Attempt | L (nH) | R (ohm) | C (fF) |
 |---|---|---|---|
