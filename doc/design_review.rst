@@ -147,8 +147,8 @@ the same fault as case 11 and is closed with it.
      - high
      - The first stage is a clamp: a series cap_mim_m3_1 from ``rf`` and native clamp devices
        from ``vss``. A p+ guard ring on ``vss`` surrounds the multiplier and an n-well ring on
-       ``vstore`` surrounds that. The clamp's node still swings about 0.4 V below ``vss`` at
-       +3 dBm against the aim of 0.3 V, and a clamp on ``vss`` makes the stage count even (n = 4);
+       ``vstore`` surrounds that. The clamp's node still swings 0.35 to 0.37 V below ``vss`` at
+       +3 dBm against the aim of 0.3 V, and a clamp on ``vss`` makes the stage count even (n = 6);
        both stand in ``signoff/pending``.
      - ``sense`` prints ``nplus_min`` at every corner. The rings are in the layout and its LVS.
    * - 14
@@ -170,7 +170,10 @@ the same fault as case 11 and is closed with it.
      - A carrier gap at 2 uA: storage falls at 0.15 V/us, the PMOS second stage turns off as
        ``vstore`` falls past its held gate, and the rail sags from 1.204 to 0.987 V.
      - high
-     - As case 11. The pull-up follows ``vstore`` because it is a mirror from a diode on it.
+     - As case 11. The pull-up follows ``vstore`` because it is a mirror from a diode on it. At
+       ff and 70 C the native diodes' reverse current emptied storage in a 5 us gap, so every
+       chain diode is a stacked pair and the count is six (the note on the carrier gap at ff and
+       70 C).
      - Project row ``storage_fall`` at every corner and at 0 and 2 uA, and ``carrier_gap`` on the
        whole chain.
    * - 17

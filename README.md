@@ -2,7 +2,7 @@
 
 Carvest is the power section of a battery-free 900 MHz wearable sensor patch on SKY130. It turns a
 reader's carrier into a regulated 1.20 V rail from -10 dBm of available power, and raises power-good
-once the rail is usable. A clamp stage and three nfet_03v3_nvt diodes multiply the carrier into the
+once the rail is usable. A clamp stage and five stacked pairs of nfet_03v3_nvt diodes multiply the carrier into the
 20 pF storage node `vstore`, a limiter clamps it below 3.3 V, and a regulator running from storage (a
 subthreshold reference, a two-stage Miller error amplifier with an NMOS output stage, a native
 source-follower pass device, a trimmed res_xhigh_po divider and a hysteretic comparator) makes
@@ -15,7 +15,7 @@ comparator's output.
 ```
  50 ohm  L-match        +------------+  vstore  +------------------- regulator -------------------+
  source --L(Q=30)--+--->| multiplier |---+----->| reference -> amplifier -> follower ------------+-|--> vrail
-                   C    | clamp, n=4 |   |      |      (vref)                                    | |
+                   C    | clamp, n=6 |   |      |      (vref)                                    | |
                    |    +------------+ limiter  |                  +-- fb -- divider (trim3:0) -+ |
                   vss                  20 pF    |   comparator <-- pgsense     (rail domain out) -|--> pg
                                                 +-------------------------------------------------+
@@ -24,7 +24,7 @@ comparator's output.
 ## Results
 
 Every figure is from ngspice, as judged by `signoff run` on the three configurations in the CI run
-of commit ee9101f (a clean clone, `bash .ci/run`). In `signoff/carvest.toml` the multiplier and
+of commit 27bb5f5 (a clean clone, `bash .ci/run`). In `signoff/carvest.toml` the multiplier and
 limiter are simulated from their extracted layouts (capacitance only) and the regulator's blocks
 from their schematics with junction areas and estimated wire loads. Signoff's own status column
 calls such a mixed run "on the schematic". The three wake and agreement rows come from the
@@ -35,15 +35,15 @@ row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.1067 V | ff_hot | extracted and schematic | met |
-| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1667 V | ff_hot | extracted and schematic | met |
-| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | extracted and schematic | met |
-| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1666 V | ff_hot | extracted and schematic | met |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1666 V | ff_hot | extracted and schematic | met |
-| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0836 V | ss_cold | extracted and schematic | met |
-| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.838 % | ff_hot | extracted and schematic | met |
-| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | extracted and schematic | met |
-| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.08 mV | ff_hot | extracted and schematic | met |
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4513 V | ff_hot | extracted and schematic | met |
+| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1661 V | ff_hot | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1958 V | tt | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1661 V | ff_hot | extracted and schematic | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1661 V | ff_hot | extracted and schematic | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0795 V | ss_cold | extracted and schematic | met |
+| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.837 % | ff_hot | extracted and schematic | met |
+| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.610 % | tt sample 2 | extracted and schematic | met |
+| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.06 mV | ff_hot | extracted and schematic | met |
 | Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | schematic | measured |
 | Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | schematic | met |
 | Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | schematic | met |
@@ -55,39 +55,48 @@ row names.
 | Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | schematic | met (project row) |
 | Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | schematic | met (project row) |
 | Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | schematic | met (project row) |
-| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 0.7415 V | ff_hot | extracted and schematic | **missed** (project row, pending; 1.178 V at tt, 1.206 V at ss_cold) |
-| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2677 V | ss_cold | extracted and schematic | met (project row) |
-| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2592 V | ss_cold | extracted and schematic | met (project row) |
-| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 63.77 us | ss_cold | model | met |
-| Wake at -6 dBm: power-good high | at most 100 us | 62.28 us | ss_cold | model | met |
-| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 1.134 % | ff_hot | model and extracted chain | met |
-| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.0174 V | ff_hot | extracted | met |
-| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0842 V | ss_cold | extracted | met |
-| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2565 V | ss_cold | extracted | met (project row) |
+| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 1.1430 V | ff_hot | extracted and schematic | met (project row) |
+| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2654 V | ss_cold | extracted and schematic | met (project row) |
+| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2384 V | ss_cold | extracted and schematic | met (project row) |
+| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 64.95 us | ss_cold | model | met |
+| Wake at -6 dBm: power-good high | at most 100 us | 63.54 us | ss_cold | model | met |
+| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.120 % | ss_cold | model and extracted chain | met |
+| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.2084 V | ff_hot | extracted | met |
+| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0785 V | ss_cold | extracted | met |
+| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2288 V | ss_cold | extracted | met (project row) |
 | Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | extracted | met (project row) |
-| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.3718 V | tt | extracted and schematic | missed (stretch) |
-| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1358 V | tt | extracted and schematic | missed (stretch) |
+| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.4932 V | tt | extracted and schematic | missed (stretch) |
+| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1967 V | tt | extracted and schematic | met (stretch) |
 
 Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the same run. The planted
 layout fault (a capacitor's strap to `rf` left out) and the two planted circuit faults (the
 reference's start-up device removed, and the Miller capacitor drawn at 5 pF, which slows the rail
-so that the model's wake row fails) are caught. `signoff/carvest.toml` ends `SIGNOFF OPEN` and the
-two drawn configurations `SIGNOFF PASS`. CI_TIME_SENTENCE
+so that the model's wake row fails at tt and ss_cold) are caught. All three configurations end
+`SIGNOFF PASS`. That CI run took 49.7 minutes of wall time on 8 cores (2979 s, of which 48.6 minutes
+were the models configuration's rows and faults), while the release runs below and `make ook`
+shared the machine. The run before it, of commit ee9101f with the four-stage multiplier, took
+26.4 minutes beside one other simulation. The wall time on an otherwise idle machine was not
+measured. The model bench takes 170 to 192 s of one core per corner.
 
-RELEASE_SENTENCE
+`signoff run --release` was run once on each configuration outside CI, in a clean clone of commit
+27bb5f5: `signoff/carvest.toml`, `signoff/multiplier.toml` and `signoff/limiter.toml` each end
+`SIGNOFF PASS` (25 of 25 rows and both faults, 2 of 2 rows and the layout fault, and 4 of 4 rows),
+and no row was named as open. The stretch multiplier output at -14 dBm is printed as missed
+(1.4932 V against 1.6 V) and gates nothing.
 
 The IP has no logic: the trim pins are static straps and power-good is the comparator's own output.
 So no logic bench, Icarus reset test, OpenROAD flow or logic fault applies, and none is run.
 
-The list `signoff/pending`, which CI prints, holds what is not met: the carrier gap at ff_hot
-(storage runs down through the native diodes' reverse leakage, see
-`doc/failures/carrier-gap-ff-hot.md`), the even stage count that the clamp stage brings against the
-specification's odd-stage multiplier, the clamp node's swing of about 0.4 V below `vss`, the
+The list `signoff/pending`, which CI prints, holds the items that no row judges and that are not
+settled: the even stage count that the clamp stage brings against the specification's odd-stage
+multiplier (a single-ended chain with a clamp on `vss` always has an even count, so the two cannot
+both hold), the clamp node's swing of 0.35 to 0.37 V below `vss` against the aim of 0.3 V, the
 power-good falling trip, which lies at about 88% of the rail instead of 87% with storage held high,
 and the untrimmed rail, which leaves the 7% band at two resistor crossings, so that the benches run
 at code 0 give no figure there. The sweeps outside CI are recorded in `doc/crossings.md`,
-`doc/mismatch.md` and `doc/ook.md`, and each design failure met so far has a note in
-`doc/failures/`. The datasheet, written as a reference manual, is `doc/datasheet.md`.
+`doc/mismatch.md` (both with the four-stage multiplier, not run again) and `doc/ook.md`, and each
+design failure met so far has a note in `doc/failures/`. The datasheet, written as a reference
+manual, is `doc/datasheet.md`.
 
 ## Set-up and use
 
@@ -112,7 +121,7 @@ and the tests pass with
 | `make typical` | the `sense` bench at tt on the extracted cells: trim search, settled multiplier output at -10, +3 and -14 dBm, whole-chain rail and power-good |
 | `make test` | unit tests of the measurement, search, fit, model and layout code (pytest) |
 | `make signoff` | `signoff run signoff/carvest.toml`, every bench at every corner, the model, the mismatch samples and the planted faults |
-| `make fit` | the multiplier sweeps and the fit of Vn = n(Vi - Vd) that chose the stage count |
+| `make fit` | the multiplier sweeps at tt and the fit of Vn = n(Vi - Vd); the count itself is set by the carrier gap at ff_hot (`doc/multiplier.md`) |
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make mismatch` | the rail and startup benches over 30 fixed-seed mismatch samples at tt, recorded in `doc/mismatch.md` |
 | `make ook` | the model bench at tt, then the whole transistor chain at tt through a short on-off-keyed pattern from -6 dBm and 2 uA (gaps of 2 and 5 us), recorded against the model in `doc/ook.md` |

@@ -13,7 +13,7 @@ whether it comes from the model, the schematic or an extracted layout.
 ```
  50 ohm  L-match        +------------+  vstore  +------------------- regulator -------------------+
  source --L(Q=30)--+--->| multiplier |---+----->| reference -> amplifier -> follower ------------+-|--> vrail
-                   C    | clamp, n=4 |   |      |      (vref)                                    | |
+                   C    | clamp, n=6 |   |      |      (vref)                                    | |
                    |    +------------+ limiter  |                  +-- fb -- divider (trim3:0) -+ |
                   vss                  20 pF    |   comparator <-- pgsense     (rail domain out) -|--> pg
                                                 +-------------------------------------------------+
@@ -38,7 +38,7 @@ logic bench, Icarus reset test, OpenROAD flow or logic fault applies to Carvest.
 
 | Block | Devices | Design |
 |---|---|---|
-| multiplier | series cap_mim_m3_1 from `rf`, a clamp of eight stacked pairs of nfet_03v3_nvt (w=10, l=0.9) from `vss`, three nfet_03v3_nvt diodes (w=4, l=0.9), two more 0.5 pF cap_mim_m3_1 | clamp stage and Dickson chain, Vn = n(Vi - Vd) with n = 4 counting the clamp |
+| multiplier | series cap_mim_m3_1 from `rf`, a clamp of eight stacked pairs of nfet_03v3_nvt (w=10, l=0.9) from `vss`, five diodes, each a stacked pair of nfet_03v3_nvt (w=4, l=0.9), four more 0.5 pF cap_mim_m3_1 | clamp stage and Dickson chain, Vn = n(Vi - Vd) with n = 6 counting the clamp |
 | limiter | two pfet_g5v0d10v5 diodes, 12 Mohm res_xhigh_po, 6 um nfet_g5v0d10v5 trip, 6 Mohm pull-up, 12 um pfet_g5v0d10v5 shunt, 0.2 pF feed-forward | the stack trips a small device that turns a pfet shunt fully on near 2.5 to 3.1 V |
 | reference | g5v0d10v5 beta multiplier, res_high_po, cascoded mirror, start-up | I0 = 25 nA (PTAT) on `nbias`, vref = Vgs + PTAT drop = 0.99 V at tt |
 | amplifier | g5v0d10v5, 0.5 pF Miller capacitor with a 1 Mohm zero resistor, 3 Mohm and 1 pF on its vref input | NMOS pair with a PMOS mirror, NMOS common-source output against a 100 nA pull-up mirrored from a bias diode on `vstore`, a floor on the first stage's output, a fast pull-down and a gate hold until `nbias` is valid |
@@ -58,8 +58,8 @@ storage voltage.
 gate at `vss` until the reference's `nbias` is valid, so the rail cannot follow storage up. Once
 the reference runs, the rail steps to about a third of its value and then slews at 0.03 to
 0.07 V/us to regulation, and power-good rises at 95% to 97% of the rail. At -6 dBm and 2 uA the
-model puts the rail within 2% after 32.2 us at tt, 63.8 us at ss_cold and 16.7 us at ff_hot, with
-power-good high 31.1, 62.3 and 15.5 us after the carrier starts. On the regulator's own start-up
+model puts the rail within 2% after 32.5 us at tt, 65.0 us at ss_cold and 16.9 us at ff_hot, with
+power-good high 31.5, 63.5 and 15.6 us after the carrier starts. On the regulator's own start-up
 ramp (storage 0 to 1.8 V in 1 us through 10 kohm, transistors) the rail is within 2% after 28.8 to
 44.3 us and power-good rises after 24.9 to 44.2 us. On a ramp to 3.3 V the rail peaks at 1.165 to
 1.216 V.
@@ -67,8 +67,8 @@ ramp (storage 0 to 1.8 V in 1 us through 10 kohm, transistors) the rail is withi
 **Regulation.** The rail is 1.20 V after trim, within 0.40% at tt, 1.39% at ss_cold and 2.84% at
 ff_hot over -10 to +3 dBm and 0 to 2 uA, and it moves by under 0.1 mV from -7 to +3 dBm. The
 regulator draws 0.83 to 0.87 uA at tt from 1.6 to 3.3 V of storage. At -10 dBm and 2 uA storage
-settles at 2.79 V at tt and 3.05 V at ss_cold, where the limiter already clamps it, and at 2.11 V at
-ff_hot, where it does not. The loop crosses unity at 42 to 110 kHz with 53.9 to 83.7 degrees of
+settles at 2.79 V at tt, 3.05 V at ss_cold and 2.45 V at ff_hot, each within a few tens of
+millivolts of the limiter's clamp at that corner. The loop crosses unity at 42 to 110 kHz with 53.9 to 83.7 degrees of
 phase margin, measured by voltage and current injection at `fb` and judged over every crossing up
 to 1 GHz. At ss_cold with storage at 1.6 V and 2 uA of load the pull-up of the amplifier's output
 stage has only about 30 mV of headroom, so the loop's dc gain falls to 19 dB there, and the rail
@@ -78,13 +78,15 @@ still regulates.
 rail does not follow a moving storage. A storage step from 1.6 to 3.3 V with a 1 us edge lifts the
 rail to at most 1.259 V, the same step from dropout at 1.3 V to 1.257 V, and a fall from 3.3 to
 1.6 V at 0.15 V/us lowers it to no less than 1.152 V. With the whole chain settled at -10 dBm and
-2 uA, a 5 us carrier gap leaves the rail at 1.178 V at tt and 1.206 V at ss_cold, and the return at
-+3 dBm lifts the rail to at most 1.268 V and storage to at most 3.259 V. At ff_hot the chain
-settles at only 2.11 V, and in the gap the 20 pF storage loses 5.9 uA, 2.9 uA of it back through
-the multiplier's native diodes, so storage falls to 0.75 V and the rail to 0.741 V. That row is
-unmet. In the model at -6 dBm, gaps of 2 and 5 us leave the rail in regulation at tt and ss_cold,
-while at ff_hot a 5 us gap lowers it to 0.78 V and power-good drops for about 2 us. A 20 us gap
-empties storage at every corner, and the rail comes back through a new start-up.
+2 uA, a 5 us carrier gap leaves the rail at no less than 1.180 V at tt, 1.206 V at ss_cold and
+1.143 V at ff_hot, and the return at +3 dBm lifts the rail to at most 1.265 V and storage to at most
+3.238 V. At ff_hot storage falls from 2.45 to 1.48 V in the gap, and the lowest rail comes in the
+loop's undershoot after the return. Each chain diode is a stacked pair because at ff and 70 C the
+native diodes' reverse current from storage would otherwise empty it (the note on the carrier gap
+at ff and 70 C). In the model at -6 dBm, gaps of 2 and 5 us leave the rail in regulation at every
+corner. A 20 us gap empties storage below the reference's start voltage at every corner, and the
+model's rail comes back through a new start-up with its full delay. That restart was not run on
+transistors, whose reference may hold `vref` longer on its own capacitors.
 
 **Brown-out.** As storage falls slowly below the regulator's dropout, the rail follows storage
 down at 0.10 V (ff_hot) to 0.25 V (ss_cold) below it, and power-good falls at 86.1% to 87.4% of
@@ -92,13 +94,13 @@ the rail. With storage held high and the rail pulled down by its load, it falls 
 rail, because the falling trip sits about 29 mV below `vref` to allow for `vref`'s sag at low
 storage. The reference leaves its band once storage is below 0.90 to 1.03 V.
 
-The figures of this section are from the CI run of commit ee9101f (startup, storage, carrier,
+The figures of this section are from the CI run of commit 27bb5f5 (startup, storage, carrier,
 rail, quiescent, loop and model benches), except the held-storage trip, which comes from the
 design notes on the reference's sag at low storage (schematic, scratch decks).
 
 ## Results
 
-The rows of the three sign-off configurations in the CI run of commit ee9101f (`bash .ci/run` on
+The rows of the three sign-off configurations in the CI run of commit 27bb5f5 (`bash .ci/run` on
 a clean clone). In `signoff/carvest.toml` the multiplier and limiter are extracted and the
 regulator is schematic, a mixed run that signoff's own status calls "on the schematic". Each worst
 value is over the three corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points that
@@ -106,15 +108,15 @@ its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.1067 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
-| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1667 V | ff_hot | schematic regulator, source from the extracted chain | met |
-| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | extracted and schematic | met |
-| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1666 V | ff_hot | extracted and schematic | met |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1666 V | ff_hot | extracted and schematic | met |
-| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0836 V | ss_cold | extracted and schematic | met |
-| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.838 % | ff_hot | extracted and schematic | met |
-| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | extracted and schematic | met |
-| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.08 mV | ff_hot | extracted and schematic | met |
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4513 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
+| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1661 V | ff_hot | schematic regulator, source from the extracted chain | met |
+| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1958 V | tt | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1661 V | ff_hot | extracted and schematic | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1661 V | ff_hot | extracted and schematic | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0795 V | ss_cold | extracted and schematic | met |
+| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.837 % | ff_hot | extracted and schematic | met |
+| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.610 % | tt sample 2 | extracted and schematic | met |
+| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.06 mV | ff_hot | extracted and schematic | met |
 | Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | schematic | measured |
 | Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | schematic | met |
 | Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | schematic | met |
@@ -126,23 +128,23 @@ its row names.
 | Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | schematic | met (project row) |
 | Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | schematic | met (project row) |
 | Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | schematic | met (project row) |
-| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 0.7415 V | ff_hot | extracted and schematic | **missed** (project row, pending; 1.178 V at tt, 1.206 V at ss_cold) |
-| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2677 V | ss_cold | extracted and schematic | met (project row) |
-| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2592 V | ss_cold | extracted and schematic | met (project row) |
-| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 63.77 us | ss_cold | model | met |
-| Wake at -6 dBm: power-good high | at most 100 us | 62.28 us | ss_cold | model | met |
-| Model against the transistors, storage at -10 dBm and 2 uA plus the regulator's draw | at most 5 % | 1.134 % | ff_hot | model and extracted chain | met |
-| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.0174 V | ff_hot | extracted | met |
-| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0842 V | ss_cold | extracted | met |
-| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2565 V | ss_cold | extracted | met (project row) |
+| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 1.1430 V | ff_hot | extracted and schematic | met (project row) |
+| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2654 V | ss_cold | extracted and schematic | met (project row) |
+| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2384 V | ss_cold | extracted and schematic | met (project row) |
+| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 64.95 us | ss_cold | model | met |
+| Wake at -6 dBm: power-good high | at most 100 us | 63.54 us | ss_cold | model | met |
+| Model against the transistors, storage at -10 dBm and 2 uA plus the regulator's draw | at most 5 % | 0.120 % | ss_cold | model and extracted chain | met |
+| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.2084 V | ff_hot | extracted | met |
+| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0785 V | ss_cold | extracted | met |
+| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2288 V | ss_cold | extracted | met (project row) |
 | Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | extracted | met (project row) |
-| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.3718 V | tt | extracted and schematic | missed (stretch) |
-| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1358 V | tt | extracted and schematic | missed (stretch) |
+| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.4932 V | tt | extracted and schematic | missed (stretch) |
+| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1967 V | tt | extracted and schematic | met (stretch) |
 
 Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the same run. Three
 planted faults are caught: the reference's start-up device removed (the reference's slow-start row
 fails), the Miller capacitor drawn at 5 pF instead of 0.5 pF (the rail slews about four times slower
-and the model's wake row fails at tt with 109.1 us) and a capacitor's strap to `rf` left out of
+and the model's wake row fails at tt with 109.4 us and at ss_cold with 193.3 us) and a capacitor's strap to `rf` left out of
 the multiplier's layout (LVS fails).
 
 ![Storage and rail against input power](power.png)
@@ -154,7 +156,7 @@ voltage and 1 uA of load, as the code whose rail lies nearest 1.20 V. The rail i
 from -8% to +7% in steps of 0.97% to 1.01% (`step_max_pct`). Code 0 (all pins low) is the centre.
 Untrimmed, the rail lies -2.38% (ff_hot) to +2.07% (ss_cold) from 1.20 V, and over the five
 mismatch samples at tt -3.17% to +2.03%, where the codes are -2 to 3 (rail bench, CI run of commit
-ee9101f, schematic). Over 30 samples at tt (`mismatch.md`, `make mismatch` at commit 24bd49d) the
+27bb5f5, schematic). Over 30 samples at tt (`mismatch.md`, `make mismatch` at commit 24bd49d) the
 untrimmed rail spans -5.25% to +3.97%, the codes -4 to 6, and the trimmed error is at most 0.61%.
 Untrimmed, power-good rises at 94.9% to 98.6% and falls at 85.1% to 89.7% of the rail, and it is
 high 28.8 to 40.1 us after the start-up ramp. At the resistor crossings outside the corners the
@@ -166,22 +168,20 @@ untrimmed rail reaches -7.8% and +6.3% (`crossings.md`).
 
 `rf` reaches the multiplier only through a series cap_mim_m3_1, and the clamp conducts from `vss`
 into the first node on every negative half cycle. No n+ junction is on `rf`. The lowest stage node,
-the clamp's n+ source, goes 0.37 to 0.40 V below `vss` at the +3 dBm peak and 0.15 to 0.16 V at
--10 dBm (`nplus_min` of sense, CI run of commit ee9101f, extracted). That is the forward bias of
+the clamp's n+ source, goes 0.35 to 0.37 V below `vss` at the +3 dBm peak and 0.15 to 0.16 V at
+-10 dBm (`nplus_min` of sense, CI run of commit 27bb5f5, extracted). That is the forward bias of
 its junction to the substrate at the peak of each negative half cycle. A p+ guard ring on `vss`
 surrounds the multiplier and an n-well ring on `vstore` surrounds that. Counting the clamp, the
-chain has four diodes, because a clamp on `vss` with the output held against `vss` always gives an
+chain has six diodes, because a clamp on `vss` with the output held against `vss` always gives an
 even count.
 
-The board match is a series coil of 110.45 nH with its loss resistance of 20.82 ohm (Q = 30) and a
-shunt capacitor of 198.7 fF at the multiplier side, tuned at -10 dBm with 3.5 uA drawn from
-storage on the extracted multiplier at tt. One set serves every corner. There the multiplier's
-input is 13.40 kohm in parallel with 83.8 fF and the `rf` amplitude is 1.25 V (see `multiplier.md`).
-The tuning did not include the top cell's 10 fF wire estimate on `rf`, which the whole chain
-carries. At ff_hot, -10 dBm and 2.1 V of storage that estimate lowers the multiplier's net output
-current from 4.50 to 3.08 uA (multiplier alone, scratch decks at commit ee9101f, extracted), so the
-board capacitor should be about 10 fF smaller for the chain as drawn
-(`failures/lmatch-top-wire.md`).
+The board match is a series coil of 97.12 nH with its loss resistance of 18.31 ohm (Q = 30) and a
+shunt capacitor of 194.9 fF at the multiplier side, tuned at -10 dBm with 3.5 uA drawn from
+storage on the extracted multiplier at tt, with the top cell's wire estimates (10 fF on `rf`, 20 fF
+on `vstore`) in place. One set serves every corner. There the input at `rf`, wire included, is
+9.55 kohm in parallel with 126.1 fF and the `rf` amplitude is 1.10 V (see `multiplier.md`). An
+earlier match tuned without the 10 fF wire estimate cost the four-stage multiplier 1.4 uA of its
+4.5 uA at ff_hot, -10 dBm and 2.1 V of storage (`failures/lmatch-top-wire.md`).
 
 ## Envelope model
 
@@ -217,13 +217,13 @@ is settled by the search of the sense bench, from the model's answer, for the ag
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| vi0 | 2.934 | 3.011 | 2.624 | V |
-| vd | 0.078 | 0.038 | 0.057 | V |
-| rpump | 101.7 | 105.6 | 90.1 | kohm |
-| rdiode | 28.5 | 37.4 | 43.9 | kohm V^2 |
-| ileak, mleak | 0.77, 0.128 | 0.18, 0.120 | 2.89, 0.138 | uA, 1 |
+| vi0 | 2.380 | 2.471 | 2.226 | V |
+| vd | 0.060 | 0.047 | 0.096 | V |
+| rpump | 170.5 | 177.9 | 162.9 | kohm |
+| rdiode | 34.5 | 42.2 | 31.3 | kohm V^2 |
+| ileak, mleak | 0.25, 0.028 | 0.056, 0.025 | 0.94, 0.039 | uA, 1 |
 | vclamp, vsoft | 2.811, 6.3 | 3.066, 5.0 | 2.478, 9.1 | V, mV |
-| vrail | 1.197 | 1.218 | 1.165 | V |
+| vrail | 1.197 | 1.218 | 1.164 | V |
 | tref | 10.6 | 29.2 | 2.9 | us |
 | srate | 0.045 | 0.031 | 0.070 | V/us |
 | fc | 84.0 | 41.6 | 110.1 | kHz |
@@ -231,24 +231,28 @@ is settled by the search of the sense bench, from the model's answer, for the ag
 | vstart | 0.963 | 1.025 | 0.902 | V |
 | pgon, pgoff | 0.967, 0.869 | 0.974, 0.874 | 0.951, 0.861 | of vrail |
 | iq0 at vq | 0.84 at 2.0 | 0.69 at 1.6 | 1.10 at 3.3 | uA at V |
-| law rms residual | 0.47 | 0.48 | 0.07 | V |
-| output resistance rms residual | 10.5 | 11.0 | 2.5 | % |
-| model storage at -10 dBm, 2 uA | 2.7879 | 3.0496 | 2.1306 | V |
-| transistor storage, same point | 2.7911 | 3.0501 | 2.1067 | V |
-| agreement | 0.12 | 0.02 | 1.13 | % |
+| law rms residual | 0.50 | 0.49 | 0.28 | V |
+| output resistance rms residual | 10.0 | 9.8 | 8.9 | % |
+| model storage at -10 dBm, 2 uA | 2.7960 | 3.0539 | 2.4490 | V |
+| transistor storage, same point | 2.7949 | 3.0503 | 2.4511 | V |
+| agreement | 0.04 | 0.12 | 0.09 | % |
 
-At tt and ss_cold the -10 dBm point lies on the limiter's clamp, so there the agreement tests the
-soft clamp more than the law. At ff_hot it lies 0.37 V below the clamp and the law sets it. The
-law's residual is large at tt and ss_cold because the -14 dBm point falls well below a line in Vi,
-and the relative weighting gives that end its due. The model bench takes 155 to 157 s of one core
-per corner, against a budget of 6 minutes (`cpu_s`, dev runs at commit ee9101f).
+The parameters are those of the model bench in the CI run of commit 27bb5f5. At -10 dBm and 2 uA
+storage lies within a few tens of millivolts of the limiter's clamp at every corner, so the
+agreement row tests the soft clamp as much as the law. The law itself is checked by the power
+sweep against the extracted chain at -14 dBm (power plot). The law's residual is large because the
+-14 dBm point falls well below a line in Vi, and the relative weighting gives that end its due.
+With the four-stage multiplier of commit ee9101f, whose storage at ff_hot lay 0.37 V below the
+clamp, the law alone set the agreement there at 1.1%. The model bench takes 170 to 192 s of one
+core per corner against a budget of 6 minutes (`cpu_s`, same CI run, machine shared with other
+runs).
 
 The model leaves out what its equations do not hold. The rail never rises above its target, so
-the storage-step overshoot of the transistors on a carrier return (up to 1.268 V) is missing. The
-limiter's feed-forward is missing too, so the model's storage does not overshoot the clamp on a
-return. The comparator's delay is a fixed 0.2 us. The regulator's draw does not follow storage
-below its dropout. `make ook` compares the model with the transistor chain over a short keyed
-pattern at tt (`ook.md`).
+the storage-step overshoot of the transistors on a carrier return (26 to 39 mV at tt, `ook.md`) is
+missing. The limiter's feed-forward is missing too, so the model's storage does not overshoot the
+clamp on a return. The comparator's delay is a fixed 0.2 us. The regulator's draw does not follow
+storage below its dropout. `make ook` compares the model with the transistor chain over a short
+keyed pattern at tt (`ook.md`): storage agrees within 46 mV, and the rail within 11 mV in the gaps.
 
 ![Wake at -6 dBm](wake.png)
 
@@ -258,7 +262,7 @@ pattern at tt (`ook.md`).
 
 | Cell | Size | Checks | Matching and isolation |
 |---|---|---|---|
-| multiplier | 115.2 um x 36.0 um | Magic and KLayout DRC clean, LVS match | clamp, capacitors and diodes in one row in chain order, every capacitor 16 um square with its bottom plate on `rf` or `vss`, p+ guard ring on `vss`, n-well ring on `vstore` |
+| multiplier | 172.2 um x 36.0 um | Magic and KLayout DRC clean, LVS match | clamp, capacitors and diodes in one row in chain order, every capacitor 16 um square with its bottom plate on `rf` or `vss`, p+ guard ring on `vss`, n-well ring on `vstore` |
 | limiter | 78.7 um x 61.0 um | Magic and KLayout DRC clean, LVS match | shunt fingers beside the stack and trip device, resistors as serpentines above them, feed-forward capacitor's bottom plate on `vstore` |
 
 ![Multiplier layout](multiplier_layout.png)
@@ -271,7 +275,7 @@ pattern at tt (`ook.md`).
 
 ![Loop gain](loop.png)
 
-The plots are drawn by `make plots` from the run folders of the CI run of commit ee9101f. The
+The plots are drawn by `make plots` from the run folders of the CI run of commit 27bb5f5. The
 start-up, loop and trim plots are of the schematic regulator, the power plot of the model (lines)
 and the extracted chain (points), and the wake and keyed plots of the model.
 
@@ -284,11 +288,12 @@ III.C). Both were designed in 0.35 um CMOS. The changes for SKY130 are these:
 
 - The multiplier diodes are native nfet_03v3_nvt devices, whose threshold near 0 V replaces the
   low-threshold or gate-biased diodes of the source. The longest length bin (0.9 um) is used, because
-  at 0.5 um the native device conducts about 18 uA/um in reverse. At ff and 70 C they still leak
-  about 3 uA back from storage when the carrier stops.
+  at 0.5 um the native device conducts about 18 uA/um in reverse. At ff and 70 C single diodes
+  still leak about 3 uA back from storage when the carrier stops, so every chain diode is a
+  stacked pair, which brings that to 0.97 uA at 1.9 V.
 - The source's odd multiplier drives its first diode from the input directly. On SKY130 that diode's
   n+ drain would swing below the substrate on every negative half cycle, so the first stage is a
-  clamp from `vss` behind a series MIM, and the count becomes even (n = 4 counting the clamp).
+  clamp from `vss` behind a series MIM, and the count becomes even (n = 6 counting the clamp).
 - Storage reaches 3.3 V at +3 dBm, above the rating of the 1.8 V devices, so the limiter, reference,
   amplifier and comparator use g5v0d10v5 devices. Their thresholds (near 0.9 V for NMOS and 1.15 V
   for PMOS at ss and 0 C) leave no room for a cascode at 1.6 V and set an NMOS input window.
@@ -304,7 +309,11 @@ III.C). Both were designed in 0.35 um CMOS. The changes for SKY130 are these:
 
 ## Limits of this release
 
-The rows that are not met, and the parts not settled, are listed in `signoff/pending`, which CI
-prints: the carrier gap at ff_hot, the even stage count, the clamp node's swing, the power-good
-falling trip, and the untrimmed rail at the resistor crossings (`crossings.md`). Notes on each
-design failure met so far are in `doc/failures/`.
+The items that are not settled are listed in `signoff/pending`, which CI prints: the even stage
+count against the specification's odd-stage multiplier, the clamp node's swing of 0.35 to 0.37 V
+below `vss` against the aim of 0.3 V, the power-good falling trip (about 88% with storage held high
+against the planned 87%), and the untrimmed rail at the resistor crossings (`crossings.md`). None
+of them is a row of a sign-off configuration, and every row is met. The stretch multiplier output
+at -14 dBm is missed (1.493 V against 1.6 V at tt). Notes on each design failure met so far are in
+`doc/failures/`. The crossings and mismatch records (`crossings.md`, `mismatch.md`) were made with
+the four-stage multiplier and its earlier match and were not run again with the six-stage cell.
