@@ -75,8 +75,9 @@ so that the model's wake row fails at tt and ss_cold) are caught. All three conf
 `SIGNOFF PASS`. That CI run took 49.7 minutes of wall time on 8 cores (2979 s, of which 48.6 minutes
 were the models configuration's rows and faults), while the release runs below and `make ook`
 shared the machine. The run before it, of commit ee9101f with the four-stage multiplier, took
-26.4 minutes beside one other simulation. The wall time on an otherwise idle machine was not
-measured. The model bench takes 170 to 192 s of one core per corner.
+26.4 minutes beside one other simulation. The CI run of commit f0ec5a3, whose circuits and benches
+are those of 27bb5f5 and whose figures came out identical, took 24.2 minutes (1450 s) with no other
+run on the machine. The model bench takes 170 to 192 s of one core per corner.
 
 `signoff run --release` was run once on each configuration outside CI, in a clean clone of commit
 27bb5f5: `signoff/carvest.toml`, `signoff/multiplier.toml` and `signoff/limiter.toml` each end
