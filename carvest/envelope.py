@@ -410,7 +410,7 @@ def read_params(folder):
     return json.loads(path.read_text())
 
 
-def envelope_pwl(envelope, edge=EDGE):
+def envelope_pwl(envelope):
     """PWL of input power in dBm from (time, dBm) pairs, None for no carrier."""
     if not envelope:
         raise measure.MeasureError("an empty envelope")
@@ -480,13 +480,12 @@ def model_runs(env, params, folder, agree_dbm=-10):
             "sweep": sweep, "pattern": keyed}
 
 
-def pattern_trace(folder, envelope, env=None):
+def pattern_trace(folder, envelope):
     """The model, with the parameters a model run left in folder, over an envelope from its
     settled point at the envelope's first power; returns time, vstore, rail and pg."""
     _require_model()
     params = read_params(folder)
-    if env is None:
-        env = {"header": str(Path(folder) / "header.spice")}
+    env = {"header": str(Path(folder) / "header.spice")}
     stop = envelope[-1][0]
     control = "\n".join([
         f"tran 10n {stop:.6g} 0 50n",
