@@ -1,4 +1,4 @@
-"""Stage-count fit of the multiplier: ngspice sweeps of Vn against Vi for n = 2, 4, 6, 8."""
+"""Stage-count fit of the multiplier: ngspice sweeps of Vn against Vi for odd n from 3 to 9."""
 
 import argparse
 import math
@@ -17,8 +17,8 @@ CARRIER = 900e6
 CYCLES = 400
 MEAN_CYCLES = 100
 STORAGE = 20e-12
-STAGES = (2, 4, 6, 8)
-AMPLITUDES = (0.99, 1.11, 1.23)
+STAGES = (3, 5, 7, 9)
+AMPLITUDES = (0.70, 0.85, 1.00)
 LIGHT_LOAD = 0.5e-6
 SENSE_LOAD = 3.5e-6
 # rf amplitude at -10 dBm and 3.5 uA through the board match, extracted six-stage chain at tt
@@ -39,32 +39,35 @@ def header():
 
 
 def committed_sizes():
-    """Clamp lines, diode and capacitor sizes of the committed block, so the sweep cannot
-    drift from it. Every chain diode is a stacked pair sized like xd2a."""
+    """Diode and capacitor sizes of the committed block, so the sweep cannot drift from it.
+    Every diode is a stacked pair sized like xd1a."""
     text = (ROOT / "spice" / "multiplier.spice").read_text()
-    clamp = re.findall(r"(?m)^(xd1\w* .*?sky130_fd_pr__nfet_03v3_nvt .*?)(?:\s*\$.*)?$", text)
-    diode = re.search(r"(?m)^xd2a .*?sky130_fd_pr__nfet_03v3_nvt (.*?)(\s*\$.*)?$", text)
-    upper = re.search(r"(?m)^xd2b .*?sky130_fd_pr__nfet_03v3_nvt (.*?)(\s*\$.*)?$", text)
-    cap = re.search(r"(?m)^xc1 .*?sky130_fd_pr__cap_mim_m3_1 (.*?)(\s*\$.*)?$", text)
-    if not (clamp and diode and upper and cap):
-        raise ngspice.SimulationError("spice/multiplier.spice has no clamp, xd2a, xd2b or xc1 line")
-    if upper.group(1).strip() != diode.group(1).strip():
-        raise ngspice.SimulationError("xd2a and xd2b differ, so the pairs cannot be swept alike")
-    return clamp, diode.group(1).strip(), cap.group(1).strip()
+    lines = {name: re.search(rf"(?m)^{name} .*?sky130_fd_pr__\w+ (.*?)(\s*\$.*)?$", text)
+             for name in ("xd1a", "xd1b", "xd2a", "xd2b", "xc1", "xc2")}
+    missing = [name for name, found in lines.items() if found is None]
+    if missing:
+        raise ngspice.SimulationError(f"spice/multiplier.spice has no {', '.join(missing)} line")
+    diodes = {lines[name].group(1).strip() for name in ("xd1a", "xd1b", "xd2a", "xd2b")}
+    caps = {lines[name].group(1).strip() for name in ("xc1", "xc2")}
+    if len(diodes) != 1 or len(caps) != 1:
+        raise ngspice.SimulationError("the committed diodes or capacitors differ, so they cannot be swept alike")
+    return diodes.pop(), caps.pop()
 
 
-def multiplier(n, clamp, diode, cap):
-    """The committed clamp and n - 1 stacked diode pairs: rf reaches n1 through a series
-    capacitor, odd nodes couple to rf and even ones hold to vss."""
-    node = [f"n{k}" for k in range(1, n)] + ["vstore"]
-    lines = [f".subckt multiplier{n} rf vstore vss"] + clamp
-    for k in range(2, n + 1):
-        anode, cathode = node[k - 2], node[k - 1]
+def multiplier(n, diode, cap):
+    """The odd pump of n stacked diode pairs: rf drives the first diode, odd nodes hold to vss
+    and even ones couple to rf, and storage is the last node."""
+    if n % 2 == 0:
+        raise ValueError(f"the odd pump has an odd count, not {n}")
+    node = ["rf"] + [f"n{k}" for k in range(1, n)] + ["vstore"]
+    lines = [f".subckt multiplier{n} rf vstore vss"]
+    for k in range(1, n + 1):
+        anode, cathode = node[k - 1], node[k]
         lines.append(f"xd{k}a {anode} {anode} s{k} vss sky130_fd_pr__nfet_03v3_nvt {diode}")
         lines.append(f"xd{k}b s{k} {anode} {cathode} vss sky130_fd_pr__nfet_03v3_nvt {diode}")
     for k in range(1, n):
-        other = "rf" if k % 2 else "vss"
-        lines.append(f"xc{k} {node[k - 1]} {other} sky130_fd_pr__cap_mim_m3_1 {cap}")
+        other = "vss" if k % 2 else "rf"
+        lines.append(f"xc{k} {node[k]} {other} sky130_fd_pr__cap_mim_m3_1 {cap}")
     lines.append(f".ends multiplier{n}")
     return "\n".join(lines)
 

@@ -168,10 +168,19 @@ def test_tuning_deck_carries_the_top_cell_wires_on_the_measured_port():
     assert "cw_vstore vstore 0 20f" in deck
 
 
-def test_fit_chain_of_six_is_the_committed_multiplier():
-    from carvest import fit
+def test_fit_chain_of_the_committed_count_is_the_committed_multiplier():
+    from carvest import chain, fit
     from carvest.ngspice import ROOT
-    committed = [line.split("$")[0].split() for line in (ROOT / "spice" / "multiplier.spice").read_text().splitlines()]
+    text = (ROOT / "spice" / "multiplier.spice").read_text()
+    count = len(chain.stage_nodes(text)) + 1
+    assert count % 2 == 1
+    committed = [line.split("$")[0].split() for line in text.splitlines()]
     committed = sorted(" ".join(words) for words in committed if words and words[0].startswith("x"))
-    swept = fit.multiplier(6, *fit.committed_sizes()).splitlines()[1:-1]
+    swept = fit.multiplier(count, *fit.committed_sizes()).splitlines()[1:-1]
     assert sorted(" ".join(line.split()) for line in swept) == committed
+
+
+def test_fit_chain_refuses_an_even_count():
+    from carvest import fit
+    with pytest.raises(ValueError):
+        fit.multiplier(4, "w=4 l=0.9", "w=16 l=16")
