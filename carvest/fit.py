@@ -18,12 +18,14 @@ CYCLES = 400
 MEAN_CYCLES = 100
 STORAGE = 20e-12
 STAGES = (3, 5, 7, 9)
-AMPLITUDES = (0.70, 0.85, 1.00)
+AMPLITUDES = (0.80, 0.95, 1.10)
 LIGHT_LOAD = 0.5e-6
 SENSE_LOAD = 3.5e-6
-# rf amplitude at -10 dBm and 3.5 uA through the board match, extracted six-stage chain at tt
-SENSE_AMPLITUDE = 1.10
+# rf amplitudes at -10 and -14 dBm through the board match, whole chain at tt with 2 uA
+SENSE_AMPLITUDE = 1.03
+STRETCH_AMPLITUDE = 0.84
 TARGET = 1.8
+STRETCH_TARGET = 1.6
 PRESET_SPAN = 0.4
 FINE_SPAN = 0.05
 
@@ -137,7 +139,7 @@ def zero_of(points):
     return max(0.1, start + step), None
 
 
-def settle(n, folder, sizes, passes=3):
+def settle(n, folder, sizes, passes=5):
     """Settled output of every (amplitude, load) point by bracketing presets, in batches.
 
     A point is settled once two presets under 0.15 V apart bracket the zero of net current."""
@@ -215,18 +217,22 @@ def main(argv=None):
                 result["vd"][load], result["residual"][load] = law.fit_vd(AMPLITUDES, vn, n)
             results[n] = result
 
+    # the free slope is what a fit of n alone would return; the count itself is the netlist's
     print(f"{'n':>3} " + " ".join(f"Vn@{vi:.2f}" for vi in AMPLITUDES) +
-          "   vd_0.5uA  rms_mV  vd_3.5uA  rms_mV  Vn@sense")
+          "   vd_0.5uA  rms_mV  vd_3.5uA  rms_mV  Vn@sense  slope_3.5uA")
     for n, result in results.items():
         light = " ".join(f"{result['settled'][(vi, LIGHT_LOAD)]:7.3f}" for vi in AMPLITUDES)
         vd_l, vd_s = result["vd"][LIGHT_LOAD], result["vd"][SENSE_LOAD]
         print(f"{n:>3} {light}   {vd_l:8.3f} {1e3 * result['residual'][LIGHT_LOAD]:7.1f}"
               f"  {vd_s:8.3f} {1e3 * result['residual'][SENSE_LOAD]:7.1f}"
-              f"  {law.predict(SENSE_AMPLITUDE, n, vd_s):7.3f}")
-    chosen, output = law.choose_n({n: r["vd"][SENSE_LOAD] for n, r in results.items()},
-                                  SENSE_AMPLITUDE, TARGET,
-                                  {n: r["residual"][SENSE_LOAD] for n, r in results.items()})
-    print(f"chosen n = {chosen}, {output:.2f} V at Vi = {SENSE_AMPLITUDE} V and 3.5 uA")
+              f"  {law.predict(SENSE_AMPLITUDE, n, vd_s):7.3f}"
+              f"  {law.free_slope(AMPLITUDES, [result['settled'][(vi, SENSE_LOAD)] for vi in AMPLITUDES]):10.3f}")
+    chosen, output, stretch, met = law.choose_with_stretch(
+        {n: r["vd"][SENSE_LOAD] for n, r in results.items()},
+        {n: r["residual"][SENSE_LOAD] for n, r in results.items()},
+        (SENSE_AMPLITUDE, TARGET), (STRETCH_AMPLITUDE, STRETCH_TARGET))
+    print(f"chosen n = {chosen}, {output:.2f} V at Vi = {SENSE_AMPLITUDE} V and {stretch:.2f} V at "
+          f"Vi = {STRETCH_AMPLITUDE} V, 3.5 uA; stretch {'met' if met else 'missed'} by the law")
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

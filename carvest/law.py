@@ -65,3 +65,25 @@ def choose_n(fits, amplitude, target, residuals=None):
         if output - error >= target:
             return n, output
     raise ValueError(f"no stage count reaches {target} V at {amplitude} V")
+
+
+def choose_with_stretch(fits, residuals, sense, stretch):
+    """Smallest stage count whose law clears both the sensitivity and the stretch target,
+    each an (amplitude, target) pair, by its own rms residual.
+
+    Where no count clears the stretch, the smallest that clears the sensitivity is taken.
+    Returns (n, output at the sensitivity, output at the stretch, whether the stretch is met)."""
+    n, output = choose_n(fits, *sense, residuals)
+    for candidate in sorted(k for k in fits if k >= n):
+        vd, error = fits[candidate], residuals[candidate]
+        if (predict(sense[0], candidate, vd) - error >= sense[1]
+                and predict(stretch[0], candidate, vd) - error >= stretch[1]):
+            return (candidate, predict(sense[0], candidate, vd),
+                    predict(stretch[0], candidate, vd), True)
+    return n, output, predict(stretch[0], n, fits[n]), False
+
+
+def free_slope(amplitudes, outputs):
+    """dVn/dVi of a straight line through the points, which a free fit of n would return."""
+    vi, vn = _points(amplitudes, outputs)
+    return float(np.polyfit(vi, vn, 1)[0])

@@ -14,14 +14,20 @@ xd3b s3 n2 n3 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 
 xd4a n3 n3 s4 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd4b s4 n3 n4 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd5a n4 n4 s5 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd5b s5 n4 vstore vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd5b s5 n4 n5 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd6a n5 n5 s6 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd6b s6 n5 n6 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd7a n6 n6 s7 vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n = 7 for the -14 dBm stretch, see make fit
+xd7b s7 n6 vstore vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * holding to vss
 xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, 10 mV ripple at 3.5 uA
 xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc5 n5 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * coupling from rf
 xc2 n2 rf sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc4 n4 rf sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xc6 n6 rf sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends multiplier

@@ -184,3 +184,33 @@ def test_fit_chain_refuses_an_even_count():
     from carvest import fit
     with pytest.raises(ValueError):
         fit.multiplier(4, "w=4 l=0.9", "w=16 l=16")
+
+
+def test_free_slope_is_the_line_through_the_points_in_either_order():
+    from carvest import law
+    assert law.free_slope([0.8, 0.95, 1.1], [2.0, 2.9, 3.8]) == pytest.approx(6.0)
+    assert law.free_slope([1.1, 0.8, 0.95], [3.8, 2.0, 2.9]) == pytest.approx(6.0)
+    with pytest.raises(ValueError):
+        law.free_slope([0.8, 0.95], [2.0, "x"])
+
+
+def test_stretch_choice_takes_the_smallest_count_that_clears_both_targets():
+    from carvest import law
+    fits = {3: 0.49, 5: 0.52, 7: 0.55, 9: 0.59}
+    residuals = {3: 0.10, 5: 0.20, 7: 0.31, 9: 0.45}
+    # five clears 1.8 V at 1.03 V but not 1.6 V at 0.84 V by its residual; seven clears both
+    n, sense, stretch, met = law.choose_with_stretch(fits, residuals, (1.03, 1.8), (0.84, 1.6))
+    assert (n, met) == (7, True)
+    assert sense == pytest.approx(7 * (1.03 - 0.55))
+    assert stretch == pytest.approx(7 * (0.84 - 0.55))
+
+
+def test_stretch_choice_falls_back_to_the_sensitivity_alone():
+    from carvest import law
+    fits = {3: 0.49, 5: 0.52}
+    residuals = {3: 0.10, 5: 0.20}
+    n, _, stretch, met = law.choose_with_stretch(fits, residuals, (1.03, 1.8), (0.6, 1.6))
+    assert (n, met) == (5, False)
+    assert stretch == pytest.approx(5 * (0.6 - 0.52))
+    with pytest.raises(ValueError):
+        law.choose_with_stretch(fits, residuals, (0.5, 1.8), (0.6, 1.6))
