@@ -21,10 +21,14 @@ JOINT = 0.3  # uncontacted diffusion between the two gates of a stacked pair
 CAP = 16.0
 CAP_CLEAR = 2.0  # capm.11 keeps unrelated metal3 1.34 um from the capacitor
 PAD = 1.0
-SMALL_W = 4.0
-CLAMP_W = 10.0
-CLAMP_PAIRS = 8
-STAGES = 6  # clamp and five diode pairs
+WIDTH = 4.0
+STAGES = 5  # diode pairs from rf to vstore, an odd count
+
+# rings round the first diode
+WELL_CLEAR = 1.0
+WELL_OVER_TAP = 0.4  # diff/tap.19 asks 0.33 um of hv n-well round its n+ tap
+TAP_GAP = 1.0  # diff/tap.20 keeps that n+ tap 0.76 um from any p+ tap
+RING = 0.6
 
 
 def snap(value):
@@ -66,56 +70,58 @@ class Drawing:
         if top == "met4":
             self.cuts("via3", x - h, y - h, x + h, y + h, 0.2, 0.2, 0.2)
 
-    def native(self, x0, y0, width, fingers, stacked=False):
-        """nfet_03v3_nvt fingers with vertical gates and a poly contact above each gate.
+    def pair(self, x, y0, anode_top="met4", cathode_top="met4"):
+        """Stacked pair of nfet_03v3_nvt from an anode stack at x to a cathode stack on its right.
 
-        Stacked, the gates go in series pairs joined by a diffusion with no contact.
-        Returns the centres of the contacted source and drain columns, left to right."""
-        gates, columns = [], [x0 + SOURCE_DRAIN / 2]
-        x = x0 + SOURCE_DRAIN
-        for k in range(fingers):
-            gates.append(x)
-            x += GATE
-            if stacked and k % 2 == 0:
-                x += JOINT
-            else:
-                columns.append(x + SOURCE_DRAIN / 2)
-                x += SOURCE_DRAIN
-        x1 = x
-        y1 = y0 + width
+        Both gates sit on the anode column through local interconnect, and the two gates are
+        joined by uncontacted diffusion. Returns the anode and cathode pads and the right edge."""
+        anode_x = x + PAD / 2
+        x0 = anode_x + PAD / 2 + 1.0
+        gates = (x0 + SOURCE_DRAIN, x0 + SOURCE_DRAIN + GATE + JOINT)
+        x1 = gates[1] + GATE + SOURCE_DRAIN
+        columns = (x0 + SOURCE_DRAIN / 2, x1 - SOURCE_DRAIN / 2)
+        y1 = y0 + WIDTH
         self.box("diff", x0, y0, x1, y1)
 
-        # gates and their contacts
+        # gates, their contacts and the strap to the anode
         for g in gates:
             self.box("poly", g, y0 - 0.2, g + GATE, y1 + 0.44)
             for cx in (g + 0.195, g + 0.535):
                 self.box("licon", cx, y1 + 0.19, cx + 0.17, y1 + 0.36)
-            self.box("li", g, y1 + 0.19, g + GATE, y1 + 0.36)
-        self.box("npc", gates[0] + 0.095, y1 + 0.09, gates[-1] + GATE - 0.095, y1 + 0.46)
+        self.box("npc", gates[0] + 0.095, y1 + 0.09, gates[1] + GATE - 0.095, y1 + 0.46)
+        self.box("li", columns[0] - 0.085, y1 + 0.19, gates[1] + GATE, y1 + 0.36)
+        self.box("li", columns[0] - 0.085, y1 - 0.02, columns[0] + 0.085, y1 + 0.36)
 
-        # source and drain contacts
-        count = int((width - 0.2 + 0.17) / 0.34 + 1e-6)
+        # source and drain columns down to a metal1 strip below the device
+        strip_y = y0 - 0.45
+        licons = int((WIDTH - 0.2 + 0.17) / 0.34 + 1e-6)
+        mcons = int((WIDTH - 0.2 + 0.19) / 0.36 + 1e-6)
         for c in columns:
-            for k in range(count):
+            for k in range(licons):
                 y = y0 + 0.1 + k * 0.34
                 self.box("licon", c - 0.085, y, c + 0.085, y + 0.17)
             self.box("li", c - 0.085, y0 + 0.02, c + 0.085, y1 - 0.02)
+            for k in range(mcons):
+                y = y0 + 0.1 + k * 0.36
+                self.box("mcon", c - 0.085, y, c + 0.085, y + 0.17)
+            top = y0 + 0.1 + (mcons - 1) * 0.36 + 0.17 + 0.06
+            self.box("met1", c - 0.115, strip_y - 0.15, c + 0.115, top)
 
         # native, thick-oxide device marks
         self.box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
         self.box("hvntm", x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
-        self.box("lvtn", gates[0] - 0.18, y0 - 0.18, gates[-1] + GATE + 0.18, y1 + 0.18)
-        self.box("lvid", gates[0] - 0.1, y0 - 0.1, gates[-1] + GATE + 0.1, y1 + 0.1)
-        return columns
+        self.box("lvtn", gates[0] - 0.18, y0 - 0.18, gates[1] + GATE + 0.18, y1 + 0.18)
+        self.box("lvid", gates[0] - 0.1, y0 - 0.1, gates[1] + GATE + 0.1, y1 + 0.1)
 
-    def column_metal(self, c, y0, width, down_to):
-        """mcons up a source or drain column, its metal1 run down to a strip at down_to."""
-        count = int((width - 0.2 + 0.19) / 0.36 + 1e-6)
-        for k in range(count):
-            y = y0 + 0.1 + k * 0.36
-            self.box("mcon", c - 0.085, y, c + 0.085, y + 0.17)
-        top = y0 + 0.1 + (count - 1) * 0.36 + 0.17 + 0.06
-        self.box("met1", c - 0.115, down_to, c + 0.115, top)
+        cathode_x = x1 + 1.0 + PAD / 2
+        self.box("met1", anode_x, strip_y - 0.15, columns[0] + 0.115, strip_y + 0.15)
+        self.box("met1", columns[1] - 0.115, strip_y - 0.15, cathode_x, strip_y + 0.15)
+        self.stack(anode_x, strip_y, anode_top)
+        if cathode_top:
+            self.stack(cathode_x, strip_y, cathode_top)
+        else:
+            self.box("met1", cathode_x - PAD / 2, strip_y - PAD / 2, cathode_x + PAD / 2, strip_y + PAD / 2)
+        return (anode_x, strip_y), (cathode_x, strip_y), cathode_x + PAD / 2
 
     def capacitor(self, x0, y0):
         """cap_mim_m3_1 of CAP x CAP: capm over its metal3 plate, via3 to the metal4 plate."""
@@ -124,120 +130,108 @@ class Drawing:
         self.box("met4", x0 + 0.195, y0 + 0.195, x0 + CAP - 0.195, y0 + CAP - 0.195)
         self.cuts("via3", x0 + 0.3, y0 + 0.3, x0 + CAP - 0.3, y0 + CAP - 0.3, 0.2, 0.6, 0.0)
 
-    def ring(self, kind, x0, y0, x1, y1, width=0.6):
-        """Tap ring with contacts to a metal1 ring of the same width."""
-        implant = "psdm" if kind == "p" else "nsdm"
+    def tap(self, kind, x0, y0, x1, y1, cut=0.0):
+        """Tap with contacts up to metal1 of the same outline."""
+        self.box("tap", x0, y0, x1, y1)
+        self.box("li", x0, y0, x1, y1)
+        self.box("met1", x0, y0, x1, y1)
+        self.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        for layer in ("licon", "mcon"):
+            if x1 - x0 > y1 - y0:
+                self.cuts(layer, x0 + cut, y0, x1 - cut, y1, 0.17, 0.33, 0.2)
+            else:
+                self.cuts(layer, x0, y0 + cut, x1, y1 - cut, 0.17, 0.33, 0.2)
+
+    def ring(self, kind, x0, y0, x1, y1, width=RING):
         # the sides leave the corners to the top and bottom, so no two cuts collide
         inner = width + 0.3
-        for dx0, dy0, dx1, dy1, cut in ((x0, y0, x1, y0 + width, 0.0), (x0, y1 - width, x1, y1, 0.0),
-                                        (x0, y0, x0 + width, y1, inner),
-                                        (x1 - width, y0, x1, y1, inner)):
-            self.box("tap", dx0, dy0, dx1, dy1)
-            self.box("li", dx0, dy0, dx1, dy1)
-            self.box("met1", dx0, dy0, dx1, dy1)
-            self.box(implant, dx0 - 0.125, dy0 - 0.125, dx1 + 0.125, dy1 + 0.125)
-            for layer in ("licon", "mcon"):
-                self.cuts(layer, dx0, dy0 + cut, dx1, dy1 - cut, 0.17, 0.33, 0.2)
+        self.tap(kind, x0, y0, x1, y0 + width)
+        self.tap(kind, x0, y1 - width, x1, y1)
+        self.tap(kind, x0, y0, x0 + width, y1, inner)
+        self.tap(kind, x1 - width, y0, x1, y1, inner)
+
+    def well(self, x0, y0, x1, y1, width):
+        for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                                   (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+            self.box("nwell", bx0, by0, bx1, by1)
 
 
 def build():
     d = Drawing("multiplier")
-    row = CAP / 2
-    small_y = row - SMALL_W / 2 + 1.0
-    clamp_y = row - CLAMP_W / 2 + 1.0
-    strip = 0.3
+    diode_y = CAP / 2 - WIDTH / 2 + 1.0
 
-    # clamp: every gate and the even columns on vss, n1 on the odd columns
-    x = 0.0
-    columns = d.native(x, clamp_y, CLAMP_W, 2 * CLAMP_PAIRS, stacked=True)
-    clamp_right = columns[-1] + SOURCE_DRAIN / 2
-    top = clamp_y + CLAMP_W
-    d.box("li", x, top + 0.19, clamp_right, top + 0.5)
-    for c in columns[0::2]:
-        d.box("li", c - 0.085, top - 0.02, c + 0.085, top + 0.36)
-    d.cuts("mcon", x, top + 0.26, clamp_right, top + 0.43, 0.17, 0.19, 0.0)
-    d.box("met1", x, top + 0.16, clamp_right, top + 0.53)
-    n1_y = clamp_y - 0.45
-    for c in columns[1::2]:
-        d.column_metal(c, clamp_y, CLAMP_W, n1_y - strip / 2)
-    stack_x = clamp_right + 1.0 + PAD / 2
-    d.box("met1", columns[1] - 0.115, n1_y - strip / 2, stack_x, n1_y + strip / 2)
-    d.stack(stack_x, n1_y)
-    pieces = [("clamp", stack_x, n1_y)]
+    # first diode, anode and gates on rf
+    rf_pad, node, right = d.pair(0.0, diode_y, anode_top="met3")
+    spots = [node]
 
-    # capacitors and diode pairs in chain order
-    x = stack_x + PAD / 2 + CAP_CLEAR
-    caps = []
+    # n-well ring on vss round the first diode
+    body = diode_y + WIDTH + 0.9
+    x0, x1 = -WELL_CLEAR, right + WELL_CLEAR
+    y0, y1 = rf_pad[1] - PAD / 2 - WELL_CLEAR, body + RING + WELL_CLEAR
+    well = RING + 2 * WELL_OVER_TAP
+    d.well(x0 - well, y0 - well, x1 + well, y1 + well, well)
+    d.ring("n", x0 - well + WELL_OVER_TAP, y0 - well + WELL_OVER_TAP,
+           x1 + well - WELL_OVER_TAP, y1 + well - WELL_OVER_TAP)
+
+    # body tap inside, since latch-up rule LU.2 finds no p+ tap across the well
+    d.tap("p", PAD + 1.0, body, right - PAD - 1.0, body + RING)
+    d.box("met1", right / 2 - 0.3, body, right / 2 + 0.3, y1 + WELL_OVER_TAP + RING)
+
+    # p+ ring round the well
+    outer = well + TAP_GAP + RING
+    d.ring("p", x0 - outer, y0 - outer, x1 + outer, y1 + outer)
+    island_left, island_right = x0 - outer, x1 + outer
+
+    # capacitors and the other pairs in chain order
+    x = island_right + CAP_CLEAR
+    caps, anodes = [], []
     for k in range(1, STAGES):
         caps.append(x)
         d.capacitor(x, 0.0)
         x += CAP + CAP_CLEAR
-        # pair k + 1 from node k to node k + 1 (vstore after the last capacitor), both gates on node k
-        anode_x = x + PAD / 2
-        x0 = anode_x + PAD / 2 + 1.0
-        columns = d.native(x0, small_y, SMALL_W, 2, stacked=True)
-        gate_end = x0 + SOURCE_DRAIN + 2 * GATE + JOINT
-        d.box("li", columns[0] - 0.085, small_y + SMALL_W + 0.19, gate_end, small_y + SMALL_W + 0.36)
-        d.box("li", columns[0] - 0.085, small_y + SMALL_W - 0.02, columns[0] + 0.085,
-              small_y + SMALL_W + 0.36)
-        y = small_y - 0.45
-        for c in columns:
-            d.column_metal(c, small_y, SMALL_W, y - strip / 2)
-        d.box("met1", anode_x, y - strip / 2, columns[0] + 0.115, y + strip / 2)
-        d.stack(anode_x, y)
-        pieces.append((f"anode{k}", anode_x, y))
-        right = gate_end + SOURCE_DRAIN
-        cathode_x = right + 1.0 + PAD / 2
-        d.box("met1", columns[1] - 0.115, y - strip / 2, cathode_x, y + strip / 2)
-        if k < STAGES - 1:
-            d.stack(cathode_x, y)
-            pieces.append((f"cathode{k}", cathode_x, y))
-            x = cathode_x + PAD / 2 + CAP_CLEAR
-        else:
-            d.box("met1", cathode_x - PAD / 2, y - PAD / 2, cathode_x + PAD / 2, y + PAD / 2)
-            vstore = (cathode_x, y)
-            right_edge = cathode_x + PAD / 2
+        last = k == STAGES - 1
+        anode, cathode, right = d.pair(x, diode_y, cathode_top=None if last else "met4")
+        anodes.append(anode)
+        spots.append(cathode)
+        x = right + CAP_CLEAR
+    vstore = spots.pop()
 
     # stage nodes: each capacitor's metal4 plate runs out to the stacks of its node
-    spots = dict((name, (sx, sy)) for name, sx, sy in pieces)
-    nodes = [("clamp", "anode1")] + [(f"cathode{k - 1}", f"anode{k}") for k in range(2, STAGES)]
-    for cap_x, (left, right) in zip(caps, nodes):
-        lx, ly = spots[left]
-        rx, ry = spots[right]
+    for cap_x, (lx, ly), (rx, ry) in zip(caps, spots, anodes):
         d.box("met4", lx - PAD / 2, ly - PAD / 2, cap_x + 1.0, ly + PAD / 2)
         d.box("met4", cap_x + CAP - 1.0, ry - PAD / 2, rx + PAD / 2, ry + PAD / 2)
 
-    # bottom plates: coupling capacitors to the rf bus below, holding capacitors to vss above
+    # coupling capacitors of the even nodes to the rf bus below
     rf_y = -2.0 - 1.0
-    d.box("met3", caps[0] - 2.0, rf_y, caps[-1] + CAP, rf_y + 1.0)
-    for k in (0, 2, 4):
-        d.box("met3", caps[k] + 2.0, rf_y, caps[k] + CAP - 2.0, -0.2)
-    d.label("met3", "rf", caps[0] - 1.5, rf_y + 0.5)
+    d.box("met3", rf_pad[0] - PAD / 2, rf_y, caps[-1] + CAP, rf_y + 1.0)
+    d.box("met3", rf_pad[0] - PAD / 2, rf_y, rf_pad[0] + PAD / 2, rf_pad[1])
+    for cap_x in caps[1::2]:
+        d.box("met3", cap_x + 2.0, rf_y, cap_x + CAP - 2.0, -0.2)
+    d.label("met3", "rf", rf_pad[0], rf_y + 0.5)
 
-    # guard ring on vss, n-well ring on vstore
-    left, bottom = -3.0, rf_y - 2.0
-    ring_right, ring_top = right_edge + 3.0, CAP + 4.0
+    # guard ring on vss, holding capacitors to it above
+    left, bottom = island_left - 1.0 - RING, rf_y - 2.0
+    ring_right, ring_top = vstore[0] + PAD / 2 + 3.0, CAP + 4.0
     d.ring("p", left, bottom, ring_right, ring_top)
-    vss_y = ring_top - 0.3
-    for k in (1, 3):
-        d.box("met3", caps[k] + 2.0, CAP + 0.2, caps[k] + CAP - 2.0, vss_y + PAD / 2)
-        d.stack(caps[k] + CAP / 2, vss_y, top="met3")
-    d.box("met1", 0.0, top + 0.16, 0.6, vss_y)
-    d.label("met1", "vss", left + 0.3, bottom + 2.0)
+    vss_y = ring_top - RING / 2
+    for cap_x in caps[0::2]:
+        d.box("met3", cap_x + 2.0, CAP + 0.2, cap_x + CAP - 2.0, vss_y + PAD / 2)
+        d.stack(cap_x + CAP / 2, vss_y, top="met3")
+    d.label("met1", "vss", left + RING / 2, bottom + 2.0)
     d.box("hvi", left - 0.5, bottom - 0.5, ring_right + 0.5, ring_top + 0.5)
 
-    gap = 3.0
-    well = 2.0
-    wx0, wy0 = left - 0.5 - gap - well, bottom - 0.5 - gap - well
-    wx1, wy1 = ring_right + 0.5 + gap + well, ring_top + 0.5 + gap + well
-    for bx0, by0, bx1, by1 in ((wx0, wy0, wx1, wy0 + well), (wx0, wy1 - well, wx1, wy1),
-                               (wx0, wy0, wx0 + well, wy1), (wx1 - well, wy0, wx1, wy1)):
-        d.box("nwell", bx0, by0, bx1, by1)
+    # both rings of the first diode strapped to the guard ring
+    d.box("met1", left, CAP / 2 - 1.0, x0 - WELL_OVER_TAP, CAP / 2 + 1.0)
+
+    # n-well ring on vstore outside the thick oxide
+    gap, width = 3.0, 2.0
+    wx0, wy0 = left - 0.5 - gap - width, bottom - 0.5 - gap - width
+    wx1, wy1 = ring_right + 0.5 + gap + width, ring_top + 0.5 + gap + width
+    d.well(wx0, wy0, wx1, wy1, width)
     d.ring("n", wx0 + 0.7, wy0 + 0.7, wx1 - 0.7, wy1 - 0.7)
 
     # vstore crosses the guard ring on metal2 to the n-well ring
     vx, vy = vstore
-    d.box("met1", vx - PAD / 2, vy - PAD / 2, vx + PAD / 2, vy + PAD / 2)
     d.cuts("via", vx - PAD / 2, vy - PAD / 2, vx + PAD / 2, vy + PAD / 2, 0.15, 0.17, 0.2)
     end = wx1 - 0.7 - 0.3
     d.box("met2", vx - PAD / 2, vy - PAD / 2, end + PAD / 2, vy + PAD / 2)

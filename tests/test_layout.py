@@ -37,5 +37,37 @@ def test_multiplier_draws_every_capacitor_and_gate_of_the_chain(tmp_path):
     cell = _drawn(tmp_path, "multiplier").top_level()[0]
     capm = [p for p in cell.polygons if (p.layer, p.datatype) == (89, 44)]
     gates = [p for p in cell.polygons if (p.layer, p.datatype) == (66, 20)]
-    assert len(capm) == 5
-    assert len(gates) == 16 + 10
+    assert len(capm) == 4
+    assert len(gates) == 10
+
+
+def _inside(inner, outer):
+    (ix0, iy0), (ix1, iy1) = inner
+    (ox0, oy0), (ox1, oy1) = outer
+    return ox0 < ix0 and oy0 < iy0 and ix1 < ox1 and iy1 < oy1
+
+
+def test_multiplier_rings_the_first_diode_apart_from_the_vstore_well(tmp_path):
+    cell = _drawn(tmp_path, "multiplier").top_level()[0]
+    shapes = {}
+    for polygon in cell.polygons:
+        shapes.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
+    first = min(shapes[(66, 20)], key=lambda p: p.bounding_box()[0][0]).bounding_box()
+
+    # n-well pieces round the first diode, the inner one first
+    wells = gdstk.boolean(shapes[(64, 20)], [], "or")
+    rings = sorted((w.bounding_box() for w in wells if _inside(first, w.bounding_box())),
+                   key=lambda box: box[1][0] - box[0][0])
+    assert len(rings) == 2
+    inner, outer = rings
+    assert _inside(inner, outer)
+
+    # the first diode's own p+ ring and the guard ring lie between the two wells
+    ptaps = gdstk.boolean(shapes[(65, 44)], shapes[(94, 20)], "and")
+    between = [t for t in ptaps if _inside(inner, t.bounding_box()) and _inside(t.bounding_box(), outer)]
+    assert len(between) == 2
+
+    # the vstore well keeps its distance from the first diode
+    (gx0, gy0), (gx1, gy1) = first
+    (ox0, oy0), (ox1, oy1) = outer
+    assert min(gx0 - ox0, gy0 - oy0, ox1 - gx1, oy1 - gy1) > 10.0
