@@ -59,21 +59,25 @@ These are the passes of `python3 -m carvest.lmatch build/extracted/multiplier.sp
 
 ## Layout
 
-`layout/multiplier.py` draws the cell `multiplier` with gdstk, and `make build/gds/multiplier.gds` builds it. The clamp, xc1, xd2, xc2, xd3, xc3, xd4, xc4, xd5, xc5 and xd6 are placed in one row in chain order, so every stage node runs only between its own capacitor and its two diodes. Each capacitor's metal4 top plate extends sideways at its node's height to via stacks beside the neighbouring diodes. The bottom plates of xc1, xc3 and xc5 join a metal3 `rf` bus below the row, and those of xc2 and xc4 join the `vss` guard ring above it, so no bottom plate loads a stage node. Every capacitor is the same 16 um square.
+`layout/multiplier.py` draws the cell `multiplier` with gdstk, and `make build/gds/multiplier.gds` builds it. The first diode (xd1a and xd1b), xc1, xd2, xc2, xd3, xc3, xd4, xc4 and xd5 are placed in one row in chain order, so every stage node runs only between its own capacitor and its two diodes. Each capacitor's metal4 top plate extends sideways at its node's height to via stacks beside the neighbouring diodes. The bottom plates of the coupling capacitors xc2 and xc4 join a metal3 `rf` bus below the row, and those of the holding capacitors xc1 and xc3 join the `vss` guard ring above it, so no bottom plate loads a stage node. The first diode's anode reaches the same bus through a via stack. Every capacitor is the same 16 um square. The constant `STAGES` in the script is the number of diode pairs, and any odd count is drawn in the same pattern.
 
-The native devices carry the thick-oxide (75/20), LVTN, HVNTM and native-device (81/60) layers as the PDK's generator draws them. The clamp is one row of 16 gates, 10 um wide, in series pairs joined by uncontacted diffusion. Every gate and every other contacted column is on `vss`, and the columns between are `n1`. Each chain diode is two 4 um gates joined the same way, with both gates tied to the anode column on local interconnect. A p+ tap ring on `vss` surrounds the whole block inside the thick-oxide region, and a 2 um n-well ring, tied to `vstore` on metal2 across the guard ring, surrounds that. Ports are labelled in the top cell: `rf` on metal3, `vstore` and `vss` on metal1.
+The native devices carry the thick-oxide (75/20), LVTN, HVNTM and native-device (81/60) layers as the PDK's generator draws them. Each diode is two 4 um gates in series joined by uncontacted diffusion, with both gates tied to the anode column on local interconnect.
+
+The first diode's drain is `rf`, which swings below `vss` on every negative half cycle, so that junction injects electrons into the substrate (Carvest architecture, section The odd-stage multiplier). They are collected beside the diode. An n-well ring with an n+ tap, strapped to `vss` on metal1, surrounds the first diode 2.0 to 3.0 um from its diffusion. At zero bias its junction still collects the minority carriers and returns them to `vss`. A p+ tap ring on `vss` surrounds that well. A p+ body tap on `vss` sits above the diode inside the well, because Magic's latch-up rule (LU.2) does not count a p+ tap across an n-well ring. The well lies in the thick-oxide region and is drawn to the high-voltage well rules: 0.4 um of well round its tap, and 1.4 um from that tap to any p+ tap. A p+ guard ring on `vss` surrounds the whole block inside the thick-oxide region, and a 2 um n-well ring, tied to `vstore` on metal2 across the guard ring, surrounds that. The `vstore` well comes no nearer than 11.1 um to the first diode's diffusion, with the `vss` well and two p+ rings between them. Ports are labelled in the top cell: `rf` on metal3, `vstore` and `vss` on metal1.
 
 | Figure | Value |
 |---|---|
-| size (outer edge of the n-well ring) | 172.2 um x 36.0 um, 6199 um2 |
+| size (outer edge of the n-well ring) | 137.2 um x 36.0 um, 4939 um2 |
 | Magic DRC (full rules) and KLayout DRC | no violation |
-| LVS (netgen) | 31 devices and 3 ports match |
-| extracted capacitance rf to vss | 28.8 fF |
-| extracted capacitance to vss of n1, n2, n3, n4 and n5 | 12.7, 27.5 (beside xc2), 4.7, 27.5 (beside xc4), 4.7 fF |
-| extracted capacitance n1, n3 and n5 to rf, parallel to xc1, xc3 and xc5 | 22.9 fF each |
-| extracted capacitance vstore to vss, mostly the n-well ring | 148 fF |
+| LVS (netgen) | 14 devices and 3 ports match |
+| extracted capacitance rf to vss | 24.2 fF |
+| extracted capacitance to vss of n1, n2, n3 and n4 | 28.0 (beside xc1), 4.7, 27.5 (beside xc3), 4.7 fF |
+| extracted capacitance n2 and n4 to rf, parallel to xc2 and xc4 | 22.9 fF each |
+| extracted capacitance n1 and n3 to rf | 0.5 and 0.1 fF |
+| extracted capacitance vstore to vss, mostly the n-well ring | 123 fF |
+| extracted wiring capacitance, all nets | 261.4 fF |
 
-The figures are from `signoff run signoff/multiplier.toml` and `signoff extract signoff/multiplier.toml multiplier` on commit b3b7889. `doc/multiplier_layout.png` is drawn from the built GDS by `python3 -m carvest.plots layout`.
+The figures are from `signoff run signoff/multiplier.toml --only drc,lvs,pex,faults` and `signoff extract signoff/multiplier.toml multiplier` on commit 934faae, and the capacitances are those of the extracted netlist. The same run catches the planted layout fault, in which the last coupling capacitor's strap to the `rf` bus is left out. Seven stages were also drawn (`STAGES = 7`) and passed both DRCs and LVS against a seven-stage trial schematic, 190.6 um x 36.0 um with 20 devices. That schematic is not part of the project. `doc/multiplier_layout.png` is drawn from the built GDS by `python3 -m carvest.plots layout`.
 
 ## Results
 
