@@ -262,7 +262,7 @@ keyed pattern at tt (`ook.md`): storage agrees within 46 mV, and the rail within
 
 | Cell | Size | Checks | Matching and isolation |
 |---|---|---|---|
-| multiplier | 172.2 um x 36.0 um | Magic and KLayout DRC clean, LVS match | clamp, capacitors and diodes in one row in chain order, every capacitor 16 um square with its bottom plate on `rf` or `vss`, p+ guard ring on `vss`, n-well ring on `vstore` |
+| multiplier | 137.2 um x 36.0 um | Magic and KLayout DRC clean, LVS match (commit 934faae) | diodes and capacitors in one row in chain order, every capacitor 16 um square with its bottom plate on `rf` or `vss`, the first diode inside an n-well ring on `vss` and a p+ ring, p+ guard ring on `vss` round the block, n-well ring on `vstore` outside it |
 | limiter | 78.7 um x 61.0 um | Magic and KLayout DRC clean, LVS match | shunt fingers beside the stack and trip device, resistors as serpentines above them, feed-forward capacitor's bottom plate on `vstore` |
 
 ![Multiplier layout](multiplier_layout.png)
