@@ -16,8 +16,8 @@ SOURCE = 50.0
 Q = 30.0
 
 # design point: -10 dBm, 3.5 uA out of vstore, tt, 27 C, on the extracted multiplier with the
-# top cell's wires, where rin = 9.55 kohm and cin = 126.1 fF
-BOARD = {"l": 91.06e-9, "r": 17.16, "c": 293.5e-15}
+# top cell's wires, where rin = 8.13 kohm and cin = 98.9 fF
+BOARD = {"l": 91.15e-9, "r": 17.18, "c": 242.9e-15}
 
 
 def design(rin, cin, source=SOURCE, q=Q, frequency=CARRIER):

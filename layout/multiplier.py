@@ -22,7 +22,7 @@ CAP = 16.0
 CAP_CLEAR = 2.0  # capm.11 keeps unrelated metal3 1.34 um from the capacitor
 PAD = 1.0
 WIDTH = 4.0
-STAGES = 5  # diode pairs from rf to vstore, an odd count
+STAGES = 7
 
 # rings round the first diode
 WELL_CLEAR = 1.0

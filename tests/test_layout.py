@@ -37,8 +37,12 @@ def test_multiplier_draws_every_capacitor_and_gate_of_the_chain(tmp_path):
     cell = _drawn(tmp_path, "multiplier").top_level()[0]
     capm = [p for p in cell.polygons if (p.layer, p.datatype) == (89, 44)]
     gates = [p for p in cell.polygons if (p.layer, p.datatype) == (66, 20)]
-    assert len(capm) == 4
-    assert len(gates) == 10
+    # the schematic's odd count n: n - 1 capacitors and a stacked pair of gates a diode
+    from carvest import chain
+    count = len(chain.stage_nodes((ROOT / "spice" / "multiplier.spice").read_text())) + 1
+    assert count == 7
+    assert len(capm) == count - 1
+    assert len(gates) == 2 * count
 
 
 def _inside(inner, outer):
