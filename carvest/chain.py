@@ -473,9 +473,9 @@ def fitted_source(made, vmult, span=0.080):
 # settled storage by process corner and input power, from the sense bench
 # on the extracted multiplier and limiter; the search only needs to start near its answer
 SETTLED = {
-    "ss": {-14: 2.20, -10: 3.05, 3: 3.06},
-    "tt": {-14: 2.00, -10: 2.79, 3: 2.83},
-    "ff": {-14: 1.60, -10: 2.46, 3: 2.50},
+    "ss": {-14: 1.92, -10: 3.05, 3: 3.06},
+    "tt": {-14: 1.97, -10: 2.79, 3: 2.81},
+    "ff": {-14: 1.91, -10: 2.46, 3: 2.48},
 }
 
 

@@ -18,12 +18,12 @@ CYCLES = 400
 MEAN_CYCLES = 100
 STORAGE = 20e-12
 STAGES = (3, 5, 7, 9)
-AMPLITUDES = (0.80, 0.95, 1.10)
+AMPLITUDES = (0.74, 0.885, 1.03)
 LIGHT_LOAD = 0.5e-6
 SENSE_LOAD = 3.5e-6
 # rf amplitudes at -10 and -14 dBm through the board match, whole chain at tt with 2 uA
 SENSE_AMPLITUDE = 1.03
-STRETCH_AMPLITUDE = 0.84
+STRETCH_AMPLITUDE = 0.74
 TARGET = 1.8
 STRETCH_TARGET = 1.6
 PRESET_SPAN = 0.4

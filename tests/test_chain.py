@@ -188,5 +188,5 @@ def test_first_preset_follows_the_process_corner_and_power():
     assert chain.first_preset(-10, "ss") == pytest.approx(3.05)
     assert chain.first_preset(-10, "ff") == pytest.approx(2.46)
     # -7 dBm lies a fifth of the way from -10 to +3 dBm
-    assert chain.first_preset(-7, "tt") == pytest.approx(2.79 + 3 / 13 * (2.83 - 2.79))
+    assert chain.first_preset(-7, "tt") == pytest.approx(2.79 + 3 / 13 * (2.81 - 2.79))
     assert chain.first_preset(-10, "sf") == chain.first_preset(-10, "tt")
