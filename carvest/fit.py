@@ -233,6 +233,8 @@ def main(argv=None):
         (SENSE_AMPLITUDE, TARGET), (STRETCH_AMPLITUDE, STRETCH_TARGET))
     print(f"chosen n = {chosen}, {output:.2f} V at Vi = {SENSE_AMPLITUDE} V and {stretch:.2f} V at "
           f"Vi = {STRETCH_AMPLITUDE} V, 3.5 uA; stretch {'met' if met else 'missed'} by the law")
+    committed = len(re.findall(r"(?m)^xd\d+a ", (ROOT / "spice" / "multiplier.spice").read_text()))
+    print(f"committed n = {committed} (diode pairs in spice/multiplier.spice)")
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
