@@ -52,6 +52,19 @@ def main():
     print(f"vmult = {settled['vmult']:.5f}")
     print(f"rf_runs = {len(made) + 1}")
     print(f"agree_pct = {envelope.agreement_pct(model['vstore'], settled['vmult']):.4g}")
+
+    # multiplier alone into the drive row's load, where the limiter is off
+    alone = [(envelope.ALONE_DBM, "")]
+    if env["corner"] == "tt":
+        alone.append((envelope.ALONE_TYPICAL_DBM, f"_m{-envelope.ALONE_TYPICAL_DBM}"))
+    for pin_dbm, suffix in alone:
+        model_alone = envelope.model_alone(env, params, folder, pin_dbm)
+        made, settled = chain.settle_alone(env, folder, pin_dbm, envelope.DRIVE_LOAD,
+                                           first=model_alone, wires=True, tag=f"alone{pin_dbm:+d}_")
+        print(f"model_alone_vmult{suffix} = {model_alone:.5f}")
+        print(f"alone_vmult{suffix} = {settled['vmult']:.5f}")
+        print(f"alone_runs{suffix} = {len(made) + 1}")
+        print(f"alone_agree_pct{suffix} = {envelope.agreement_pct(model_alone, settled['vmult']):.4g}")
     simulator = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - started + simulator.ru_utime + simulator.ru_stime:.1f}")
 

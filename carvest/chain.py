@@ -444,12 +444,16 @@ def multiplier_run(env, folder, name, pin_dbm, rload, preset, stages, hold=True,
     }
 
 
-def settle_alone(env, folder, pin_dbm, rload, first=1.9, runs=12):
-    """Settled output of the multiplier alone into rload, by the same search as settle."""
+def settle_alone(env, folder, pin_dbm, rload, first=1.9, runs=12, wires=False, tag=""):
+    """Settled output of the multiplier alone into rload, by the same search as settle.
+
+    wires adds the top cell's wire estimates, and tag names the runs apart from others in
+    the same folder."""
     stages = stage_nodes(Path(env["netlist"]).read_text())
 
     def run(name, preset, hold=True):
-        return multiplier_run(env, folder, name, pin_dbm, rload, preset, stages, hold)
+        return multiplier_run(env, folder, f"{tag}{name}", pin_dbm, rload, preset, stages, hold,
+                              wires=wires)
 
     return search(run, first, runs, f"{pin_dbm} dBm into {rload:g} ohm")
 

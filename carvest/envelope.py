@@ -10,8 +10,15 @@ from carvest import chain, lmatch, measure, ngspice
 
 ROOT = ngspice.ROOT
 OSDI = ROOT / "build" / "carvest.osdi"
-LAW_DBM = (-14, -8, -2, 3)
-LAW_SPREAD = (0.8, 1.0)  # presets at each power, as fractions of its settled storage
+# Above -4 dBm a preset under the ceiling draws several times the load current, where the line's
+# open-circuit voltage no longer grows with Vi as the law does, and the chain sits at the clamp there.
+LAW_DBM = (-14, -8, -6, -4)
+LAW_CEILING = 2.2  # top preset, well under the limiter's knee at every corner
+LAW_STEP = 0.2
+LAW_FLOOR = 0.2
+DRIVE_LOAD = 400e3  # the multiplier row's load, 4 uA at 1.6 V
+ALONE_DBM = -10
+ALONE_TYPICAL_DBM = -14
 LEAK_SWEEP = (0.2, 3.4, 0.2)
 LIMITER_RAMP = (2.0, 3.6, 400e-6)
 CLAMP_CURRENTS = (0.3e-6, 30e-6)
@@ -227,19 +234,54 @@ def agreement_pct(model, transistors):
     return 100.0 * abs(model - transistors) / transistors
 
 
+def law_ladder(ceiling=LAW_CEILING, step=LAW_STEP, floor=LAW_FLOOR):
+    """Held storage presets of the law's runs, from the ceiling down to the floor."""
+    if not 0 < floor < ceiling or not step > 0:
+        raise measure.MeasureError("the ladder needs 0 < floor < ceiling and a positive step")
+    count = int(math.floor((ceiling - floor) / step + 1e-9)) + 1
+    return [round(ceiling - k * step, 6) for k in range(count)]
+
+
+def law_pair(runs, rload):
+    """The two runs of one power's ladder that its line goes through, or None while the ladder
+    must go on down.
+
+    runs are (preset, net current) from the top preset down. The pair brackets the storage
+    at which the multiplier alone would hold rload, or is the top two presets where that
+    storage lies above the ladder."""
+    presets, currents = _finite([v for v, _ in runs], [i for _, i in runs])
+    if not rload > 0:
+        raise measure.MeasureError("the reference load must be positive")
+    if np.any(np.diff(presets) >= 0):
+        raise measure.MeasureError("ladder presets must fall from run to run")
+    for k in range(1, presets.size):
+        if currents[k] > presets[k] / rload:
+            upper = (float(presets[k - 1]), float(currents[k - 1]))
+            return upper, (float(presets[k]), float(currents[k]))
+    return None
+
+
 # block runs
 
-def multiplier_points(env, folder, stages):
-    """Net current into held storage at two presets at every fitted power."""
+def multiplier_points(env, folder, stages, powers=LAW_DBM, rload=DRIVE_LOAD):
+    """Net current into held storage at two presets under the limiter's knee at every fitted
+    power, walking down the ladder until a pair is found."""
+    ladder = law_ladder()
     points = {}
-    for pin_dbm in LAW_DBM:
-        settled = chain.first_preset(pin_dbm, env["process"])
-        points[pin_dbm] = []
-        for k, share in enumerate(LAW_SPREAD):
+    for pin_dbm in powers:
+        runs = []
+        for k, preset in enumerate(ladder):
             # the top cell's wire estimate on rf detunes the match, so it is part of the block
-            run = chain.multiplier_run(env, folder, f"law{pin_dbm:+d}_{k}", pin_dbm, 1e12,
-                                       share * settled, stages, wires=True)
-            points[pin_dbm].append((run["preset"], run["current"]))
+            run = chain.multiplier_run(env, folder, f"law{pin_dbm:+d}_{k}", pin_dbm, 1e12, preset,
+                                       stages, wires=True)
+            runs.append((run["preset"], run["current"]))
+            pair = law_pair(runs, rload)
+            if pair is not None:
+                points[pin_dbm] = list(pair)
+                break
+        else:
+            raise measure.MeasureError(f"at {pin_dbm} dBm the multiplier holds no preset down to "
+                                       f"{ladder[-1]} V against {rload:g} ohm")
     return points
 
 
@@ -478,6 +520,33 @@ def model_runs(env, params, folder, agree_dbm=-10):
     keyed = ngspice.read_table(Path(folder) / "pattern.txt")
     return {"vstore": ngspice.printed(text, "model_vstore"), "rail": ngspice.printed(text, "model_rail"),
             "sweep": sweep, "pattern": keyed}
+
+
+def alone_deck(env, params, pin_dbm, rload=DRIVE_LOAD):
+    """The compiled model's multiplier alone into storage and rload: no limiter, no regulator."""
+    return f"""* carvest envelope model, multiplier alone at {pin_dbm:g} dBm
+{ngspice.header_at(env['header'])}
+.include {ROOT / 'benches' / 'loads.spice'}
+vpin pin 0 dc {pin_dbm:.6g}
+nchip pin vstore vrail pg 0 carvest_env
+{model_card(params)} alone=1
+xstore vstore 0 storage20p
+rstore vstore 0 {rload:.6g}
+.control
+pre_osdi {OSDI}
+set num_threads=1
+op
+echo "alone_vstore = $&v(vstore)"
+.endc
+.end
+"""
+
+
+def model_alone(env, params, folder, pin_dbm, rload=DRIVE_LOAD):
+    """Settled storage of the model's multiplier alone at pin_dbm into rload."""
+    _require_model()
+    text = ngspice.run(alone_deck(env, params, pin_dbm, rload), folder, f"alone{pin_dbm:+g}")
+    return ngspice.printed(text, "alone_vstore")
 
 
 def pattern_trace(folder, envelope):

@@ -48,6 +48,9 @@ module carvest(pin, vstore, rail, pg, vss);
     parameter real pgoff = 0.87 from (0:1);
     parameter real tpg = 0.2e-6 from (0:inf);
 
+    // 1 leaves only the multiplier on storage, for comparison with the multiplier alone
+    parameter integer alone = 0 from [0:1];
+
     // internal states are volts on 1 pF; a state's rate is its current over 1 pF
     parameter real cstate = 1e-12;
     parameter real width = 1e-3;
@@ -94,6 +97,6 @@ module carvest(pin, vstore, rail, pg, vss);
 
         // storage: multiplier in, limiter, regulator and its load out
         iq = `SMAX(iq0 + giq * (v - vq), 1e-9) * tanh(v / 0.1);
-        I(vstore, vss) <+ -imult + ilim + iq - I(follower) - I(signal);
+        I(vstore, vss) <+ -imult + (1 - alone) * (ilim + iq - I(follower) - I(signal));
     end
 endmodule

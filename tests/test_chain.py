@@ -190,3 +190,21 @@ def test_first_preset_follows_the_process_corner_and_power():
     # -7 dBm lies a fifth of the way from -10 to +3 dBm
     assert chain.first_preset(-7, "tt") == pytest.approx(2.79 + 3 / 13 * (2.83 - 2.79))
     assert chain.first_preset(-10, "sf") == chain.first_preset(-10, "tt")
+
+
+def test_settle_alone_tags_its_runs_and_keeps_the_wires(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt multiplier rf vstore vss\nd1 rf n1 x\nd2 n1 vstore x\n.ends\n")
+    calls = []
+
+    def run(env, folder, name, pin_dbm, rload, preset, stages, hold=True, envelope=None, wires=False):
+        calls.append((name, wires, stages))
+        # 3 V behind 200 kohm into the load
+        return {"preset": preset, "current": (3.0 - preset) / 200e3 - preset / rload}
+
+    monkeypatch.setattr(chain, "multiplier_run", run)
+    env = {"netlist": str(netlist)}
+    _, settled = chain.settle_alone(env, tmp_path, -10, 400e3, first=1.5, wires=True, tag="alone-10_")
+    assert settled["vmult"] == pytest.approx(2.0, abs=1e-3)
+    assert all(name.startswith("alone-10_rf") for name, _, _ in calls)
+    assert all(wires and stages == [1] for _, wires, stages in calls)

@@ -92,6 +92,96 @@ def test_output_resistance_refuses_negative():
         envelope.output_resistance([0.5, 1.0], [1e5, 2e5])
 
 
+# law presets under the clamp
+
+def test_law_ladder_known_presets():
+    assert envelope.law_ladder(2.2, 0.2, 0.2) == pytest.approx([2.2 - 0.2 * k for k in range(11)])
+    assert envelope.law_ladder(2.0, 0.4, 0.3) == pytest.approx([2.0, 1.6, 1.2, 0.8, 0.4])
+    assert max(envelope.law_ladder()) < 2.4
+
+
+@pytest.mark.parametrize("ceiling, step, floor", [(2.2, 0.0, 0.2), (2.2, -0.2, 0.2), (0.2, 0.2, 2.2),
+                                                  (2.2, 0.2, 0.0)])
+def test_law_ladder_refuses_garbled_bounds(ceiling, step, floor):
+    with pytest.raises(MeasureError):
+        envelope.law_ladder(ceiling, step, floor)
+
+
+def linear_runs(voc, resistance, presets):
+    return [(v, (voc - v) / resistance) for v in presets]
+
+
+def test_law_pair_brackets_the_load():
+    # 1.6 V behind 100 kohm holds 1.28 V into 400 kohm: 1.4 V does not hold, 1.2 V does
+    runs = linear_runs(1.6, 100e3, [2.2, 2.0, 1.8, 1.6, 1.4, 1.2])
+    assert envelope.law_pair(runs, 400e3) == (runs[4], runs[5])
+    assert envelope.law_pair(runs[:5], 400e3) is None
+    # half the load holds 1.07 V, one step lower
+    more = linear_runs(1.6, 100e3, [2.2, 2.0, 1.8, 1.6, 1.4, 1.2, 1.0])
+    assert envelope.law_pair(more, 200e3) == (more[5], more[6])
+
+
+def test_law_pair_takes_the_top_two_when_the_load_sits_above_the_ladder():
+    runs = linear_runs(6.0, 100e3, [2.2, 2.0])
+    assert envelope.law_pair(runs, 400e3) == (runs[0], runs[1])
+    assert envelope.law_pair(runs[:1], 400e3) is None
+
+
+def test_law_pair_never_holds_with_the_sign_swapped():
+    runs = [(v, -i) for v, i in linear_runs(6.0, 100e3, [2.2, 2.0, 1.8])]
+    assert envelope.law_pair(runs, 400e3) is None
+
+
+@pytest.mark.parametrize("runs, rload", [
+    (linear_runs(6.0, 100e3, [2.0, 2.2]), 400e3),
+    (linear_runs(6.0, 100e3, [2.2, 2.2]), 400e3),
+    ([(2.2, 1e-6), (2.0, float("nan"))], 400e3),
+    ([(2.2, 1e-6), (2.0, "a")], 400e3),
+    (linear_runs(6.0, 100e3, [2.2, 2.0]), 0.0),
+])
+def test_law_pair_refuses_garbled_runs(runs, rload):
+    with pytest.raises(MeasureError):
+        envelope.law_pair(runs, rload)
+
+
+def law_source(monkeypatch, vi0=1.05, vd=0.02, rpump=90e3, rdiode=3e3, n=5, sign=1.0):
+    """The law itself as the multiplier alone, with the runs it was asked for."""
+    calls = []
+
+    def run(env, folder, name, pin_dbm, rload, preset, stages, hold=True, envelope=None, wires=False):
+        calls.append((pin_dbm, preset, wires))
+        vi = vi0 * 10 ** (pin_dbm / 20)
+        return {"preset": preset, "current": sign * (n * (vi - vd) - preset) / (rpump + rdiode / vi ** 2)}
+
+    monkeypatch.setattr(envelope.chain, "multiplier_run", run)
+    return calls
+
+
+def test_multiplier_points_stay_under_the_clamp_and_recover_the_law(monkeypatch):
+    calls = law_source(monkeypatch)
+    points = envelope.multiplier_points({}, "unused", [1, 2, 3, 4])
+    assert sorted(points) == sorted(envelope.LAW_DBM)
+    assert all(preset <= envelope.LAW_CEILING and wires for _, preset, wires in calls)
+    for pin_dbm, pair in points.items():
+        (upper, _), (lower, lower_current) = pair
+        assert upper - lower == pytest.approx(envelope.LAW_STEP)
+        assert lower_current > lower / envelope.DRIVE_LOAD
+    volts = np.arange(0.2, 3.5, 0.2)
+    leak = (volts, np.full_like(volts, 1e-15))
+    fit = envelope.multiplier_fit(points, leak, 5)
+    assert fit["vi0"] == pytest.approx(1.05, rel=1e-4)
+    assert fit["vd"] == pytest.approx(0.02, abs=1e-4)
+    assert fit["rpump"] == pytest.approx(90e3, rel=1e-3)
+    assert fit["rdiode"] == pytest.approx(3e3, rel=1e-2)
+    assert fit["law_rms_v"] < 1e-4
+
+
+def test_multiplier_points_fail_where_no_preset_holds(monkeypatch):
+    law_source(monkeypatch, sign=-1.0)
+    with pytest.raises(MeasureError):
+        envelope.multiplier_points({}, "unused", [1, 2, 3, 4])
+
+
 # leakage
 
 def test_leak_law_recovers_power_law():
@@ -311,3 +401,49 @@ echo "pg = $&v(pg)"
     assert vstore == pytest.approx(voc - rout * draw, abs=2e-3)
     assert float(values["rail"]) == pytest.approx(1.2, abs=2e-3)
     assert float(values["pg"]) == pytest.approx(1.2, abs=2e-3)
+
+
+def test_alone_deck_leaves_the_limiter_and_regulator_out(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    params = {key: 1.0 for key in envelope.MODEL_KEYS}
+    params["n"] = 5
+    deck = envelope.alone_deck({"header": str(header)}, params, -14)
+    assert "vpin pin 0 dc -14" in deck
+    assert re.search(r"(?m)^\.model carvest_env carvest n=5 .* alone=1$", deck)
+    assert "rstore vstore 0 400000" in deck
+    assert "rload" not in deck
+
+
+def test_model_alone_is_the_multiplier_into_its_load(tmp_path):
+    params = {key: 0.0 for key in envelope.MODEL_KEYS}
+    params.update(n=5, vi0=1.05, vd=0.02, rpump=90e3, rdiode=3e3, ileak=0.0, mleak=0.1,
+                  glim=1e-6, vclamp=1.0, vsoft=0.01, gclamp=1e-3, vrail=1.2, iq0=2e-6,
+                  giq=0.0, vq=2.0, vstart=0.9, tref=5e-6, jump=0.3, vdo=0.2, fc=100e3, srate=0.05e6,
+                  pgon=0.96, pgoff=0.87, tpg=0.2e-6)
+    found = {}
+    for alone in (1, 0):
+        deck = f"""* model alone check
+vpin pin 0 dc -10
+nchip pin vstore vrail pg 0 carvest_env
+{envelope.model_card(params)} alone={alone}
+cstore vstore 0 20p
+rstore vstore 0 400k
+.control
+pre_osdi {envelope.OSDI}
+op
+echo "vstore = $&v(vstore)"
+.endc
+.end
+"""
+        (tmp_path / "alone.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "alone.sp"], cwd=tmp_path, capture_output=True, text=True)
+        values = re.findall(r"(?m)^vstore = (\S+)$", done.stdout)
+        assert values, done.stdout + done.stderr
+        found[alone] = float(values[0])
+    vi = 1.05 * 10 ** -0.5
+    voc = 5 * (vi - 0.02)
+    rout = 90e3 + 3e3 / vi ** 2
+    assert found[1] == pytest.approx(voc * 400e3 / (400e3 + rout), abs=1e-3)
+    # with the limiter and the regulator the same model sits at the clamp, far lower
+    assert found[0] < 1.1
