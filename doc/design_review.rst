@@ -69,7 +69,8 @@ the same fault as case 11 and is closed with it.
      - The model's multiplier is the fitted law n(Vi - Vd) with Vi proportional to 10^(P/20).
      - The law's fit is unit-tested on synthetic points (``tests/test_law.py``, and the model's
        own fit in ``tests/test_envelope.py``). ``model_agreement`` at every corner, from the
-       model bench, which fits at -14, -8, -2 and +3 dBm only.
+       model bench, which fits at -14, -8, -6 and -4 dBm only, with storage held under the
+       limiter's knee.
    * - 7
      - ``quiescent`` at 3.3 V with the top level in the bench, whose limiter sinks tens of uA.
      - medium

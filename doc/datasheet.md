@@ -201,19 +201,30 @@ events.
 | draw | iq0 + giq (V - vq) from storage, with the rail's load current | iq0, giq, vq |
 
 The `model` bench fits every parameter at its own corner and then runs the compiled model. The
-multiplier's law and output resistance come from runs of the extracted multiplier alone, with the
-top cell's wire estimates, at -14, -8, -2 and +3 dBm and two held storage voltages each (0.8 and
-1.0 of the settled storage at that power). The two runs give the open-circuit voltage and
-resistance at each power, and least squares on relative error fit the law to the four. -10 dBm is
-never a fitted point. The leakage with no carrier comes from a dc sweep of the multiplier alone,
+multiplier's law and output resistance come from runs of the multiplier alone, with no limiter and
+with the top cell's wire estimates, at -14, -8, -6 and -4 dBm, and storage is held under the
+limiter's knee in every one of them. At each power the held storage steps down from 2.2 V in 0.2 V
+steps until two neighbouring presets bracket the storage at which the multiplier would hold
+400 kohm (the load of the multiplier's own row), or are the top two where that storage lies above
+2.2 V. The line through their net currents, with the leakage added back, gives the open-circuit
+voltage and resistance at that power, and least squares on relative error fit the law to the four.
+-10 dBm is never a fitted point. Higher powers are left out. Held under the knee, the multiplier
+there delivers several times its load current, where the line's open-circuit voltage no longer
+grows with Vi as the law does, and the chain at those powers sits at the clamp, where the law
+hardly moves storage. The leakage with no carrier comes from a dc sweep of the multiplier alone,
 and the soft clamp from a slow storage ramp on the extracted limiter alone, through 0.3 and 30 uA.
 The regulator's parameters come from regulator-alone runs at the corner's trim code and 2 uA: a
 storage ramp, hold and slow fall (start delay, start step, slew, dropout, start voltage and the
 two power-good trips), three settled points (draw), and the loop bench's double injection
 (crossing). The bench then runs the model from discharged capacitors at -6 dBm for the wake, with
 carrier gaps of 2, 5 and 20 us after 300 us, sweeps input power from -14 to +3 dBm at 2 uA, and
-finds the model's storage at -10 dBm and 2 uA. Last, the whole transistor chain at -10 dBm and 2 uA
-is settled by the search of the sense bench, from the model's answer, for the agreement row.
+finds the model's storage at -10 dBm and 2 uA. The whole transistor chain at -10 dBm and 2 uA is
+then settled by the search of the sense bench, from the model's answer, for the agreement row.
+Last, the multiplier alone at -10 dBm through the board match into 20 pF and 400 kohm, with the
+wire estimates that its law was fitted with, is settled by the search of the drive bench for the
+agreement row where the limiter is off, and so is -14 dBm at tt. The model's side of that row is
+the compiled model with `alone` set to 1, which leaves only the multiplier on storage (the
+parameter is 0 by default and is never fitted).
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -237,15 +248,40 @@ is settled by the search of the sense bench, from the model's answer, for the ag
 | transistor storage, same point | 2.7949 | 3.0503 | 2.4511 | V |
 | agreement | 0.04 | 0.12 | 0.09 | % |
 
-The parameters are those of the model bench in the CI run of commit 27bb5f5. At -10 dBm and 2 uA
-storage lies within a few tens of millivolts of the limiter's clamp at every corner, so the
-agreement row tests the soft clamp as much as the law. The law itself is checked by the power
-sweep against the extracted chain at -14 dBm (power plot). The law's residual is large because the
--14 dBm point falls well below a line in Vi, and the relative weighting gives that end its due.
-With the four-stage multiplier of commit ee9101f, whose storage at ff_hot lay 0.37 V below the
-clamp, the law alone set the agreement there at 1.1%. The model bench takes 170 to 192 s of one
-core per corner against a budget of 6 minutes (`cpu_s`, same CI run, machine shared with other
-runs).
+The parameters are those of the model bench in the CI run of commit 27bb5f5, with the six-stage
+multiplier extracted and its law then fitted at presets of 0.8 and 1.0 of the settled storage at
+-14, -8, -2 and +3 dBm, near the clamp. At -10 dBm and 2 uA storage lies within a few tens of
+millivolts of the limiter's clamp at every corner, so the agreement row tests the soft clamp as
+much as the law. The law itself is checked by the power sweep against the extracted chain at -14
+dBm (power plot). The law's residual is large there because the -14 dBm point falls well below a
+line in Vi, and the relative weighting gives that end its due. With the four-stage multiplier of
+commit ee9101f, whose storage at ff_hot lay 0.37 V below the clamp, the law alone set the agreement
+there at 1.1%. The model bench takes 170 to 192 s of one core per corner against a budget of 6
+minutes (`cpu_s`, same CI run, machine shared with other runs).
+
+The law fitted under the knee has been run only on the schematic multiplier, the five-stage odd
+pump, with the board match still tuned for the six-stage cell, by `signoff sim
+signoff/carvest.toml model --schematic` at commit 7567a8d (the regulator's blocks are schematics
+too). With that match the multiplier alone holds only about 1.3 V into 400 kohm at -10 dBm, so
+these figures test the law well below the knee and will move when the board is retuned.
+
+| Figure, schematic multiplier | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| vi0 | 1.048 | 1.062 | 1.032 | V |
+| vd | -0.005 | 0.014 | -0.036 | V |
+| rpump | 89.5 | 84.2 | 96.6 | kohm |
+| rdiode | 3.22 | 5.02 | 2.36 | kohm V^2 |
+| law rms residual | 0.131 | 0.131 | 0.136 | V |
+| output resistance rms residual | 11.2 | 11.4 | 10.3 | % |
+| model, multiplier alone at -10 dBm into 400 kohm | 1.2723 | 1.2097 | 1.3078 | V |
+| transistors, same point | 1.2675 | 1.2058 | 1.3083 | V |
+| agreement, multiplier alone at -10 dBm | 0.38 | 0.33 | 0.04 | % |
+| agreement, multiplier alone at -14 dBm | 1.41 | not run | not run | % |
+| agreement, whole chain at -10 dBm and 2 uA | 1.70 | 1.54 | 1.08 | % |
+| model bench, one core | 211.5 | 211.8 | 207.1 | s |
+
+At -14 dBm and tt the model's multiplier alone gives 0.7304 V against 0.7203 V on transistors. The
+bench time was taken with other simulations sharing the machine.
 
 The model leaves out what its equations do not hold. The rail never rises above its target, so
 the storage-step overshoot of the transistors on a carrier return (26 to 39 mV at tt, `ook.md`) is
