@@ -6,7 +6,10 @@ through it at the worst corner. Each fault below was shown with a failing case. 
 case, its severity, the fix taken into the design and the row or run that covers it. A second
 reading of the plan added the cases R1 to R3. The first circuit was then read as netlists and
 waveforms, and a reading of the amended plan followed, which added the cases 11 to 19. Case R1 is
-the same fault as case 11 and is closed with it.
+the same fault as case 11 and is closed with it. A reading of the signed-off design added the cases
+20 to 27, and a reading of the plan amended for the odd-stage multiplier added the cases 28 to 32.
+Cases 21 to 24 and 27 are margins of the regulator that are not yet taken into the design, and
+stand in ``signoff/pending`` until they are.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +200,69 @@ the same fault as case 11 and is closed with it.
      - The step rows judge the rail's peak and print the time back within 2%. Only the fall and
        the gap judge a minimum.
      - The rows' definitions in ``signoff/carvest.toml``.
+   * - 20
+     - The specification names an odd-stage multiplier, and the clamp stage of case 13 made the
+       count even (n = 6), since a chain whose first diode sits on ``vss`` and whose output is
+       held against ``vss`` always has an even count.
+     - high
+     - The odd pump of the source paper: ``rf`` drives the first stacked pair, ``n1`` is held,
+       even nodes couple to ``rf`` and storage is the last node, n = 7. Case 13's clamp is gone,
+       and the injection it kept off ``rf`` is bounded and collected (cases 28 and 31).
+     - The count in ``spice/multiplier.spice`` and the multiplier's LVS (20 devices). Every RF
+       row and the ``output`` row of ``signoff/multiplier.toml`` on the extracted seven-stage
+       cell. ``sense`` prints ``rf_min`` and ``isub_ua``.
+   * - 25
+     - The model's law was fitted on runs whose storage sat at the limiter's clamp (rms residual
+       0.28 to 0.50 V), so ``model_agreement`` at -10 dBm compared two clamps.
+     - medium
+     - The law is fitted on the multiplier alone with storage held under 2.2 V, at -14, -8, -6
+       and -4 dBm, never -10 dBm, with n the netlist's count. ``law_rms_v`` is printed.
+     - Project rows ``model_alone_agreement`` (every corner) and
+       ``model_alone_agreement_typical`` (-14 dBm at tt): the model's multiplier alone against the
+       extracted cell into 20 pF and 400 kohm, within 5 %.
+   * - 26
+     - Near the regulator's start (storage about 1.2 to 1.3 V) the regulator's draw changes
+       steeply with storage, the fitted source's slope can come out negative, and ``sense``
+       stopped after printing ``vmult``.
+     - medium
+     - ``sense`` prints every figure of the chain run before the source is fitted, and where the
+       slope is not positive it finds the rail another way and prints ``rail_method``.
+     - A unit test with a draw that steps near the settled point, and ``make sweep-sense``
+       (-20 to +3 dBm at tt), recorded in ``doc/sense-sweep.md``.
+   * - 28
+     - The amended plan put the swing of ``rf`` below ``vss`` at 0.37 to 0.46 V with the law's Vd
+       at the clamp. With the stacked pair's Vd of 0.37 to 0.62 V, Vi = Vstore/n + Vd is 0.85 to
+       1.0 V for any odd count.
+     - high
+     - No aim on the swing. ``rf_min`` and ``isub_ua`` are figures, the injection is collected
+       (case 31), and n is chosen for sensitivity and the stretch.
+     - ``sense`` prints ``rf_min``, ``isub_ua`` and ``vmult_isub`` at -10 and +3 dBm at every
+       corner; ``make fit`` over odd counts.
+   * - 29
+     - A limiter shunt from ``rf`` to ``vss`` conducts on every negative peak (NMOS), never turns
+       on below 1.3 to 1.6 V (PMOS on ``vstore``), and conducts at wake either way.
+     - high
+     - The limiter stays a shunt on storage.
+     - The locked ``clamp`` row and the carrier rows, unchanged.
+   * - 30
+     - A shunt at ``rf`` only stops the charging on a carrier return, so storage falls slowly, and
+       its own loop has little phase margin.
+     - high
+     - As case 29.
+     - As case 29.
+   * - 31
+     - Electrons injected at ``rf`` are collected by the nearest reverse-biased n region. An
+       n-well ring on ``vstore`` beside the first diode would be a lateral NPN that draws them from
+       storage, where no row sees it.
+     - medium
+     - An n-well ring tied to ``vss`` directly round the first diode, a p+ ring on ``vss`` round
+       that, and the ``vstore`` ring only outside both, no nearer than 11.1 um.
+     - ``sense`` prints ``vmult_isub``, the output at -10 dBm with ``isub_ua`` also drawn from
+       storage. The rings are in the layout plot, its DRC and LVS, and ``tests/test_layout.py``.
+   * - 32
+     - "Odd nodes coupled, even held" is the clamp chain's pattern and loses the odd stage with
+       ``rf`` on the first diode. A free fit of n returns dVn/dVi, 0.6 to 0.8 times the count.
+     - medium
+     - ``n1`` held, even nodes coupled, storage last and held. The count is read from the netlist
+       and LVS. Vd is fitted at each known odd n and the free slope printed beside it.
+     - The netlist's diode count between ``rf`` and ``vstore``, and ``make fit``.
