@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from carvest import lmatch, measure, ngspice
+from carvest import lmatch, measure, ngspice, topcell
 
 ROOT = ngspice.ROOT
 NOMINAL = 1.20
@@ -381,21 +381,6 @@ def search(run, first, runs, where):
                                   + ", ".join(f"{p:.4f} V {i * 1e6:+.3f} uA" for p, i in points))
 
 
-def top_wires(ground="0", rf="rf"):
-    """The top cell's wire estimates on rf and vstore, as the chain loads the multiplier.
-
-    rf renames the multiplier's input net, for a deck that measures the port behind a meter."""
-    names = {"vss": ground, "rf": rf}
-    lines = []
-    for raw in (ROOT / "spice" / "carvest.spice").read_text().splitlines():
-        words = raw.split("$")[0].split()
-        if words and words[0].lower().startswith("cw_"):
-            lines.append(" ".join([words[0]] + [names.get(w, w) for w in words[1:]]))
-    if not lines:
-        raise ngspice.SimulationError("spice/carvest.spice has no wire estimates")
-    return "\n".join(lines)
-
-
 def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True, envelope=None,
                     wires=False):
     """The multiplier alone from the 50 ohm source through the L-match into storage and rload,
@@ -410,7 +395,7 @@ def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True, envel
 .include {env['netlist']}
 {lmatch.antenna(pin_dbm, envelope=envelope)}
 xmult rf vstore 0 multiplier
-{top_wires() if wires else ''}
+{topcell.top_wires() if wires else ''}
 rload vstore 0 {rload:.6g}
 vist vstore storage dc 0
 {_storage(hold)}

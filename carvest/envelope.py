@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from carvest import chain, lmatch, measure, ngspice
+from carvest import chain, lmatch, measure, ngspice, topcell
 
 ROOT = ngspice.ROOT
 OSDI = ROOT / "build" / "carvest.osdi"
@@ -250,7 +250,7 @@ def leak_deck(env, table):
 .include {env['netlist']}
 {lmatch.antenna(None, envelope=[(0.0, None)])}
 xmult rf vstore 0 multiplier
-{chain.top_wires()}
+{topcell.top_wires()}
 vhold vstore 0 dc {high}
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from carvest import measure, ngspice
+from carvest import measure, ngspice, topcell
 
 CARRIER = 900e6
 SOURCE = 50.0
@@ -116,9 +116,6 @@ def antenna(pin_dbm, match=None, envelope=None):
 
 
 def _tuning_deck(netlist, header, match, preset, load, pin_dbm, table):
-    # imported here because chain imports this module
-    from carvest import chain
-
     period = 1 / CARRIER
     step = period / 40
     limiter = Path(__file__).resolve().parent.parent / "spice" / "limiter.spice"
@@ -130,7 +127,7 @@ def _tuning_deck(netlist, header, match, preset, load, pin_dbm, table):
 vport rf port dc 0
 xmult port vstore 0 multiplier
 xlim vstore 0 limiter
-{chain.top_wires(rf="port")}
+{topcell.top_wires(rf="port")}
 vist vstore storage dc 0
 chold storage 0 2n
 iload storage 0 {load:.6g}

@@ -184,3 +184,11 @@ def test_fit_chain_refuses_an_even_count():
     from carvest import fit
     with pytest.raises(ValueError):
         fit.multiplier(4, "w=4 l=0.9", "w=16 l=16")
+
+
+def test_the_match_imports_without_the_chain():
+    import subprocess
+    import sys
+    from carvest.ngspice import ROOT
+    probe = "import sys, carvest.lmatch; sys.exit('carvest.chain' in sys.modules)"
+    assert subprocess.run([sys.executable, "-c", probe], cwd=ROOT).returncode == 0
