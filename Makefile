@@ -3,8 +3,11 @@ CONFIG := signoff/carvest.toml
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low
 CROSSING_BENCHES := reframp startup storage loop quiescent sense
 JOBS ?= 8
+SENSE_POWERS := -20,-18,-16,-14,-12,-10,-6,-2,3
+# --schematic here simulates the drawn cells' schematics
+SWEEP_FLAGS ?=
 
-.PHONY: setup build test typical signoff fit plots clean layout crossings mismatch ook
+.PHONY: setup build test typical signoff fit plots clean layout crossings mismatch ook sweep-sense
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -51,6 +54,10 @@ ook: build layout
 	-signoff sim signoff/carvest.toml model --corner tt --out build/ook-model > build/ook-model.log 2>&1
 	-signoff sim sweeps/ook.toml ook --corner tt --out build/ook > build/ook.log 2>&1
 	$(PYTHON) -m carvest.ook record build/ook build/ook-model doc/ook.md
+
+sweep-sense: build layout
+	-signoff sim $(CONFIG) sense --corner tt --at pin_dbm=$(SENSE_POWERS) --at iload=2e-6 $(SWEEP_FLAGS) -j $(JOBS) --out build/sweep-sense > build/sweep-sense.log 2>&1
+	$(PYTHON) -m carvest.sweeps sense build/sweep-sense doc/sense-sweep.md $(SENSE_POWERS)
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -238,7 +238,7 @@ def _storage(hold):
 
 
 def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", hold=False,
-            envelope=None, stop=None, saved=None):
+            envelope=None, stop=None, saved=None, junctions=None):
     """The whole chain from a 50 ohm source through the L-match, storage preset by .ic.
 
     With hold set, the storage is a 2 nF MIM that keeps the preset within a few mV over the
@@ -247,13 +247,16 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
 
     An envelope, (time, dBm) pairs with None for no carrier, keys the source instead of the
     steady carrier at pin_dbm; stop sets the run's length (400 cycles by default). saved lists
-    the vectors to keep in place of storage, rail, power-good, storage current, gates and stages."""
+    the vectors to keep in place of storage, rail, power-good, storage current, gates and stages.
+    junctions, from rf_junctions and empty or not, adds rf and the junctions' body currents."""
     period = 1 / CARRIER
     step = period / 40
     stop = CYCLES * period if stop is None else stop
     nodes = [f"v(xchip.xmult.n{k})" for k in stages]
     if saved is None:
         saved = ["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates] + nodes
+        if junctions is not None:
+            saved += ["v(rf)"] + [j["vector"] for j in junctions]
     saved = " ".join(saved)
     stage_presets = _stage_presets(preset, stages, "xchip.xmult")
     return f"""* carvest whole chain at {pin_dbm} dBm
@@ -281,14 +284,29 @@ wrdata {table} {saved}
 """
 
 
-def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=True):
-    """One 400-cycle run: mean net current into storage and means of the last 100 cycles."""
+def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=True,
+           junctions=()):
+    """One 400-cycle run: mean net current into storage, means of the last 100 cycles and the
+    lowest voltage of rf over them. With junctions given, their mean forward current over the
+    same window is taken too."""
     table = f"{name}.txt"
     # the regulator's settled state at this storage voltage guides the chain's operating point
     settled = regulator_point(env, folder, f"{name}_reg", code, iload, preset, state=True)
     guess = nodesets(settled["state"])
-    deck = rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess, hold)
-    ngspice.run(deck, folder, name)
+    try:
+        ngspice.run(rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess, hold,
+                            junctions=junctions), folder, name)
+    except ngspice.SimulationError as error:
+        # near the regulator's start the guided operating point can leave the first time
+        # step unsolvable (-12 dBm, tt, 1.035 V), so such a run is made once more unguided
+        if "timestep too small" not in str(error).lower():
+            raise
+        try:
+            ngspice.run(rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, "", hold,
+                                junctions=junctions), folder, f"{name}_unguided")
+        except ngspice.SimulationError as again:
+            raise ngspice.SimulationError(f"the chain at {preset:.4f} V of storage does not converge, "
+                                          f"with or without the regulator's state as a guide: {again}") from None
     data = ngspice.read_table(Path(folder) / table)
     t = data["time"]
     t1 = t[-1]
@@ -302,7 +320,10 @@ def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=
         "pg": measure.window_mean(t, data["v(pg)"], t0, t1),
         "lv_gate_max": max((float(np.max(data[f"v({g})"])) for g in gates), default=float("nan")),
         "nplus_min": nplus_min(t, [data[f"v(xchip.xmult.n{k})"] for k in stages], t0),
+        "rf_min": measure.window_min(t, data["v(rf)"], t0, t1),
     }
+    if junctions:
+        result["isub"] = junction_current(t, data, junctions, t0, t1)
     return result
 
 
@@ -318,6 +339,103 @@ def nplus_min(t, traces, start):
             raise measure.MeasureError("no samples after the start of the window")
         lowest = min(lowest, float(np.min(window)))
     return lowest
+
+
+# the kit wraps every fet in a subcircuit around one BSIM4 instance named m<model>
+KIT_FET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+# poly resistors and MIM or metal capacitors form no junction with the nets they touch
+NO_JUNCTION = re.compile(r"sky130_fd_pr__(cap_mim_m3_[12]|cap_vpp_\w+|res_(x?high_po\w*|generic_po|generic_m\d))")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15}
+
+
+def _number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if match is None:
+        raise measure.MeasureError(f"{text!r} is no number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def _cell_lines(netlist_text, cell):
+    """Ports and element lines of one subcircuit, continuation lines joined."""
+    lines, ports, inside = [], None, False
+    for raw in netlist_text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + line[1:]
+            elif inside and ports is not None:
+                ports += line[1:].lower().split()
+            continue
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, ports = True, words[2:]
+        elif words[0] == ".ends" and inside:
+            break
+        elif inside and not words[0].startswith("."):
+            lines.append(line.lower())
+    if ports is None:
+        raise measure.MeasureError(f"no subcircuit {cell} in the netlist")
+    return [p for p in ports if "=" not in p], lines
+
+
+def rf_junctions(netlist_text, cell="multiplier", path="xchip.xmult", net="rf"):
+    """Body-current vectors of every device junction on the multiplier's rf net.
+
+    Works on the schematic and on the extracted netlist alike, whose device names differ.
+    ngspice's BSIM4 reports ibd and ibs positive when the junction is forward biased, for
+    n and p devices alike, so each vector is read as forward current."""
+    ports, lines = _cell_lines(netlist_text, cell)
+    if net not in ports:
+        raise measure.MeasureError(f"subcircuit {cell} has no port {net}")
+    found = []
+    for line in lines:
+        line = re.sub(r"\s*=\s*", "=", line)
+        words = line.split()
+        name = words[0]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        args = [w for w in words[1:] if "=" not in w]
+        if name[0] in "crl":
+            continue
+        if name[0] != "x" or len(args) < 2:
+            if net in args:
+                raise measure.MeasureError(f"no junction current can be read from {name} on {net}")
+            continue
+        model, nets = args[-1], args[:-1]
+        if net not in nets or NO_JUNCTION.fullmatch(model):
+            continue
+        if not KIT_FET.fullmatch(model) or len(nets) != 4:
+            raise measure.MeasureError(f"no junction current can be read from {name} ({model}) on {net}")
+        for key in ("m", "mult"):
+            if key in params and _number(params[key]) != 1:
+                raise measure.MeasureError(f"{name} on {net} has {key}={params[key]}, "
+                                           "whose junction current ngspice may not scale")
+        for terminal, area, perimeter, current in ((0, "ad", "pd", "ibd"), (2, "as", "ps", "ibs")):
+            if nets[terminal] != net:
+                continue
+            if not (_number(params.get(area, "0")) > 0 and _number(params.get(perimeter, "0")) > 0):
+                raise measure.MeasureError(f"{name} on {net} carries no {area} and {perimeter}, "
+                                           "so its junction would conduct nothing")
+            found.append({"device": name, "terminal": current,
+                          "vector": f"@m.{path}.{name}.m{model}[{current}]"})
+    if not found:
+        raise measure.MeasureError(f"no device junction on {net} in {cell}")
+    return found
+
+
+def junction_current(t, data, junctions, t0, t1):
+    """Mean forward current over [t0, t1] of every junction on rf together, in amps."""
+    if not junctions:
+        raise measure.MeasureError("no junctions to measure")
+    total = 0.0
+    for junction in junctions:
+        if junction["vector"] not in data:
+            raise measure.MeasureError(f"no saved current of {junction['device']} "
+                                       f"({junction['vector']})")
+        total += measure.window_mean(t, data[junction["vector"]], t0, t1)
+    return total
 
 
 def stage_nodes(netlist_text, cell="multiplier"):
@@ -341,23 +459,26 @@ def chain_nets(env):
     return gate_nets_01v8(text), stage_nodes(text)
 
 
-def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12):
+def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12, junctions=(), found=None):
     """Settled multiplier output by secant and bisection steps on the storage preset.
 
-    Returns the runs made and the settled point; the last run starts at that point."""
+    Returns the runs made and the settled point; the last run starts at that point. With
+    junctions given (rf_junctions), every run also watches rf and the junctions on it."""
     gates, stages = chain_nets(env)
 
     def run(name, preset, hold=True):
-        return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold)
+        return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold,
+                      junctions)
 
-    return search(run, first, runs, f"{pin_dbm} dBm")
+    return search(run, first, runs, f"{pin_dbm} dBm", found)
 
 
-def search(run, first, runs, where):
+def search(run, first, runs, where, found=None):
     """Secant and bisection steps on the storage preset until the zero of net current is
     bracketed within 10 mV; run(name, preset, hold) makes one run.
 
-    Returns the runs made and the settled point; the last run starts at that point."""
+    Returns the runs made and the settled point; the last run starts at that point.
+    found(vmult, rout, made) is called before that run, so that a bench can print them."""
     made = []
     preset = first
     for k in range(runs):
@@ -370,7 +491,13 @@ def search(run, first, runs, where):
             if max(p[0] for p in near) - min(p[0] for p in near) < 0.020:
                 made.append(run(f"rf{k + 1}", pair[0][0] - 0.030))
                 points = [(r["preset"], r["current"]) for r in made]
-            vmult, rout = measure.settled_output(points)
+            try:
+                vmult, rout = measure.settled_output(points)
+            except measure.MeasureError as error:
+                raise ngspice.SimulationError(f"no settled output at {where}: {error}: "
+                                              + _listed(points)) from None
+            if found is not None:
+                found(vmult, rout, made)
             final = run("rf_final", vmult, hold=False)
             return made, {"vmult": vmult, "rout": rout, "final": final}
         preset = measure.secant_preset(points)
@@ -378,7 +505,11 @@ def search(run, first, runs, where):
         if any(abs(preset - p[0]) < 0.004 for p in points):
             preset += 0.005 if made[-1]["current"] > 0 else -0.005
     raise ngspice.SimulationError(f"no settled output after {runs} runs at {where}: "
-                                  + ", ".join(f"{p:.4f} V {i * 1e6:+.3f} uA" for p, i in points))
+                                  + _listed(points))
+
+
+def _listed(points):
+    return ", ".join(f"{p:.4f} V {i * 1e6:+.3f} uA" for p, i in points)
 
 
 def multiplier_deck(env, pin_dbm, rload, preset, stages, table, hold=True, envelope=None,
@@ -453,6 +584,46 @@ def fitted_source(made, vmult, span=0.080):
     if not voc > vmult:
         raise measure.MeasureError(f"fitted source of {voc:.4g} V lies below the settled output")
     return voc, resistance
+
+
+WIDE_SPAN = 0.300
+
+
+def rail_source(made, vmult, rout):
+    """Source that feeds the regulator alone for the rail, and the way it was found.
+
+    0: the fitted source, tangent at the settled output (fitted_source).
+    1: a line through every run within 0.3 V of it, where the tangent has no positive
+       resistance or lies below the settled output. Near the regulator's start its draw
+       changes steeply with storage, and the regulator-alone draw that is added back can
+       step between runs a few mV apart.
+    2: the settled output behind the chain's own output resistance, where the wider line
+       fails too. Its open-circuit voltage holds the settled storage at the regulator's draw
+       there, but the resistance holds the regulator's slope as well, so the source is stiffer
+       than the multiplier's own."""
+    if not (math.isfinite(vmult) and math.isfinite(rout) and rout > 0):
+        raise measure.MeasureError(f"no settled point to feed the regulator from ({vmult}, {rout})")
+    for method, span in ((0, 0.080), (1, WIDE_SPAN)):
+        try:
+            voc, resistance = fitted_source(made, vmult, span)
+            return voc, resistance, method
+        except measure.MeasureError:
+            pass
+    near = sorted((r for r in made if abs(r["preset"] - vmult) <= WIDE_SPAN), key=lambda r: r["preset"])
+    if not near:
+        raise measure.MeasureError("no run near the settled output to take the regulator's draw from")
+    draw = float(np.interp(vmult, [r["preset"] for r in near], [r["draw"] for r in near]))
+    if not math.isfinite(draw):
+        raise measure.MeasureError("the regulator's draw is not finite")
+    return vmult + draw * rout, rout, 2
+
+
+def injected_output(vmult, rout, isub):
+    """Settled output with isub drawn from storage as well, to first order in the search's
+    output resistance: the bound where every electron injected at rf is collected from storage."""
+    if not (math.isfinite(vmult) and math.isfinite(rout) and math.isfinite(isub)) or not rout > 0:
+        raise measure.MeasureError(f"no settled point to load with the injection ({vmult}, {rout}, {isub})")
+    return vmult - isub * rout
 
 
 # settled storage by process corner and input power, from the sense bench

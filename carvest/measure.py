@@ -75,6 +75,17 @@ def window_mean(t, y, t0, t1):
     return float(area / (t1 - t0))
 
 
+def window_min(t, y, t0, t1):
+    """Lowest value of y over [t0, t1], with the window's ends interpolated."""
+    t, y = _trace(t, y)
+    if not t1 > t0:
+        raise MeasureError("window must have positive length")
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError("window lies outside the trace")
+    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+    return float(np.min(np.interp(grid, t, y)))
+
+
 def line_through(points):
     """Least-squares line current = (voc - v) / r through (v, current) points."""
     v = np.array([p[0] for p in points], dtype=float)

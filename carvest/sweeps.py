@@ -1,8 +1,10 @@
-"""Records of the sweeps outside CI: the range crossings and the 30-sample mismatch run.
+"""Records of the sweeps outside CI: the range crossings, the 30-sample mismatch run and the
+sense bench over input power.
 
-Run as `python3 -m carvest.sweeps crossings RUN OUT` or `... mismatch RUN OUT SAMPLES`. For the
-crossings RUN is the --out folder of the `signoff sim` call of `make crossings`; for the mismatch it
-holds one such folder a bench (rail, startup), as `make mismatch` leaves them."""
+Run as `python3 -m carvest.sweeps crossings RUN OUT`, `... mismatch RUN OUT SAMPLES` or
+`... sense RUN OUT POWERS`. For the crossings and the sense sweep RUN is the --out folder of the
+`signoff sim` call of `make crossings` or `make sweep-sense`; for the mismatch it holds one such
+folder a bench (rail, startup), as `make mismatch` leaves them."""
 
 import csv
 import re
@@ -12,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from carvest import lmatch
 from carvest.ngspice import ROOT, SimulationError, printed
 
 
@@ -127,13 +130,94 @@ def mismatch(run, out, samples):
     Path(out).write_text("\n".join(lines) + "\n")
 
 
+SENSE_FIGURES = ("vmult", "rout_kohm", "rf_runs", "chain_vstore", "chain_rail", "chain_pg", "lv_gate_max",
+                 "rf_min", "isub_ua", "vmult_isub", "source_voc", "source_kohm", "rail_method", "rail")
+STOPPED = re.compile(r"(?m)^[\w.]*(?:Error|Exception): (.+)$")
+
+
+def _printed_figures(text, where):
+    figures = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (.*)$", text):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"{where}: {name} = {value.strip()} is no number") from None
+    return figures
+
+
+def _netlists(run):
+    found = {}
+    for path in sorted((Path(run) / "netlists").glob("*.spice")):
+        cell, _, kind = path.stem.partition(".")
+        found[cell] = kind
+    if not found:
+        raise SimulationError(f"{run} lists no netlists")
+    return found
+
+
+def sense_points(run, powers):
+    """Printed figures of the sense bench at each input power, and why a point stopped."""
+    folders = {}
+    for folder in (Path(run) / "spec" / "sense").glob("*_pin_dbm_*"):
+        folders[float(folder.name.rpartition("_pin_dbm_")[2])] = folder
+    points = {}
+    for power in powers:
+        folder = folders.get(float(power))
+        log = None if folder is None else folder / "command.log"
+        if log is None or not log.is_file():
+            raise SimulationError(f"sense: no log at {power:g} dBm")
+        text = log.read_text()
+        stopped = STOPPED.findall(text)
+        figures = _printed_figures(text, log)
+        if not figures and not stopped:
+            raise SimulationError(f"{log} holds no figures and no reason")
+        points[float(power)] = {"figures": figures, "stopped": stopped[-1].strip() if stopped else None}
+    return points
+
+
+def _cell(value, name):
+    if value is None:
+        return ""
+    return f"{value:.0f}" if name in ("rf_runs", "rail_method") else f"{value:.4g}"
+
+
+def sense(run, out, powers):
+    powers = [float(p) for p in powers]
+    points = sense_points(run, powers)
+    netlists = ", ".join(f"{cell} {kind}" for cell, kind in _netlists(run).items())
+    board = lmatch.BOARD
+    lines = [
+        "# Sense over input power",
+        "",
+        "Written by `make sweep-sense` (`carvest/sweeps.py`) from `signoff sim signoff/carvest.toml sense"
+        f" --corner tt --at pin_dbm={','.join(f'{p:g}' for p in powers)} --at iload=2e-6` at commit {_commit()}.",
+        f"The netlists were: {netlists}. The board match is the one of that commit (L = {board['l'] * 1e9:.2f} nH",
+        f"with R = {board['r']:.2f} ohm, C = {board['c'] * 1e15:.1f} fF), and so are the search's starting presets.",
+        "Every point is the whole chain at tt, 27 C and 2 uA, with the corner's trim code. A blank cell is a",
+        "figure that the bench did not print; where it stopped, the reason is given below the table.",
+        "",
+        "| Input (dBm) | " + " | ".join(SENSE_FIGURES) + " |",
+        "|---" * (len(SENSE_FIGURES) + 1) + "|",
+    ]
+    for power in powers:
+        figures = points[power]["figures"]
+        lines.append(f"| {power:g} | " + " | ".join(_cell(figures.get(n), n) for n in SENSE_FIGURES) + " |")
+    stopped = [(p, points[p]["stopped"]) for p in powers if points[p]["stopped"]]
+    lines += ["", "## Points that stopped", ""]
+    lines += [f"- {p:g} dBm: {reason}" for p, reason in stopped] if stopped else ["None."]
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
 def main(argv):
     if len(argv) == 4 and argv[1] == "crossings":
         crossings(argv[2], argv[3])
     elif len(argv) == 5 and argv[1] == "mismatch":
         mismatch(argv[2], argv[3], int(argv[4]))
+    elif len(argv) == 5 and argv[1] == "sense":
+        sense(argv[2], argv[3], argv[4].split(","))
     else:
-        print("usage: python3 -m carvest.sweeps crossings RUN OUT | mismatch RUN OUT SAMPLES", file=sys.stderr)
+        print("usage: python3 -m carvest.sweeps crossings RUN OUT | mismatch RUN OUT SAMPLES"
+              " | sense RUN OUT POWERS", file=sys.stderr)
         return 2
     return 0
 

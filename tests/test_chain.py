@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -190,3 +192,176 @@ def test_first_preset_follows_the_process_corner_and_power():
     # -7 dBm lies a fifth of the way from -10 to +3 dBm
     assert chain.first_preset(-7, "tt") == pytest.approx(2.79 + 3 / 13 * (2.83 - 2.79))
     assert chain.first_preset(-10, "sf") == chain.first_preset(-10, "tt")
+
+
+# junctions on rf
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_rf_junctions_of_the_schematic():
+    text = (ngspice.ROOT / "spice" / "multiplier.spice").read_text()
+    found = chain.rf_junctions(text)
+    assert [(j["device"], j["terminal"]) for j in found] == [("xd1a", "ibd")]
+    assert found[0]["vector"] == "@m.xchip.xmult.xd1a.msky130_fd_pr__nfet_03v3_nvt[ibd]"
+
+
+def test_rf_junctions_of_an_extracted_cell():
+    found = chain.rf_junctions((CASES / "multiplier_extracted.spice").read_text(), path="xmult")
+    # x0 has its source on rf, x6 its drain; gates and MIM plates on rf have no junction
+    assert [(j["device"], j["terminal"]) for j in found] == [("x0", "ibs"), ("x6", "ibd")]
+    assert found[0]["vector"] == "@m.xmult.x0.msky130_fd_pr__nfet_03v3_nvt[ibs]"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("ad=1.24 pd=8.62 as=0.6 ps=4.3 w=4 l=0.9\nX7", "w=4 l=0.9\nX7"),
+    ("X6 rf rf a_20000_800# vss sky130_fd_pr__nfet_03v3_nvt",
+     "X6 rf rf a_20000_800# vss sky130_fd_pr__nfet_03v3_nvt m=2"),
+    ("X6 rf rf a_20000_800# vss sky130_fd_pr__nfet_03v3_nvt", "D6 vss rf sky130_fd_pr__diode_pw2nd_05v5"),
+    ("X9 n2 rf sky130_fd_pr__cap_mim_m3_1", "X9 n2 rf sky130_fd_pr__res_generic_nd"),
+    (".subckt multiplier rf vstore vss", ".subckt multiplier in vstore vss"),
+    (".subckt multiplier", ".subckt other"),
+])
+def test_rf_junctions_fail_where_a_current_cannot_be_read(old, new):
+    text = (CASES / "multiplier_extracted.spice").read_text()
+    assert old in text
+    with pytest.raises(measure.MeasureError):
+        chain.rf_junctions(text.replace(old, new))
+
+
+def test_rf_junctions_fail_when_rf_has_none():
+    text = """.subckt multiplier rf vstore vss
+xc1 n1 rf sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xd1 n1 n1 vstore vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends multiplier"""
+    with pytest.raises(measure.MeasureError):
+        chain.rf_junctions(text)
+
+
+def _junction_record():
+    # half-wave pulses of 2 uA peak on one junction and 1 nA of reverse leakage on the other
+    t = np.linspace(0, 200 / 900e6, 200 * 80 + 1)
+    wave = np.sin(2 * np.pi * 900e6 * t)
+    pulses = 2e-6 * np.maximum(-wave, 0.0)
+    leak = np.full_like(t, -1e-9)
+    junctions = [{"device": "x0", "terminal": "ibs", "vector": "@m.x0.m[ibs]"},
+                 {"device": "x6", "terminal": "ibd", "vector": "@m.x6.m[ibd]"}]
+    return t, {"@m.x0.m[ibs]": pulses, "@m.x6.m[ibd]": leak}, junctions
+
+
+def test_junction_current_is_the_mean_forward_current():
+    t, data, junctions = _junction_record()
+    t0 = t[-1] - 100 / 900e6
+    assert chain.junction_current(t, data, junctions, t0, t[-1]) == pytest.approx(2e-6 / np.pi - 1e-9, rel=1e-3)
+    assert chain.junction_current(t, data, junctions[::-1], t0, t[-1]) == pytest.approx(2e-6 / np.pi - 1e-9,
+                                                                                        rel=1e-3)
+
+
+def test_junction_current_fails_on_a_missing_or_garbled_trace():
+    t, data, junctions = _junction_record()
+    t0 = t[-1] - 100 / 900e6
+    with pytest.raises(measure.MeasureError):
+        chain.junction_current(t, {"@m.x0.m[ibs]": data["@m.x0.m[ibs]"]}, junctions, t0, t[-1])
+    with pytest.raises(measure.MeasureError):
+        chain.junction_current(t, data, [], t0, t[-1])
+    data["@m.x6.m[ibd]"][5000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        chain.junction_current(t, data, junctions, t0, t[-1])
+
+
+def test_rf_deck_saves_rf_and_the_junction_currents(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    env = {"header": str(header), "netlist": "/x/cells.spice"}
+    junctions = chain.rf_junctions((ngspice.ROOT / "spice" / "multiplier.spice").read_text())
+    deck = chain.rf_deck(env, -10.0, 2e-6, 0, 2.0, [], [1, 2], "t.txt", junctions=junctions)
+    vector = "@m.xchip.xmult.xd1a.msky130_fd_pr__nfet_03v3_nvt[ibd]"
+    for line in ("save ", "wrdata t.txt "):
+        found = next(row for row in deck.splitlines() if row.startswith(line))
+        assert "v(rf)" in found.split() and vector in found.split()
+    assert vector not in chain.rf_deck(env, -10.0, 2e-6, 0, 2.0, [], [1, 2], "t.txt", junctions=())
+    assert "v(rf)" not in chain.rf_deck(env, -10.0, 2e-6, 0, 2.0, [], [1, 2], "t.txt")
+
+
+def test_injected_output_falls_by_the_current_times_rout():
+    assert chain.injected_output(2.0, 120e3, 1.5e-6) == pytest.approx(1.82)
+    assert chain.injected_output(2.0, 120e3, -1e-9) == pytest.approx(2.00012)
+    for vmult, rout, isub in ((2.0, -1e3, 1e-6), (2.0, 120e3, float("nan")), (float("inf"), 1e5, 0.0)):
+        with pytest.raises(measure.MeasureError):
+            chain.injected_output(vmult, rout, isub)
+
+
+# source for the rail
+
+def _runs(presets, source, alone, inchain=None):
+    """Runs of a search: the chain's net current and the regulator-alone draw added back."""
+    inchain = alone if inchain is None else inchain
+    return [{"preset": v, "current": source(v) - inchain(v), "draw": alone(v)} for v in presets]
+
+
+def test_rail_source_is_the_tangent_in_normal_operation():
+    runs = _runs((2.04, 2.07, 2.10), lambda v: (2.4 - v) / 100e3, lambda v: 3.3e-6)
+    voc, r, method = chain.rail_source(runs, 2.07, 95e3)
+    assert method == 0
+    assert voc == pytest.approx(2.4, rel=1e-6)
+    assert r == pytest.approx(100e3, rel=1e-6)
+
+
+def _starting(presets):
+    # the multiplier gives 1.44 V behind 100 kohm, and the chain's regulator, already on, draws
+    # a current that rises with storage. The regulator alone starts only at 1.26 V, where the
+    # draw added back steps from 0.15 to 2.8 uA, just above the settled point at 1.25 V
+    return _runs(presets, lambda v: (1.44 - v) / 100e3, lambda v: 0.15e-6 if v < 1.26 else 2.8e-6,
+                 lambda v: 0.4e-6 + (v - 0.65) * 2.5e-6)
+
+
+def test_rail_source_where_the_draw_steps_near_the_settled_point():
+    runs = _starting((1.45, 1.35, 1.25, 1.30, 1.275, 1.2625, 1.25625))
+    with pytest.raises(measure.MeasureError):
+        chain.fitted_source(runs, 1.25)
+    for order in (runs, runs[::-1]):
+        voc, r, method = chain.rail_source(order, 1.25, 80e3)
+        assert method == 1
+        assert r == pytest.approx(288.4e3, rel=1e-3)
+        # the source still passes through the settled point at the regulator's draw there
+        assert voc == pytest.approx(1.25 + 0.15e-6 * r, rel=1e-9)
+
+
+def test_rail_source_falls_back_on_the_chain_resistance():
+    runs = _starting((1.30, 1.20, 1.25, 1.225, 1.2375, 1.24375))
+    with pytest.raises(measure.MeasureError):
+        chain.fitted_source(runs, 1.25, span=chain.WIDE_SPAN)
+    for order in (runs, runs[::-1]):
+        voc, r, method = chain.rail_source(order, 1.25, 80e3)
+        assert method == 2
+        assert r == 80e3
+        assert voc == pytest.approx(1.25 + 0.15e-6 * 80e3, rel=1e-9)
+
+
+def test_rail_source_fails_without_a_settled_point():
+    runs = _runs((2.04, 2.07, 2.10), lambda v: (2.4 - v) / 100e3, lambda v: 3.3e-6)
+    for vmult, rout in ((2.07, 0.0), (float("nan"), 1e5)):
+        with pytest.raises(measure.MeasureError):
+            chain.rail_source(runs, vmult, rout)
+    with pytest.raises(measure.MeasureError):
+        chain.rail_source(runs, 3.0, 1e5)
+
+
+def test_search_reports_the_settled_point_before_the_final_run():
+    run, calls = _source(2.345, 110e3)
+    seen = []
+
+    def found(vmult, rout, made):
+        seen.append((vmult, rout, len(made), len(calls)))
+
+    made, settled = chain.search(run, 2.0, 12, "test", found)
+    assert seen == [(settled["vmult"], settled["rout"], len(made), len(calls) - 1)]
+
+
+def test_search_without_an_output_resistance_fails_plainly():
+    # net current that rises with storage on both sides of its zero
+    def run(name, preset, hold=True):
+        return {"preset": preset, "current": 1e-6 if preset < 1.5 else (-1e-6 if preset < 1.51 else 5e-6)}
+
+    with pytest.raises(ngspice.SimulationError, match="no settled output"):
+        chain.search(run, 1.45, 12, "test")

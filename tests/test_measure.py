@@ -97,6 +97,34 @@ def test_window_mean_outside_trace_fails():
         measure.window_mean([0, 1], [0, 1], 0.5, 0.5)
 
 
+
+def test_window_min_of_a_swing_below_ground():
+    # rf swings 0.9 V about 0.05 V; an earlier, deeper dip lies before the window
+    t = np.linspace(0, 4e-9, 4001)
+    y = 0.05 + 0.9 * np.sin(2 * np.pi * 1e9 * t)
+    y[:500] = -2.0
+    assert measure.window_min(t, y, 1e-9, 4e-9) == pytest.approx(-0.85, abs=1e-5)
+    assert measure.window_min(t, -y, 1e-9, 4e-9) == pytest.approx(-0.95, abs=1e-5)
+
+
+def test_window_min_takes_the_lower_dip_in_either_order():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert measure.window_min(t, [0.0, -0.3, 0.0, -0.5, 0.0], 0.5, 4.0) == pytest.approx(-0.5)
+    assert measure.window_min(t, [0.0, -0.5, 0.0, -0.3, 0.0], 0.5, 4.0) == pytest.approx(-0.5)
+    # the window's ends are interpolated, not taken from the nearest sample
+    assert measure.window_min(t, 0.1 * t, 1.5, 4.0) == pytest.approx(0.15)
+
+
+def test_window_min_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.window_min([0, 1], [0, 1], 0.5, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.window_min([0, 1, 2], [0, float("nan"), 1], 0.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_min([0, 1, 2], [0, 1], 0.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_min([0, 1, 2], [0, 1, 2], 1.0, 1.0)
+
 # source fit
 
 def _source(voc, r, volts):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from carvest import sweeps
@@ -33,3 +35,51 @@ def test_mismatch_record_summarises_every_sample(tmp_path):
 def test_mismatch_record_fails_on_a_missing_sample(tmp_path):
     with pytest.raises(SimulationError):
         sweeps.mismatch(_run(tmp_path / "run", 3, skip=(2,)), tmp_path / "out.md", 3)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def _sense_run(tmp_path, logs):
+    run = tmp_path / "run"
+    for power, case in logs.items():
+        folder = run / "spec" / "sense" / f"tt_iload_2e-06_pin_dbm_{power:.1f}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text((CASES / case).read_text())
+    (run / "netlists").mkdir(parents=True)
+    for cell in ("multiplier", "limiter"):
+        (run / "netlists" / f"{cell}.schematic.spice").write_text("* cell\n")
+    return run
+
+
+def test_sense_record_keeps_the_figures_of_a_point_that_stopped(tmp_path):
+    run = _sense_run(tmp_path, {-16.0: "sense_stopped.log", -10.0: "sense_settled.log"})
+    out = tmp_path / "sense.md"
+    sweeps.sense(run, out, ["-16", "-10"])
+    text = out.read_text()
+    assert "netlists were: limiter schematic, multiplier schematic" in text
+    assert "| -10 | 1.348 | 120.7 | 13 | 1.346 | 1.116 | 1.116 | 1.117 | -0.8732 | 0.4127 | 1.299 | 1.742 | 152.2 | 0 | 1.117 |" in text
+    assert "| -16 | 0.6982 | 49.09 | 11 | 0.6953 | 0.4043 | 0 | 0.4046 | -0.5121 | 0.0021 | 0.6981 |  |  |  |  |" in text
+    assert "- -16 dBm: regulator settles to a rail of 61.3 V" in text
+    # the record follows the powers asked for, not the folders' order
+    assert text.index("| -16 |") < text.index("| -10 |")
+
+
+def test_sense_record_fails_on_a_missing_point(tmp_path):
+    run = _sense_run(tmp_path, {-10.0: "sense_settled.log"})
+    with pytest.raises(SimulationError):
+        sweeps.sense(run, tmp_path / "out.md", ["-16", "-10"])
+
+
+def test_sense_record_fails_on_a_garbled_figure(tmp_path):
+    run = _sense_run(tmp_path, {-10.0: "sense_garbled.log"})
+    with pytest.raises(SimulationError):
+        sweeps.sense(run, tmp_path / "out.md", ["-10"])
+
+
+def test_sense_record_fails_without_figures_or_reason(tmp_path):
+    run = _sense_run(tmp_path, {-10.0: "sense_settled.log"})
+    log = run / "spec" / "sense" / "tt_iload_2e-06_pin_dbm_-10.0" / "command.log"
+    log.write_text("")
+    with pytest.raises(SimulationError):
+        sweeps.sense(run, tmp_path / "out.md", ["-10"])
