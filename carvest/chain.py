@@ -305,8 +305,9 @@ def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=
             ngspice.run(rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, "", hold,
                                 junctions=junctions), folder, f"{name}_unguided")
         except ngspice.SimulationError as again:
-            raise ngspice.SimulationError(f"the chain at {preset:.4f} V of storage does not converge, "
-                                          f"with or without the regulator's state as a guide: {again}") from None
+            raise ngspice.SimulationError(
+                f"the chain at {preset:.4f} V of storage does not converge, with or without the "
+                f"regulator's state as a guide: {again}") from None
     data = ngspice.read_table(Path(folder) / table)
     t = data["time"]
     t1 = t[-1]
@@ -344,7 +345,8 @@ def nplus_min(t, traces, start):
 # the kit wraps every fet in a subcircuit around one BSIM4 instance named m<model>
 KIT_FET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 # poly resistors and MIM or metal capacitors form no junction with the nets they touch
-NO_JUNCTION = re.compile(r"sky130_fd_pr__(cap_mim_m3_[12]|cap_vpp_\w+|res_(x?high_po\w*|generic_po|generic_m\d))")
+NO_JUNCTION = re.compile(r"sky130_fd_pr__(cap_mim_m3_[12]|cap_vpp_\w+"
+                         r"|res_(x?high_po\w*|generic_po|generic_m\d))")
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
                "p": 1e-12, "f": 1e-15}
 

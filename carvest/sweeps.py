@@ -186,15 +186,17 @@ def sense(run, out, powers):
     points = sense_points(run, powers)
     netlists = ", ".join(f"{cell} {kind}" for cell, kind in _netlists(run).items())
     board = lmatch.BOARD
+    listed = ",".join(f"{p:g}" for p in powers)
+    match = f"L = {board['l'] * 1e9:.2f} nH with R = {board['r']:.2f} ohm, C = {board['c'] * 1e15:.1f} fF"
     lines = [
         "# Sense over input power",
         "",
         "Written by `make sweep-sense` (`carvest/sweeps.py`) from `signoff sim signoff/carvest.toml sense"
-        f" --corner tt --at pin_dbm={','.join(f'{p:g}' for p in powers)} --at iload=2e-6` at commit {_commit()}.",
-        f"The netlists were: {netlists}. The board match is the one of that commit (L = {board['l'] * 1e9:.2f} nH",
-        f"with R = {board['r']:.2f} ohm, C = {board['c'] * 1e15:.1f} fF), and so are the search's starting presets.",
-        "Every point is the whole chain at tt, 27 C and 2 uA, with the corner's trim code. A blank cell is a",
-        "figure that the bench did not print; where it stopped, the reason is given below the table.",
+        f" --corner tt --at pin_dbm={listed} --at iload=2e-6` at commit {_commit()}.",
+        f"The netlists were: {netlists}. The board match is the one of that commit ({match}),",
+        "and so are the search's starting presets. Every point is the whole chain at tt, 27 C and 2 uA,",
+        "with the corner's trim code. A blank cell is a figure that the bench did not print, and where it",
+        "stopped the reason is given below the table.",
         "",
         "| Input (dBm) | " + " | ".join(SENSE_FIGURES) + " |",
         "|---" * (len(SENSE_FIGURES) + 1) + "|",
