@@ -44,6 +44,7 @@ def main():
     print(f"rf_min = {final['rf_min']:.4f}")
     if junctions:
         print(f"isub_ua = {final['isub'] * 1e6:.4g}")
+        # first order: the settled output moved by isub through rout, not a second search
         vmult_isub = chain.injected_output(settled["vmult"], settled["rout"], final["isub"])
         print(f"vmult_isub = {vmult_isub:.5f}")
 

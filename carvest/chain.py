@@ -622,7 +622,10 @@ def rail_source(made, vmult, rout):
 
 def injected_output(vmult, rout, isub):
     """Settled output with isub drawn from storage as well, to first order in the search's
-    output resistance: the bound where every electron injected at rf is collected from storage."""
+    output resistance: the bound where every electron injected at rf is collected from storage.
+
+    Once isub times rout is no longer small against vmult this reads low, because the injection
+    falls with storage; a second search would cost as many runs again."""
     if not (math.isfinite(vmult) and math.isfinite(rout) and math.isfinite(isub)) or not rout > 0:
         raise measure.MeasureError(f"no settled point to load with the injection ({vmult}, {rout}, {isub})")
     return vmult - isub * rout

@@ -178,7 +178,8 @@ def sense_points(run, powers):
 def _cell(value, name):
     if value is None:
         return ""
-    return f"{value:.0f}" if name in ("rf_runs", "rail_method") else f"{value:.4g}"
+    # -0 prints as 0
+    return f"{value:.0f}" if name in ("rf_runs", "rail_method") else f"{value + 0.0:.4g}"
 
 
 def sense(run, out, powers):
@@ -186,17 +187,17 @@ def sense(run, out, powers):
     points = sense_points(run, powers)
     netlists = ", ".join(f"{cell} {kind}" for cell, kind in _netlists(run).items())
     board = lmatch.BOARD
-    listed = ",".join(f"{p:g}" for p in powers)
     match = f"L = {board['l'] * 1e9:.2f} nH with R = {board['r']:.2f} ohm, C = {board['c'] * 1e15:.1f} fF"
     lines = [
         "# Sense over input power",
         "",
-        "Written by `make sweep-sense` (`carvest/sweeps.py`) from `signoff sim signoff/carvest.toml sense"
-        f" --corner tt --at pin_dbm={listed} --at iload=2e-6` at commit {_commit()}.",
-        f"The netlists were: {netlists}. The board match is the one of that commit ({match}),",
-        "and so are the search's starting presets. Every point is the whole chain at tt, 27 C and 2 uA,",
-        "with the corner's trim code. A blank cell is a figure that the bench did not print, and where it",
-        "stopped the reason is given below the table.",
+        "Written by `make sweep-sense` (`carvest/sweeps.py`) at commit " + _commit() + " from one `signoff sim`",
+        "of the sense bench at tt, 27 C and 2 uA, at the input powers of the table and with the corner's trim",
+        f"code. The netlists were: {netlists}. The board match is the one of that commit ({match}),",
+        "and so are the search's starting presets. `vmult_isub` is first order in `rout_kohm`, so it holds",
+        "only while `isub_ua` times `rout_kohm` is small against `vmult`; beyond that it reads low, because",
+        "the injection falls with storage. A blank cell is a figure that the bench did not print, and where",
+        "it stopped the reason is given below the table.",
         "",
         "| Input (dBm) | " + " | ".join(SENSE_FIGURES) + " |",
         "|---" * (len(SENSE_FIGURES) + 1) + "|",
