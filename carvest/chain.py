@@ -625,7 +625,7 @@ def injected_output(vmult, rout, isub):
     output resistance: the bound where every electron injected at rf is collected from storage.
 
     Once isub times rout is no longer small against vmult this reads low, because the injection
-    falls with storage; a second search would cost as many runs again."""
+    falls with storage. A second search would cost as many runs again."""
     if not (math.isfinite(vmult) and math.isfinite(rout) and math.isfinite(isub)) or not rout > 0:
         raise measure.MeasureError(f"no settled point to load with the injection ({vmult}, {rout}, {isub})")
     return vmult - isub * rout

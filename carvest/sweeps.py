@@ -195,7 +195,7 @@ def sense(run, out, powers):
         "of the sense bench at tt, 27 C and 2 uA, at the input powers of the table and with the corner's trim",
         f"code. The netlists were: {netlists}. The board match is the one of that commit ({match}),",
         "and so are the search's starting presets. `vmult_isub` is first order in `rout_kohm`, so it holds",
-        "only while `isub_ua` times `rout_kohm` is small against `vmult`; beyond that it reads low, because",
+        "only while `isub_ua` times `rout_kohm` is small against `vmult`. Beyond that it reads low, because",
         "the injection falls with storage. A blank cell is a figure that the bench did not print, and where",
         "it stopped the reason is given below the table.",
         "",
