@@ -126,6 +126,7 @@ and the tests pass with
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make mismatch` | the rail and startup benches over 30 fixed-seed mismatch samples at tt, recorded in `doc/mismatch.md` |
 | `make ook` | the model bench at tt, then the whole transistor chain at tt through a short on-off-keyed pattern from -6 dBm and 2 uA (gaps of 2 and 5 us), recorded against the model in `doc/ook.md` |
+| `make sweep-sense` | the `sense` bench at tt and 2 uA from -20 to +3 dBm, recorded in `doc/sense-sweep.md` (`SWEEP_FLAGS=--schematic` simulates the drawn cells' schematics) |
 | `make plots` | the datasheet's curves from the run folder of a `make signoff` |
 
 `.ci/run` installs the Python packages, runs the tests, draws the layout, runs `signoff run` on

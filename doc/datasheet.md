@@ -183,6 +183,53 @@ on `vstore`) in place. One set serves every corner. There the input at `rf`, wir
 earlier match tuned without the 10 fF wire estimate cost the four-stage multiplier 1.4 uA of its
 4.5 uA at ff_hot, -10 dBm and 2.1 V of storage (`failures/lmatch-top-wire.md`).
 
+## Injection at rf
+
+With the odd pump, `rf` drives the first diode's n+ drain directly, so `rf` swings below `vss` and
+that junction to the substrate is forward biased on every negative half cycle. No substrate is
+simulated. ngspice returns the junction's current to the body pin and the extraction has no
+substrate, so no row sees where the injected electrons go. The sense bench bounds the injection
+instead, with three figures that have no limit:
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| `rf_min` | V | lowest voltage of `rf` over the last 100 cycles of the final whole-chain run |
+| `isub_ua` | uA | mean forward current, over the same window, of every junction whose device has its drain or source on `rf`, from the devices' body currents (`ibd`, `ibs`) |
+| `vmult_isub` | V | settled output with `isub_ua` also drawn from storage, as if every injected electron were collected from `vstore` |
+
+The devices on `rf` are read from the multiplier's subcircuit in the netlist that is simulated, so
+the schematic and the extracted cell are both covered. A device on `rf` whose junction current
+cannot be read, one without junction areas and a netlist with no junction on `rf` all fail the
+bench. `vmult_isub` is the settled output less `isub_ua` times `rout_kohm`, which is first order.
+It holds only while that product is small against the output, and beyond that it reads low,
+because the injection falls as storage falls.
+
+At tt and 2 uA, with the odd pump's schematic and the board and presets of the six-stage cell,
+`rf` falls to -0.661 V at -10 dBm with 0.0036 uA injected, to -1.006 V at -6 dBm with 12.2 uA, and
+to -1.260 V at +3 dBm with 597 uA (record "Sense over input power", `make sweep-sense` at commit
+8efdfc8, schematic). At +3 dBm with no load the figures are -1.260 V and 597 uA (`signoff sim`
+of the sense bench at commit 55e7a76, schematic). Above about -6 dBm the injected current is
+larger than the load, so where it is collected matters more than any row shows.
+
+## Rail through the fitted source
+
+The rail row feeds the regulator alone from a source fitted to the chain's runs. Its resistance
+is the tangent, within 80 mV of the settled output, of the multiplier's and limiter's own current,
+which is each run's net current with the regulator-alone draw at that storage added back. Near
+the regulator's start that draw steps between runs a few millivolts apart, and the tangent can
+lose its sign. The bench then takes the next way that gives a positive resistance and prints it
+as `rail_method`:
+
+| rail_method | Source |
+|---|---|
+| 0 | tangent within 80 mV of the settled output |
+| 1 | line through every run within 0.3 V of the settled output |
+| 2 | the settled output behind the chain's own output resistance, with the regulator's draw there |
+
+Every other figure of the bench is printed before the source is fitted. In the sweep above every
+point from -20 to +3 dBm used method 0, and so did -14 dBm at ff_hot (`signoff sim` at commit
+55e7a76, schematic).
+
 ## Envelope model
 
 `model/carvest.va` is compiled by OpenVAF (`make build`) into `build/carvest.osdi`. Its ports are
