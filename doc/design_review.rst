@@ -6,7 +6,8 @@ through it at the worst corner. Each fault below was shown with a failing case. 
 case, its severity, the fix taken into the design and the row or run that covers it. A second
 reading of the plan added the cases R1 to R3. The first circuit was then read as netlists and
 waveforms, and a reading of the amended plan followed, which added the cases 11 to 19. Case R1 is
-the same fault as case 11 and is closed with it.
+the same fault as case 11 and is closed with it. A review of the signed-off design and of its
+amended plan added the cases 20 to 32.
 
 .. list-table::
    :header-rows: 1
@@ -196,3 +197,30 @@ the same fault as case 11 and is closed with it.
      - The step rows judge the rail's peak and print the time back within 2%. Only the fall and
        the gap judge a minimum.
      - The rows' definitions in ``signoff/carvest.toml``.
+   * - 26
+     - Near the regulator's start (storage about 1.2 to 1.3 V) its draw changes steeply with
+       storage, so the fitted source's slope can come out negative, and ``sense`` stopped after
+       ``vmult`` with no rail or stretch figure.
+     - medium
+     - ``sense`` prints every figure of the search and of the final whole-chain run before it
+       fits the source, and where the tangent has no positive resistance it takes a line over
+       0.3 V of runs or the chain's own output resistance, printed as ``rail_method``.
+     - Unit tests with a draw that steps 10 mV above the settled point, and ``make sweep-sense``
+       from -20 to +3 dBm at tt.
+   * - 28
+     - With ``rf`` on the first diode's n+ drain, ``rf`` swings 0.85 to 1.0 V below ``vss`` at a
+       2.8 V storage for any odd count, so the junctions on ``rf`` conduct on every negative half
+       cycle from -10 dBm up.
+     - high
+     - No aim on the swing. It is measured, bounded and collected (case 31), and n is chosen for
+       sensitivity.
+     - ``sense`` prints ``rf_min`` and ``isub_ua``, the latter from the body currents of the
+       devices on ``rf`` read from the simulated netlist, at every point it runs.
+   * - 31
+     - Electrons injected at ``rf`` are collected by the nearest reverse-biased n region, the
+       multiplier's n-well ring on ``vstore``, a lateral NPN that draws them from storage.
+     - medium
+     - An n-well ring on ``vss`` round the first diode, a p+ ring on ``vss`` round that, and the
+       ``vstore`` ring only outside both.
+     - ``sense`` prints ``vmult_isub``, the output with ``isub_ua`` also drawn from storage. The
+       rings are for the layout.
