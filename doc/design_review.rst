@@ -225,9 +225,10 @@ stand in ``signoff/pending`` until they are.
        steeply with storage, the fitted source's slope can come out negative, and ``sense``
        stopped after printing ``vmult``.
      - medium
-     - ``sense`` prints every figure of the chain run before the source is fitted, and where the
-       slope is not positive it finds the rail another way and prints ``rail_method``.
-     - A unit test with a draw that steps near the settled point, and ``make sweep-sense``
+     - ``sense`` prints every figure of the search and of the final whole-chain run before it
+       fits the source, and where the tangent has no positive resistance it takes a line over
+       0.3 V of runs or the chain's own output resistance, printed as ``rail_method``.
+     - Unit tests with a draw that steps 10 mV above the settled point, and ``make sweep-sense``
        (-20 to +3 dBm at tt), recorded in ``doc/sense-sweep.md``.
    * - 28
      - The amended plan put the swing of ``rf`` below ``vss`` at 0.37 to 0.46 V with the law's Vd

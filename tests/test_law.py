@@ -214,3 +214,11 @@ def test_stretch_choice_falls_back_to_the_sensitivity_alone():
     assert stretch == pytest.approx(5 * (0.6 - 0.52))
     with pytest.raises(ValueError):
         law.choose_with_stretch(fits, residuals, (0.5, 1.8), (0.6, 1.6))
+
+
+def test_the_match_imports_without_the_chain():
+    import subprocess
+    import sys
+    from carvest.ngspice import ROOT
+    probe = "import sys, carvest.lmatch; sys.exit('carvest.chain' in sys.modules)"
+    assert subprocess.run([sys.executable, "-c", probe], cwd=ROOT).returncode == 0
