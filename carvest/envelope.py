@@ -12,8 +12,8 @@ ROOT = ngspice.ROOT
 OSDI = ROOT / "build" / "carvest.osdi"
 # Above -4 dBm a preset under the ceiling draws several times the load current, where the line's
 # open-circuit voltage no longer grows with Vi as the law does, and the chain sits at the clamp there.
-LAW_DBM = (-14, -8, -6, -4)
-LAW_CEILING = 2.2  # top preset, well under the limiter's knee at every corner
+LAW_DBM = (-13, -12, -8, -7)
+LAW_CEILING = 3.0  # top preset; the multiplier alone has no clamp, and at -7 dBm it holds 400 kohm near 2.8 V
 LAW_STEP = 0.2
 LAW_FLOOR = 0.2
 DRIVE_LOAD = 400e3  # the multiplier row's load, 4 uA at 1.6 V

@@ -97,7 +97,7 @@ def test_output_resistance_refuses_negative():
 def test_law_ladder_known_presets():
     assert envelope.law_ladder(2.2, 0.2, 0.2) == pytest.approx([2.2 - 0.2 * k for k in range(11)])
     assert envelope.law_ladder(2.0, 0.4, 0.3) == pytest.approx([2.0, 1.6, 1.2, 0.8, 0.4])
-    assert max(envelope.law_ladder()) < 2.4
+    assert max(envelope.law_ladder()) == envelope.LAW_CEILING < 3.3
 
 
 @pytest.mark.parametrize("ceiling, step, floor", [(2.2, 0.0, 0.2), (2.2, -0.2, 0.2), (0.2, 0.2, 2.2),
