@@ -1,5 +1,7 @@
 # Native clamp leakage against its forward drop
 
+The clamp was removed when the multiplier returned to the odd pump (see the note on the stage count's parity), and this note is kept as the record of how it was sized.
+
 The clamp that keeps `n1` near `vss` was first sized from its drop at +3 dBm alone. With the limiter holding storage near 3.2 V, the clamp carries about 0.1 mA on average and 2 to 3.5 mA at the peak of each cycle, so its width sets how far `n1` falls below `vss` (400-cycle runs at tt, storage held at 3.3 V, schematic match of the first cut):
 
 | Clamp width (um) | n1 minimum at +3 dBm (V) |
