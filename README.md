@@ -2,8 +2,9 @@
 
 Carvest is the power section of a battery-free 900 MHz wearable sensor patch on SKY130. It turns a
 reader's carrier into a regulated 1.20 V rail from -10 dBm of available power, and raises power-good
-once the rail is usable. A clamp stage and five stacked pairs of nfet_03v3_nvt diodes multiply the carrier into the
-20 pF storage node `vstore`, a limiter clamps it below 3.3 V, and a regulator running from storage (a
+once the rail is usable. An odd-stage multiplier of seven stacked pairs of nfet_03v3_nvt diodes
+(Vn = n(Vi - Vd), n = 7, `rf` on the first diode) pumps the carrier into the 20 pF storage node
+`vstore`, a limiter clamps it below 3.3 V, and a regulator running from storage (a
 subthreshold reference, a two-stage Miller error amplifier with an NMOS output stage, a native
 source-follower pass device, a trimmed res_xhigh_po divider and a hysteretic comparator) makes
 `vrail` and `pg`. The multiplier and limiter are drawn in gdstk and simulated from their extracted
@@ -15,7 +16,7 @@ comparator's output.
 ```
  50 ohm  L-match        +------------+  vstore  +------------------- regulator -------------------+
  source --L(Q=30)--+--->| multiplier |---+----->| reference -> amplifier -> follower ------------+-|--> vrail
-                   C    | clamp, n=6 |   |      |      (vref)                                    | |
+                   C    | odd, n = 7 |   |      |      (vref)                                    | |
                    |    +------------+ limiter  |                  +-- fb -- divider (trim3:0) -+ |
                   vss                  20 pF    |   comparator <-- pgsense     (rail domain out) -|--> pg
                                                 +-------------------------------------------------+
@@ -122,7 +123,7 @@ and the tests pass with
 | `make typical` | the `sense` bench at tt on the extracted cells: trim search, settled multiplier output at -10, +3 and -14 dBm, whole-chain rail and power-good |
 | `make test` | unit tests of the measurement, search, fit, model and layout code (pytest) |
 | `make signoff` | `signoff run signoff/carvest.toml`, every bench at every corner, the model, the mismatch samples and the planted faults |
-| `make fit` | the multiplier sweeps at tt and the fit of Vn = n(Vi - Vd); the count itself is set by the carrier gap at ff_hot (`doc/multiplier.md`) |
+| `make fit` | sweeps of the odd chain alone at tt for n = 3 to 9, the fit of Vd in Vn = n(Vi - Vd) at each known n with the free slope beside it, and the law's choice of n (`doc/multiplier.md` gives the count's reasons) |
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make mismatch` | the rail and startup benches over 30 fixed-seed mismatch samples at tt, recorded in `doc/mismatch.md` |
 | `make ook` | the model bench at tt, then the whole transistor chain at tt through a short on-off-keyed pattern from -6 dBm and 2 uA (gaps of 2 and 5 us), recorded against the model in `doc/ook.md` |

@@ -13,7 +13,7 @@ whether it comes from the model, the schematic or an extracted layout.
 ```
  50 ohm  L-match        +------------+  vstore  +------------------- regulator -------------------+
  source --L(Q=30)--+--->| multiplier |---+----->| reference -> amplifier -> follower ------------+-|--> vrail
-                   C    | clamp, n=6 |   |      |      (vref)                                    | |
+                   C    | odd, n = 7 |   |      |      (vref)                                    | |
                    |    +------------+ limiter  |                  +-- fb -- divider (trim3:0) -+ |
                   vss                  20 pF    |   comparator <-- pgsense     (rail domain out) -|--> pg
                                                 +-------------------------------------------------+
@@ -38,7 +38,7 @@ logic bench, Icarus reset test, OpenROAD flow or logic fault applies to Carvest.
 
 | Block | Devices | Design |
 |---|---|---|
-| multiplier | series cap_mim_m3_1 from `rf`, a clamp of eight stacked pairs of nfet_03v3_nvt (w=10, l=0.9) from `vss`, five diodes, each a stacked pair of nfet_03v3_nvt (w=4, l=0.9), four more 0.5 pF cap_mim_m3_1 | clamp stage and Dickson chain, Vn = n(Vi - Vd) with n = 6 counting the clamp |
+| multiplier | seven diodes, each a stacked pair of nfet_03v3_nvt (w=4, l=0.9) with both gates on the anode, three holding and three coupling 0.5 pF cap_mim_m3_1 | odd AC/DC charge pump, `rf` on the first diode, `n1` held, Vn = n(Vi - Vd) with n = 7 |
 | limiter | two pfet_g5v0d10v5 diodes, 12 Mohm res_xhigh_po, 6 um nfet_g5v0d10v5 trip, 6 Mohm pull-up, 12 um pfet_g5v0d10v5 shunt, 0.2 pF feed-forward | the stack trips a small device that turns a pfet shunt fully on near 2.5 to 3.1 V |
 | reference | g5v0d10v5 beta multiplier, res_high_po, cascoded mirror, start-up | I0 = 25 nA (PTAT) on `nbias`, vref = Vgs + PTAT drop = 0.99 V at tt |
 | amplifier | g5v0d10v5, 0.5 pF Miller capacitor with a 1 Mohm zero resistor, 3 Mohm and 1 pF on its vref input | NMOS pair with a PMOS mirror, NMOS common-source output against a 100 nA pull-up mirrored from a bias diode on `vstore`, a floor on the first stage's output, a fast pull-down and a gate hold until `nbias` is valid |
@@ -166,22 +166,20 @@ untrimmed rail reaches -7.8% and +6.3% (`crossings.md`).
 
 ## Input stage and L-match
 
-`rf` reaches the multiplier only through a series cap_mim_m3_1, and the clamp conducts from `vss`
-into the first node on every negative half cycle. No n+ junction is on `rf`. The lowest stage node,
-the clamp's n+ source, goes 0.35 to 0.37 V below `vss` at the +3 dBm peak and 0.15 to 0.16 V at
--10 dBm (`nplus_min` of sense, CI run of commit 27bb5f5, extracted). That is the forward bias of
-its junction to the substrate at the peak of each negative half cycle. A p+ guard ring on `vss`
-surrounds the multiplier and an n-well ring on `vstore` surrounds that. Counting the clamp, the
-chain has six diodes, because a clamp on `vss` with the output held against `vss` always gives an
-even count.
+`rf` drives the first diode of the multiplier directly. Its anode and both gates are on `rf` and
+its cathode is `n1`, which is held against `vss`, so the first diode is a peak detector. The block
+has no dc path from `rf` to `vss`, and the first diode's average current flows out of `rf`, so the
+antenna and the board's coil must return `rf` to ground at dc. The benches' board does so through
+the coil and the 50 ohm source.
 
-The board match is a series coil of 97.12 nH with its loss resistance of 18.31 ohm (Q = 30) and a
-shunt capacitor of 194.9 fF at the multiplier side, tuned at -10 dBm with 3.5 uA drawn from
-storage on the extracted multiplier at tt, with the top cell's wire estimates (10 fF on `rf`, 20 fF
-on `vstore`) in place. One set serves every corner. There the input at `rf`, wire included, is
-9.55 kohm in parallel with 126.1 fF and the `rf` amplitude is 1.10 V (see `multiplier.md`). An
-earlier match tuned without the 10 fF wire estimate cost the four-stage multiplier 1.4 uA of its
-4.5 uA at ff_hot, -10 dBm and 2.1 V of storage (`failures/lmatch-top-wire.md`).
+The board match is a series coil of 91.15 nH with its loss resistance of 17.18 ohm (Q = 30) and a
+shunt capacitor of 242.9 fF at the multiplier side, tuned at -10 dBm with 3.5 uA drawn from
+storage on the extracted seven-stage multiplier at tt, with the top cell's wire estimates (10 fF on
+`rf`, 20 fF on `vstore`) in place. One set serves every corner. There the input at `rf`, wire
+included, is 8.13 kohm in parallel with 98.9 fF and the `rf` amplitude is 1.03 V (see
+`multiplier.md`). An earlier match tuned without the 10 fF wire estimate cost the four-stage
+multiplier 1.4 uA of its 4.5 uA at ff_hot, -10 dBm and 2.1 V of storage
+(`failures/lmatch-top-wire.md`).
 
 ## Injection at rf
 
@@ -345,7 +343,7 @@ keyed pattern at tt (`ook.md`): storage agrees within 46 mV, and the rail within
 
 | Cell | Size | Checks | Matching and isolation |
 |---|---|---|---|
-| multiplier | 137.2 um x 36.0 um | Magic and KLayout DRC clean, LVS match (commit 934faae) | diodes and capacitors in one row in chain order, every capacitor 16 um square with its bottom plate on `rf` or `vss`, the first diode inside an n-well ring on `vss` and a p+ ring, p+ guard ring on `vss` round the block, n-well ring on `vstore` outside it |
+| multiplier | 190.6 um x 36.0 um | Magic and KLayout DRC clean, LVS match of 20 devices (commit ae328ae) | seven diodes and six capacitors in one row in chain order, every capacitor 16 um square with its bottom plate on `rf` or `vss`, the first diode inside an n-well ring on `vss` and a p+ ring, p+ guard ring on `vss` round the block, n-well ring on `vstore` outside it |
 | limiter | 78.7 um x 61.0 um | Magic and KLayout DRC clean, LVS match | shunt fingers beside the stack and trip device, resistors as serpentines above them, feed-forward capacitor's bottom plate on `vstore` |
 
 ![Multiplier layout](multiplier_layout.png)
@@ -374,9 +372,12 @@ III.C). Both were designed in 0.35 um CMOS. The changes for SKY130 are these:
   at 0.5 um the native device conducts about 18 uA/um in reverse. At ff and 70 C single diodes
   still leak about 3 uA back from storage when the carrier stops, so every chain diode is a
   stacked pair, which brings that to 0.97 uA at 1.9 V.
-- The source's odd multiplier drives its first diode from the input directly. On SKY130 that diode's
-  n+ drain would swing below the substrate on every negative half cycle, so the first stage is a
-  clamp from `vss` behind a series MIM, and the count becomes even (n = 6 counting the clamp).
+- The source's odd multiplier drives its first diode from the input directly, and so does Carvest.
+  On SKY130 that diode's n+ junction on `rf` swings below the substrate on every negative half
+  cycle, so it injects electrons into the substrate. The injection is measured (`rf_min`,
+  `isub_ua`) and collected by an n-well ring on `vss` and a p+ ring round the first diode, with the
+  storage's n-well kept outside both. An earlier cut put a clamp stage in front of the chain
+  instead, which made the count even.
 - Storage reaches 3.3 V at +3 dBm, above the rating of the 1.8 V devices, so the limiter, reference,
   amplifier and comparator use g5v0d10v5 devices. Their thresholds (near 0.9 V for NMOS and 1.15 V
   for PMOS at ss and 0 C) leave no room for a cascode at 1.6 V and set an NMOS input window.
