@@ -62,28 +62,27 @@ def settle_time(t, y, target, band, after=0.0):
     return float(t[k] + frac * (t[k + 1] - t[k]))
 
 
-def window_mean(t, y, t0, t1):
-    """Time average of y over [t0, t1], trapezoidal on the simulator's own steps."""
+def _window(t, y, t0, t1):
+    """The simulator's own steps inside [t0, t1] and the values there, ends interpolated."""
     t, y = _trace(t, y)
     if not t1 > t0:
         raise MeasureError("window must have positive length")
     if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
         raise MeasureError("window lies outside the trace")
     grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
-    values = np.interp(grid, t, y)
+    return grid, np.interp(grid, t, y)
+
+
+def window_mean(t, y, t0, t1):
+    """Time average of y over [t0, t1], trapezoidal on the simulator's own steps."""
+    grid, values = _window(t, y, t0, t1)
     area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
     return float(area / (t1 - t0))
 
 
 def window_min(t, y, t0, t1):
     """Lowest value of y over [t0, t1], with the window's ends interpolated."""
-    t, y = _trace(t, y)
-    if not t1 > t0:
-        raise MeasureError("window must have positive length")
-    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
-        raise MeasureError("window lies outside the trace")
-    grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
-    return float(np.min(np.interp(grid, t, y)))
+    return float(np.min(_window(t, y, t0, t1)[1]))
 
 
 def line_through(points):
