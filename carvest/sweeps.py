@@ -148,8 +148,9 @@ def _printed_figures(text, where):
 def _netlists(run):
     found = {}
     for path in sorted((Path(run) / "netlists").glob("*.spice")):
+        # signoff names a drawn cell's extracted netlist by the cell alone
         cell, _, kind = path.stem.partition(".")
-        found[cell] = kind
+        found[cell] = kind or "extracted"
     if not found:
         raise SimulationError(f"{run} lists no netlists")
     return found

@@ -83,3 +83,12 @@ def test_sense_record_fails_without_figures_or_reason(tmp_path):
     log.write_text("")
     with pytest.raises(SimulationError):
         sweeps.sense(run, tmp_path / "out.md", ["-10"])
+
+
+def test_netlists_name_a_drawn_cell_extracted(tmp_path):
+    from carvest import sweeps
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    (folder / "multiplier.spice").write_text("* extracted\n")
+    (folder / "divider.schematic.spice").write_text("* schematic\n")
+    assert sweeps._netlists(tmp_path) == {"divider": "schematic", "multiplier": "extracted"}
