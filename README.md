@@ -89,16 +89,17 @@ and no row was named as open. The stretch multiplier output at -14 dBm is printe
 The IP has no logic: the trim pins are static straps and power-good is the comparator's own output.
 So no logic bench, Icarus reset test, OpenROAD flow or logic fault applies, and none is run.
 
-The list `signoff/pending`, which CI prints, holds the items that no row judges and that are not
-settled: the even stage count that the clamp stage brings against the specification's odd-stage
-multiplier (a single-ended chain with a clamp on `vss` always has an even count, so the two cannot
-both hold), the clamp node's swing of 0.35 to 0.37 V below `vss` against the aim of 0.3 V, the
-power-good falling trip, which lies at about 88% of the rail instead of 87% with storage held high,
-and the untrimmed rail, which leaves the 7% band at two resistor crossings, so that the benches run
-at code 0 give no figure there. The sweeps outside CI are recorded in `doc/crossings.md`,
-`doc/mismatch.md` (both with the four-stage multiplier, not run again) and `doc/ook.md`, and each
-design failure met so far has a note in `doc/failures/`. The datasheet, written as a reference
-manual, is `doc/datasheet.md`.
+The list `signoff/pending`, which CI prints, holds what is not settled. One row of
+`signoff/carvest.toml` is missed and listed there after three recorded attempts: the model's
+multiplier alone against the extracted cell at -10 dBm into 400 kohm (at most 5%). The other items
+are not rows: the power-good falling trip, which lies at about 88% of the rail instead of 87% with
+storage held high, the untrimmed rail, which leaves the 7% band at two resistor crossings, the
+regulator's blocks, which are not drawn yet, the margins that a review of the signed-off design
+found in the regulator, and the crossings, mismatch and keyed records (`doc/crossings.md`,
+`doc/mismatch.md`, `doc/ook.md`), which were made with earlier multipliers and were not run again.
+`doc/sense-sweep.md` records the sense bench from -20 to +3 dBm at tt, and each design failure met
+so far has a note in `doc/failures/`. The datasheet, written as a reference manual, is
+`doc/datasheet.md`.
 
 ## Set-up and use
 

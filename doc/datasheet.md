@@ -393,11 +393,13 @@ III.C). Both were designed in 0.35 um CMOS. The changes for SKY130 are these:
 
 ## Limits of this release
 
-The items that are not settled are listed in `signoff/pending`, which CI prints: the even stage
-count against the specification's odd-stage multiplier, the clamp node's swing of 0.35 to 0.37 V
-below `vss` against the aim of 0.3 V, the power-good falling trip (about 88% with storage held high
-against the planned 87%), and the untrimmed rail at the resistor crossings (`crossings.md`). None
-of them is a row of a sign-off configuration, and every row is met. The stretch multiplier output
-at -14 dBm is missed (1.493 V against 1.6 V at tt). Notes on each design failure met so far are in
-`doc/failures/`. The crossings and mismatch records (`crossings.md`, `mismatch.md`) were made with
-the four-stage multiplier and its earlier match and were not run again with the six-stage cell.
+The items that are not settled are listed in `signoff/pending`, which CI prints. One is a row of
+`signoff/carvest.toml`: the model's multiplier alone reads 4.3% to 6.0% low against the extracted
+cell at -10 dBm into 400 kohm, against 5% (three recorded attempts in
+`failures/model-law-at-clamp.md`). The others are not rows: the power-good falling trip (about 88%
+with storage held high against the planned 87%), the untrimmed rail at the resistor crossings
+(`crossings.md`), the regulator's blocks not yet drawn, the margins that the review of the
+signed-off design found in the regulator (power-good's rising trip over mismatch, start-up at
+ss_cold, headroom at 1.6 V of storage and the carrier watch), and the crossings, mismatch and keyed
+records, which were made with earlier multipliers and were not run again with the seven-stage cell.
+Notes on each design failure met so far are in `doc/failures/`.
