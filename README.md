@@ -25,26 +25,26 @@ comparator's output.
 ## Results
 
 Every figure is from ngspice, as judged by `signoff run` on the three configurations in the CI run
-of commit 27bb5f5 (a clean clone, `bash .ci/run`). In `signoff/carvest.toml` the multiplier and
-limiter are simulated from their extracted layouts (capacitance only) and the regulator's blocks
-from their schematics with junction areas and estimated wire loads. Signoff's own status column
-calls such a mixed run "on the schematic". The three wake and agreement rows come from the
-envelope model, whose parameters the model bench fits from block runs at the same corner. The rows
-of `signoff/multiplier.toml` and `signoff/limiter.toml` are on the extracted cell alone. Each worst
-value is over the three corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points its
-row names.
+of commit 3a4b732 (a clean clone, `bash .ci/run` with no HOME). In `signoff/carvest.toml` the
+multiplier and limiter are simulated from their extracted layouts (capacitance only) and the
+regulator's blocks from their schematics with junction areas and estimated wire loads. Signoff's
+own status column calls such a mixed run "on the schematic". The wake and agreement rows come from
+the envelope model, whose parameters the model bench fits from block runs at the same corner. The
+rows of `signoff/multiplier.toml` and `signoff/limiter.toml` are on the extracted cell alone. Each
+worst value is over the three corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points
+its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4513 V | ff_hot | extracted and schematic | met |
-| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1661 V | ff_hot | extracted and schematic | met |
-| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1958 V | tt | extracted and schematic | met |
-| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1661 V | ff_hot | extracted and schematic | met |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1661 V | ff_hot | extracted and schematic | met |
-| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0795 V | ss_cold | extracted and schematic | met |
-| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.837 % | ff_hot | extracted and schematic | met |
-| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.610 % | tt sample 2 | extracted and schematic | met |
-| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.06 mV | ff_hot | extracted and schematic | met |
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4594 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
+| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1660 V | ff_hot | schematic regulator, source from the extracted chain | met |
+| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1957 V | tt | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1665 V | ff_hot | extracted and schematic | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1665 V | ff_hot | extracted and schematic | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0645 V | ss_cold | extracted and schematic | met |
+| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.833 % | ff_hot | extracted and schematic | met |
+| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | extracted and schematic | met |
+| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.03 mV | ff_hot | extracted and schematic | met |
 | Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | schematic | measured |
 | Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | schematic | met |
 | Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | schematic | met |
@@ -56,35 +56,36 @@ row names.
 | Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | schematic | met (project row) |
 | Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | schematic | met (project row) |
 | Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | schematic | met (project row) |
-| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 1.1430 V | ff_hot | extracted and schematic | met (project row) |
-| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2654 V | ss_cold | extracted and schematic | met (project row) |
-| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2384 V | ss_cold | extracted and schematic | met (project row) |
-| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 64.95 us | ss_cold | model | met |
-| Wake at -6 dBm: power-good high | at most 100 us | 63.54 us | ss_cold | model | met |
-| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.120 % | ss_cold | model and extracted chain | met |
-| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.2084 V | ff_hot | extracted | met |
-| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0785 V | ss_cold | extracted | met |
-| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2288 V | ss_cold | extracted | met (project row) |
+| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 1.1433 V | ff_hot | extracted and schematic | met (project row) |
+| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2490 V | ss_cold | extracted and schematic | met (project row) |
+| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.1605 V | ss_cold | extracted and schematic | met (project row) |
+| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 65.06 us | ss_cold | model | met |
+| Wake at -6 dBm: power-good high | at most 100 us | 63.58 us | ss_cold | model | met |
+| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.277 % | ss_cold | model and extracted chain | met |
+| Model's multiplier alone against the extracted cell at -10 dBm into 400 kohm | at most 5 % | 6.008 % | ss_cold (5.283 % tt, 4.337 % ff_hot) | model and extracted multiplier | missed (project row, pending) |
+| The same at -14 dBm, typical | at most 5 % | 3.997 % | tt | model and extracted multiplier | met (project row) |
+| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.5334 V | ff_hot | extracted | met |
+| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0663 V | ss_cold | extracted | met |
+| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.1671 V | ss_cold | extracted | met (project row) |
 | Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | extracted | met (project row) |
-| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.4932 V | tt | extracted and schematic | missed (stretch) |
-| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1967 V | tt | extracted and schematic | met (stretch) |
+| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.9651 V | tt | extracted and schematic | met (stretch) |
+| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1970 V | tt | extracted and schematic | met (stretch) |
 
 Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the same run. The planted
-layout fault (a capacitor's strap to `rf` left out) and the two planted circuit faults (the
-reference's start-up device removed, and the Miller capacitor drawn at 5 pF, which slows the rail
-so that the model's wake row fails at tt and ss_cold) are caught. All three configurations end
-`SIGNOFF PASS`. That CI run took 49.7 minutes of wall time on 8 cores (2979 s, of which 48.6 minutes
-were the models configuration's rows and faults), while the release runs below and `make ook`
-shared the machine. The run before it, of commit ee9101f with the four-stage multiplier, took
-26.4 minutes beside one other simulation. The CI run of commit f0ec5a3, whose circuits and benches
-are those of 27bb5f5 and whose figures came out identical, took 24.2 minutes (1450 s) with no other
-run on the machine. The model bench takes 170 to 192 s of one core per corner.
+layout fault (the last coupling capacitor's strap to `rf` left out) and the two planted circuit
+faults (the reference's start-up device removed, and the Miller capacitor drawn at 5 pF, which
+slows the rail so that the model's wake row fails) are caught. `signoff/multiplier.toml` and
+`signoff/limiter.toml` end `SIGNOFF PASS`. `signoff/carvest.toml` ends `SIGNOFF OPEN`, because one
+project row, the model's multiplier alone against the extracted cell at -10 dBm, is missed at tt
+and ss_cold and stands in `signoff/pending` after three recorded attempts; every locked row is met.
+That CI run took 39.3 minutes of wall time on 8 cores (2357 s), while `make sweep-sense` ran four
+simulations beside it for its first 15 minutes. The model bench takes 271 to 341 s of one core per
+corner, against a budget of 6 minutes.
 
-`signoff run --release` was run once on each configuration outside CI, in a clean clone of commit
-27bb5f5: `signoff/carvest.toml`, `signoff/multiplier.toml` and `signoff/limiter.toml` each end
-`SIGNOFF PASS` (25 of 25 rows and both faults, 2 of 2 rows and the layout fault, and 4 of 4 rows),
-and no row was named as open. The stretch multiplier output at -14 dBm is printed as missed
-(1.4932 V against 1.6 V) and gates nothing.
+The sense bench also prints the injection at `rf`, which has no limit: `rf` falls to -0.96 to
+-1.05 V below `vss` at -10 dBm and the junctions on it pass 9.2 to 23.4 uA forward, and at +3 dBm
+-1.25 to -1.28 V and 500 to 541 uA (same run, extracted). No substrate is simulated; the datasheet
+says how the layout collects the injected electrons.
 
 The IP has no logic: the trim pins are static straps and power-good is the comparator's own output.
 So no logic bench, Icarus reset test, OpenROAD flow or logic fault applies, and none is run.

@@ -58,14 +58,14 @@ storage voltage.
 gate at `vss` until the reference's `nbias` is valid, so the rail cannot follow storage up. Once
 the reference runs, the rail steps to about a third of its value and then slews at 0.03 to
 0.07 V/us to regulation, and power-good rises at 95% to 97% of the rail. At -6 dBm and 2 uA the
-model puts the rail within 2% after 32.5 us at tt, 65.0 us at ss_cold and 16.9 us at ff_hot, with
-power-good high 31.5, 63.5 and 15.6 us after the carrier starts. On the regulator's own start-up
+model puts the rail within 2% after 32.6 us at tt, 65.1 us at ss_cold and 17.0 us at ff_hot, with
+power-good high 31.6, 63.6 and 15.6 us after the carrier starts. On the regulator's own start-up
 ramp (storage 0 to 1.8 V in 1 us through 10 kohm, transistors) the rail is within 2% after 28.8 to
 44.3 us and power-good rises after 24.9 to 44.2 us. On a ramp to 3.3 V the rail peaks at 1.165 to
 1.216 V.
 
 **Regulation.** The rail is 1.20 V after trim, within 0.40% at tt, 1.39% at ss_cold and 2.84% at
-ff_hot over -10 to +3 dBm and 0 to 2 uA, and it moves by under 0.1 mV from -7 to +3 dBm. The
+ff_hot over -10 to +3 dBm and 0 to 2 uA, and it moves by under 0.05 mV from -7 to +3 dBm. The
 regulator draws 0.83 to 0.87 uA at tt from 1.6 to 3.3 V of storage. At -10 dBm and 2 uA storage
 settles at 2.79 V at tt, 3.05 V at ss_cold and 2.45 V at ff_hot, each within a few tens of
 millivolts of the limiter's clamp at that corner. The loop crosses unity at 42 to 110 kHz with 53.9 to 83.7 degrees of
@@ -78,9 +78,9 @@ still regulates.
 rail does not follow a moving storage. A storage step from 1.6 to 3.3 V with a 1 us edge lifts the
 rail to at most 1.259 V, the same step from dropout at 1.3 V to 1.257 V, and a fall from 3.3 to
 1.6 V at 0.15 V/us lowers it to no less than 1.152 V. With the whole chain settled at -10 dBm and
-2 uA, a 5 us carrier gap leaves the rail at no less than 1.180 V at tt, 1.206 V at ss_cold and
-1.143 V at ff_hot, and the return at +3 dBm lifts the rail to at most 1.265 V and storage to at most
-3.238 V. At ff_hot storage falls from 2.45 to 1.48 V in the gap, and the lowest rail comes in the
+2 uA, a 5 us carrier gap leaves the rail at no less than 1.179 V at tt, 1.205 V at ss_cold and
+1.143 V at ff_hot, and the return at +3 dBm lifts the rail to at most 1.249 V and storage to at most
+3.161 V. At ff_hot storage falls from 2.46 to 1.56 V in the gap, and the lowest rail comes in the
 loop's undershoot after the return. Each chain diode is a stacked pair because at ff and 70 C the
 native diodes' reverse current from storage would otherwise empty it (the note on the carrier gap
 at ff and 70 C). In the model at -6 dBm, gaps of 2 and 5 us leave the rail in regulation at every
@@ -94,13 +94,13 @@ the rail. With storage held high and the rail pulled down by its load, it falls 
 rail, because the falling trip sits about 29 mV below `vref` to allow for `vref`'s sag at low
 storage. The reference leaves its band once storage is below 0.90 to 1.03 V.
 
-The figures of this section are from the CI run of commit 27bb5f5 (startup, storage, carrier,
+The figures of this section are from the CI run of commit 3a4b732 (startup, storage, carrier,
 rail, quiescent, loop and model benches), except the held-storage trip, which comes from the
 design notes on the reference's sag at low storage (schematic, scratch decks).
 
 ## Results
 
-The rows of the three sign-off configurations in the CI run of commit 27bb5f5 (`bash .ci/run` on
+The rows of the three sign-off configurations in the CI run of commit 3a4b732 (`bash .ci/run` on
 a clean clone). In `signoff/carvest.toml` the multiplier and limiter are extracted and the
 regulator is schematic, a mixed run that signoff's own status calls "on the schematic". Each worst
 value is over the three corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points that
@@ -108,15 +108,15 @@ its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4513 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
-| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1661 V | ff_hot | schematic regulator, source from the extracted chain | met |
-| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1958 V | tt | extracted and schematic | met |
-| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1661 V | ff_hot | extracted and schematic | met |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1661 V | ff_hot | extracted and schematic | met |
-| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0795 V | ss_cold | extracted and schematic | met |
-| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.837 % | ff_hot | extracted and schematic | met |
-| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.610 % | tt sample 2 | extracted and schematic | met |
-| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.06 mV | ff_hot | extracted and schematic | met |
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4594 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
+| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1660 V | ff_hot | schematic regulator, source from the extracted chain | met |
+| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1957 V | tt | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1665 V | ff_hot | extracted and schematic | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1665 V | ff_hot | extracted and schematic | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0645 V | ss_cold | extracted and schematic | met |
+| Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.833 % | ff_hot | extracted and schematic | met |
+| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | extracted and schematic | met |
+| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.03 mV | ff_hot | extracted and schematic | met |
 | Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | schematic | measured |
 | Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | schematic | met |
 | Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | schematic | met |
@@ -128,24 +128,26 @@ its row names.
 | Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | schematic | met (project row) |
 | Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | schematic | met (project row) |
 | Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | schematic | met (project row) |
-| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 1.1430 V | ff_hot | extracted and schematic | met (project row) |
-| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2654 V | ss_cold | extracted and schematic | met (project row) |
-| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.2384 V | ss_cold | extracted and schematic | met (project row) |
-| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 64.95 us | ss_cold | model | met |
-| Wake at -6 dBm: power-good high | at most 100 us | 63.54 us | ss_cold | model | met |
-| Model against the transistors, storage at -10 dBm and 2 uA plus the regulator's draw | at most 5 % | 0.120 % | ss_cold | model and extracted chain | met |
-| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.2084 V | ff_hot | extracted | met |
-| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0785 V | ss_cold | extracted | met |
-| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.2288 V | ss_cold | extracted | met (project row) |
+| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 1.1433 V | ff_hot | extracted and schematic | met (project row) |
+| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2490 V | ss_cold | extracted and schematic | met (project row) |
+| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.1605 V | ss_cold | extracted and schematic | met (project row) |
+| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 65.06 us | ss_cold | model | met |
+| Wake at -6 dBm: power-good high | at most 100 us | 63.58 us | ss_cold | model | met |
+| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.277 % | ss_cold | model and extracted chain | met |
+| Model's multiplier alone against the extracted cell at -10 dBm into 400 kohm | at most 5 % | 6.008 % | ss_cold (5.283 % tt, 4.337 % ff_hot) | model and extracted multiplier | missed (project row, pending) |
+| The same at -14 dBm, typical | at most 5 % | 3.997 % | tt | model and extracted multiplier | met (project row) |
+| Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.5334 V | ff_hot | extracted | met |
+| Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0663 V | ss_cold | extracted | met |
+| Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.1671 V | ss_cold | extracted | met (project row) |
 | Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | extracted | met (project row) |
-| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.4932 V | tt | extracted and schematic | missed (stretch) |
-| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1967 V | tt | extracted and schematic | met (stretch) |
+| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.9651 V | tt | extracted and schematic | met (stretch) |
+| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1970 V | tt | extracted and schematic | met (stretch) |
 
 Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the same run. Three
 planted faults are caught: the reference's start-up device removed (the reference's slow-start row
 fails), the Miller capacitor drawn at 5 pF instead of 0.5 pF (the rail slews about four times slower
-and the model's wake row fails at tt with 109.4 us and at ss_cold with 193.3 us) and a capacitor's strap to `rf` left out of
-the multiplier's layout (LVS fails).
+and the model's wake row fails) and the last coupling capacitor's strap to `rf` left out of the
+multiplier's layout (LVS fails).
 
 ![Storage and rail against input power](power.png)
 
@@ -202,12 +204,29 @@ bench. `vmult_isub` is the settled output less `isub_ua` times `rout_kohm`, whic
 It holds only while that product is small against the output, and beyond that it reads low,
 because the injection falls as storage falls.
 
-At tt and 2 uA, with the odd pump's schematic and the board and presets of the six-stage cell,
-`rf` falls to -0.661 V at -10 dBm with 0.0036 uA injected, to -1.006 V at -6 dBm with 12.2 uA, and
-to -1.260 V at +3 dBm with 597 uA (record "Sense over input power", `make sweep-sense` at commit
-8efdfc8, schematic). At +3 dBm with no load the figures are -1.260 V and 597 uA (`signoff sim`
-of the sense bench at commit 55e7a76, schematic). Above about -6 dBm the injected current is
-larger than the load, so where it is collected matters more than any row shows.
+| Corner, point | vmult (V) | rf_min (V) | isub_ua (uA) | vmult_isub (V) |
+|---|---|---|---|---|
+| tt, -10 dBm, 2 uA | 2.794 | -1.018 | 15.8 | 2.787 |
+| ss_cold, -10 dBm, 2 uA | 3.048 | -1.052 | 23.4 | 2.081 |
+| ff_hot, -10 dBm, 2 uA | 2.459 | -0.959 | 9.2 | 2.315 |
+| tt, +3 dBm, 0 uA | 2.812 | -1.268 | 520 | 2.658 |
+| ss_cold, +3 dBm, 0 uA | 3.065 | -1.281 | 541 | 2.937 |
+| ff_hot, +3 dBm, 0 uA | 2.482 | -1.249 | 500 | 2.276 |
+| tt, -14 dBm, 2 uA | 1.965 | -0.738 | 0.023 | 1.957 |
+
+The figures are from the sense bench in the CI run of commit 3a4b732 (extracted multiplier and
+limiter, schematic regulator). At -10 dBm the injection is four to twelve times the load. The
+first-order `vmult_isub` stays above the 1.6 V of the sensitivity row at every corner, and at the
+limiter's knee (tt and +3 dBm) the limiter's shunt current would carry most of the extra draw.
+
+At tt and 2 uA the injection grows steeply with input power: 0.023 uA at -14 dBm, 2.3 uA at
+-12 dBm, 15.8 uA at -10 dBm, 86 uA at -6 dBm and 520 uA at +3 dBm (`sense-sweep.md`, extracted).
+From -12 dBm up it is larger than the load, so where it is collected matters more than any row
+shows. In the layout an n-well ring tied to `vss` surrounds the first diode 2.0 to 3.0 um from its
+diffusion and collects the minority carriers at zero bias, a p+ ring on `vss` surrounds that, and
+the multiplier's n-well ring on `vstore` lies outside both, at least 11.1 um from the first diode,
+so that no lateral NPN draws the injected current from storage. These rings are drawn and pass DRC
+and LVS, but their collection is not simulated.
 
 ## Rail through the fitted source
 
@@ -273,11 +292,11 @@ parameter is 0 by default and is never fitted).
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| vi0 | 2.380 | 2.471 | 2.226 | V |
-| vd | 0.060 | 0.047 | 0.096 | V |
-| rpump | 170.5 | 177.9 | 162.9 | kohm |
-| rdiode | 34.5 | 42.2 | 31.3 | kohm V^2 |
-| ileak, mleak | 0.25, 0.028 | 0.056, 0.025 | 0.94, 0.039 | uA, 1 |
+| vi0 | 0.443 | 0.469 | 0.406 | V |
+| vd | -0.397 | -0.375 | -0.431 | V |
+| rpump | 85.2 | 82.1 | 96.7 | kohm |
+| rdiode | 2.51 | 2.87 | 2.02 | kohm V^2 |
+| ileak, mleak | 0.20, 0.024 | 0.046, 0.020 | 0.76, 0.033 | uA, 1 |
 | vclamp, vsoft | 2.811, 6.3 | 3.066, 5.0 | 2.478, 9.1 | V, mV |
 | vrail | 1.197 | 1.218 | 1.164 | V |
 | tref | 10.6 | 29.2 | 2.9 | us |
@@ -287,70 +306,30 @@ parameter is 0 by default and is never fitted).
 | vstart | 0.963 | 1.025 | 0.902 | V |
 | pgon, pgoff | 0.967, 0.869 | 0.974, 0.874 | 0.951, 0.861 | of vrail |
 | iq0 at vq | 0.84 at 2.0 | 0.69 at 1.6 | 1.10 at 3.3 | uA at V |
-| law rms residual | 0.50 | 0.49 | 0.28 | V |
-| output resistance rms residual | 10.0 | 9.8 | 8.9 | % |
-| model storage at -10 dBm, 2 uA | 2.7960 | 3.0539 | 2.4490 | V |
-| transistor storage, same point | 2.7949 | 3.0503 | 2.4511 | V |
-| agreement | 0.04 | 0.12 | 0.09 | % |
+| law rms residual | 0.108 | 0.145 | 0.091 | V |
+| output resistance rms residual | 4.1 | 6.1 | 3.2 | % |
+| model storage at -10 dBm, 2 uA | 2.7918 | 3.0388 | 2.4565 | V |
+| transistor storage, same point | 2.7938 | 3.0473 | 2.4591 | V |
+| agreement, whole chain | 0.07 | 0.28 | 0.10 | % |
+| model, multiplier alone at -10 dBm into 400 kohm | 2.4239 | 2.3885 | 2.4198 | V |
+| transistors, same point | 2.5591 | 2.5412 | 2.5295 | V |
+| agreement, multiplier alone | 5.28 | 6.01 | 4.34 | % |
+| agreement, multiplier alone at -14 dBm | 4.00 | not run | not run | % |
+| model bench, one core | 341 | 323 | 271 | s |
 
-The parameters are those of the model bench in the CI run of commit 27bb5f5, with the six-stage
-multiplier extracted and its law then fitted at presets of 0.8 and 1.0 of the settled storage at
--14, -8, -2 and +3 dBm, near the clamp. At -10 dBm and 2 uA storage lies within a few tens of
-millivolts of the limiter's clamp at every corner, so the agreement row tests the soft clamp as
-much as the law. The law itself is checked by the power sweep against the extracted chain at -14
-dBm (power plot). The law's residual is large there because the -14 dBm point falls well below a
-line in Vi, and the relative weighting gives that end its due. With the four-stage multiplier of
-commit ee9101f, whose storage at ff_hot lay 0.37 V below the clamp, the law alone set the agreement
-there at 1.1%. The model bench takes 170 to 192 s of one core per corner against a budget of 6
-minutes (`cpu_s`, same CI run, machine shared with other runs).
-
-The law fitted under the knee has been run only on the schematic multiplier, the five-stage odd
-pump, with the board match still tuned for the six-stage cell, by `signoff sim
-signoff/carvest.toml model --schematic` at commit 7567a8d (the regulator's blocks are schematics
-too). With that match the multiplier alone holds only about 1.3 V into 400 kohm at -10 dBm, so
-these figures test the law well below the knee and will move when the board is retuned.
-
-| Figure, schematic multiplier | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|
-| vi0 | 1.048 | 1.062 | 1.032 | V |
-| vd | -0.005 | 0.014 | -0.036 | V |
-| rpump | 89.5 | 84.2 | 96.6 | kohm |
-| rdiode | 3.22 | 5.02 | 2.36 | kohm V^2 |
-| law rms residual | 0.131 | 0.131 | 0.136 | V |
-| output resistance rms residual | 11.2 | 11.4 | 10.3 | % |
-| model, multiplier alone at -10 dBm into 400 kohm | 1.2723 | 1.2097 | 1.3078 | V |
-| transistors, same point | 1.2675 | 1.2058 | 1.3083 | V |
-| agreement, multiplier alone at -10 dBm | 0.38 | 0.33 | 0.04 | % |
-| agreement, multiplier alone at -14 dBm | 1.41 | not run | not run | % |
-| agreement, whole chain at -10 dBm and 2 uA | 1.70 | 1.54 | 1.08 | % |
-| model bench, one core | 211.5 | 211.8 | 207.1 | s |
-
-At -14 dBm and tt the model's multiplier alone gives 0.7304 V against 0.7203 V on transistors. The
-bench time was taken with other simulations sharing the machine.
-
-The model leaves out what its equations do not hold. The rail never rises above its target, so
-the storage-step overshoot of the transistors on a carrier return (26 to 39 mV at tt, `ook.md`) is
-missing. The limiter's feed-forward is missing too, so the model's storage does not overshoot the
-clamp on a return. The comparator's delay is a fixed 0.2 us. The regulator's draw does not follow
-storage below its dropout. `make ook` compares the model with the transistor chain over a short
-keyed pattern at tt (`ook.md`): storage agrees within 46 mV, and the rail within 11 mV in the gaps.
-
-![Wake at -6 dBm](wake.png)
-
-![Carrier gaps at -6 dBm](keyed.png)
-
-## Layout
-
-| Cell | Size | Checks | Matching and isolation |
-|---|---|---|---|
-| multiplier | 190.6 um x 36.0 um | Magic and KLayout DRC clean, LVS match of 20 devices (commit ae328ae) | seven diodes and six capacitors in one row in chain order, every capacitor 16 um square with its bottom plate on `rf` or `vss`, the first diode inside an n-well ring on `vss` and a p+ ring, p+ guard ring on `vss` round the block, n-well ring on `vstore` outside it |
-| limiter | 78.7 um x 61.0 um | Magic and KLayout DRC clean, LVS match | shunt fingers beside the stack and trip device, resistors as serpentines above them, feed-forward capacitor's bottom plate on `vstore` |
-
-![Multiplier layout](multiplier_layout.png)
-
-![Limiter layout](limiter_layout.png)
-
-## Start-up and loop
+The parameters are those of the model bench in the CI run of commit 3a4b732, with the seven-stage
+multiplier and the limiter extracted. The law is fitted from runs of the multiplier alone with
+storage held on a ladder from 3.0 V down in 0.2 V steps, at -13, -12, -8 and -7 dBm, never at
+-10 dBm. At each power the ladder stops at the two presets that bracket the storage at which the
+multiplier would hold 400 kohm, and the line through their net currents gives that power's
+open-circuit voltage and resistance. The fitted vd comes out negative, so the law is a straight-line
+fit of the open-circuit voltage over that span rather than a diode drop, and it bends away from the
+transistors between the fitted powers: the model's multiplier alone reads 4.3% to 6.0% low at
+-10 dBm, over the 5% of its project row at tt and ss_cold (three attempts in
+`failures/model-law-at-clamp.md`). With the limiter on, storage at -10 dBm sits at the clamp and
+the locked agreement row holds within 0.3%. At -14 dBm at tt the model's multiplier alone gives
+1.6434 V against 1.5802 V on transistors. The bench time was taken while the CI run's other
+benches shared the machine.
 
 ![Start-up and brown-out](startup.png)
 
