@@ -80,4 +80,26 @@ The figures are from `signoff run signoff/multiplier.toml --only drc,lvs,pex` an
 
 ## Results
 
-RESULTS
+The multiplier alone is judged by the `drive` bench of `signoff/multiplier.toml` on the extracted netlist: the 50 ohm source and the board match drive the multiplier into 20 pF of cap_mim_m3_1 storage and a 400 kohm load at -10 dBm. The settled output is the zero of the mean net storage current over cycles 300 to 400, found by secant and bisection steps on the preset (the same search as `sense`). `nplus_min` is the lowest voltage of any stage node over the last 100 cycles of the final run.
+
+| Corner | vmult, extracted (V) | rout (kohm) | nplus_min (V) |
+|---|---|---|---|
+| tt, 27 C | 2.565 | 132 | -0.049 |
+| ss, 0 C | 2.550 | 129 | -0.059 |
+| ff, 70 C | 2.533 | 137 | -0.058 |
+
+The row's limit is at least 1.6 V at every corner, and `signoff/multiplier.toml` ends `SIGNOFF PASS` in the CI run of commit 3a4b732, which made these figures and those below.
+
+The whole chain is judged by `sense` in `signoff/carvest.toml`, on the extracted multiplier and limiter with the regulator's schematic (same CI run):
+
+| Corner | vmult at -10 dBm, 2 uA (V) | chain_rail (V) | rail (V) | rf_min (V) | isub_ua | vmult at +3 dBm, 0 uA (V) | rf_min at +3 dBm (V) | isub_ua at +3 dBm |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 2.794 | 1.1957 | 1.1954 | -1.018 | 15.8 | 2.812 | -1.268 | 520 |
+| ss, 0 C | 3.048 | 1.2165 | 1.2166 | -1.052 | 23.4 | 3.065 | -1.281 | 541 |
+| ff, 70 C | 2.459 | 1.1665 | 1.1660 | -0.959 | 9.2 | 2.482 | -1.249 | 500 |
+
+At -10 dBm the storage reaches the limiter's knee at every corner. `rf` is the only node that swings far below `vss`: the stage nodes stay within 0.06 V of it at -10 dBm and 0.30 V at +3 dBm (`nplus_min`). `isub_ua` is the mean forward current of the first diode's junction on `rf`, which ngspice returns to the body pin (see the datasheet's section on the injection at `rf`).
+
+At -14 dBm and 2 uA (tt, the specification's stretch) the whole chain settles at 1.965 V, above the 1.6 V aimed at, and the rail through the fitted source is 1.197 V. `doc/sense-sweep.md` records the chain from -20 to +3 dBm at tt.
+
+One 400-cycle run of source, L-match, extracted multiplier and limiter, MIM storage and a 600 kohm load took 4.7 s of one core with the six-stage cell. Each res_xhigh_po instance adds about 0.6 s, which is why the limiter's pull-down is two long segments. The regulator is not part of this figure.
