@@ -335,7 +335,7 @@ benches shared the machine.
 
 ![Loop gain](loop.png)
 
-The plots are drawn by `make plots` from the run folders of the CI run of commit 27bb5f5. The
+The plots are drawn by `make plots` from the run folders of the CI run of commit 3a4b732. The
 start-up, loop and trim plots are of the schematic regulator, the power plot of the model (lines)
 and the extracted chain (points), and the wake and keyed plots of the model.
 
