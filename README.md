@@ -87,6 +87,9 @@ The sense bench also prints the injection at `rf`, which has no limit: `rf` fall
 -1.25 to -1.28 V and 500 to 541 uA (same run, extracted). No substrate is simulated; the datasheet
 says how the layout collects the injected electrons.
 
+`signoff run --release` was not run on this design, because `signoff/carvest.toml` has an open
+row. The last release verdicts were those of the six-stage multiplier, which the odd pump replaced.
+
 The IP has no logic: the trim pins are static straps and power-good is the comparator's own output.
 So no logic bench, Icarus reset test, OpenROAD flow or logic fault applies, and none is run.
 
