@@ -79,7 +79,9 @@ slows the rail so that the model's wake row fails) are caught. `signoff/multipli
 project row, the model's multiplier alone against the extracted cell at -10 dBm, is missed at tt
 and ss_cold and stands in `signoff/pending` after three recorded attempts; every locked row is met.
 That CI run took 39.3 minutes of wall time on 8 cores (2357 s), while `make sweep-sense` ran four
-simulations beside it for its first 15 minutes. The model bench takes 271 to 341 s of one core per
+simulations beside it for its first 15 minutes. The CI run of commit eac1a53, whose circuits and
+benches are those of 3a4b732 and whose tables came out identical, took 29.0 minutes (1742 s) with no
+other run on the machine. The model bench takes 271 to 341 s of one core per
 corner, against a budget of 6 minutes.
 
 The sense bench also prints the injection at `rf`, which has no limit: `rf` falls to -0.96 to
