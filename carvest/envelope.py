@@ -10,8 +10,8 @@ from carvest import chain, lmatch, measure, ngspice, topcell
 
 ROOT = ngspice.ROOT
 OSDI = ROOT / "build" / "carvest.osdi"
-# Above -4 dBm a preset under the ceiling draws several times the load current, where the line's
-# open-circuit voltage no longer grows with Vi as the law does, and the chain sits at the clamp there.
+# near -10 dBm on both sides, because the law's one vd bends away from the held runs between
+# distant powers; above about -4 dBm the line's open-circuit voltage stops growing with Vi
 LAW_DBM = (-13, -12, -8, -7)
 LAW_CEILING = 3.0  # top preset; the multiplier alone has no clamp, and at -7 dBm it holds 400 kohm near 2.8 V
 LAW_STEP = 0.2
@@ -264,8 +264,8 @@ def law_pair(runs, rload):
 # block runs
 
 def multiplier_points(env, folder, stages, powers=LAW_DBM, rload=DRIVE_LOAD):
-    """Net current into held storage at two presets under the limiter's knee at every fitted
-    power, walking down the ladder until a pair is found."""
+    """Net current into held storage at two presets at every fitted power, walking down the
+    ladder until a pair is found. The multiplier runs alone, so no limiter acts on them."""
     ladder = law_ladder()
     points = {}
     for pin_dbm in powers:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from carvest import law, ngspice
+from carvest import chain, law, ngspice
 
 ROOT = ngspice.ROOT
 CARRIER = 900e6
@@ -21,7 +21,8 @@ STAGES = (3, 5, 7, 9)
 AMPLITUDES = (0.74, 0.885, 1.03)
 LIGHT_LOAD = 0.5e-6
 SENSE_LOAD = 3.5e-6
-# rf amplitudes at -10 and -14 dBm through the board match, whole chain at tt with 2 uA
+# rf amplitudes at -10 and -14 dBm through the board match, extracted cell at tt with 3.5 uA
+# drawn and storage held at its settled level
 SENSE_AMPLITUDE = 1.03
 STRETCH_AMPLITUDE = 0.74
 TARGET = 1.8
@@ -233,8 +234,8 @@ def main(argv=None):
         (SENSE_AMPLITUDE, TARGET), (STRETCH_AMPLITUDE, STRETCH_TARGET))
     print(f"chosen n = {chosen}, {output:.2f} V at Vi = {SENSE_AMPLITUDE} V and {stretch:.2f} V at "
           f"Vi = {STRETCH_AMPLITUDE} V, 3.5 uA; stretch {'met' if met else 'missed'} by the law")
-    committed = len(re.findall(r"(?m)^xd\d+a ", (ROOT / "spice" / "multiplier.spice").read_text()))
-    print(f"committed n = {committed} (diode pairs in spice/multiplier.spice)")
+    committed = len(chain.stage_nodes((ROOT / "spice" / "multiplier.spice").read_text())) + 1
+    print(f"committed n = {committed} (diodes in spice/multiplier.spice)")
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
