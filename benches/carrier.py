@@ -25,8 +25,9 @@ def main():
     code = measure.pick_trim(codes, rails)
     print(f"code = {code}")
 
-    first = chain.first_preset(SETTLED_DBM, env["process"])
-    _, settled = chain.settle(env, folder, SETTLED_DBM, iload, code, first=first)
+    first, step = chain.chain_start(SETTLED_DBM, iload, env["process"])
+    _, settled = chain.settle(env, folder, SETTLED_DBM, iload, code, first=first, step=step,
+                              final=False)
     preset = settled["vmult"]
     print(f"vmult = {preset:.5f}")
 
@@ -49,6 +50,7 @@ def main():
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.5f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

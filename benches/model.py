@@ -1,8 +1,6 @@
 """Envelope model at one corner: parameters from block runs, wake, agreement and records."""
 
-import resource
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -13,7 +11,6 @@ AGREE_DBM = -10
 
 
 def main():
-    started = time.process_time()
     env = ngspice.environment()
     folder = env["folder"]
     stages = chain.stage_nodes(Path(env["netlist"]).read_text())
@@ -25,7 +22,8 @@ def main():
     params = envelope.regulator_fit(env, folder, code)
 
     # multiplier and limiter alone
-    multiplier = envelope.multiplier_fit(envelope.multiplier_points(env, folder, stages),
+    multiplier = envelope.multiplier_fit(envelope.multiplier_points(env, folder, stages,
+                                                                    process=env["process"]),
                                          envelope.leak_points(env, folder),
                                          envelope.stage_count(stages))
     params.update(multiplier)
@@ -48,9 +46,10 @@ def main():
             print(f"{name} = {figures[name]:.4g}")
 
     # transistors at the same point, by the search of sense from the model's answer
-    made, settled = chain.settle(env, folder, AGREE_DBM, envelope.LOAD, code, first=model["vstore"])
+    made, settled = chain.settle(env, folder, AGREE_DBM, envelope.LOAD, code, first=model["vstore"],
+                                 final=False)
     print(f"vmult = {settled['vmult']:.5f}")
-    print(f"rf_runs = {len(made) + 1}")
+    print(f"rf_runs = {len(made)}")
     print(f"agree_pct = {envelope.agreement_pct(model['vstore'], settled['vmult']):.4g}")
 
     # multiplier alone into the drive row's load, where the limiter is off
@@ -60,13 +59,13 @@ def main():
     for pin_dbm, suffix in alone:
         model_alone = envelope.model_alone(env, params, folder, pin_dbm)
         made, settled = chain.settle_alone(env, folder, pin_dbm, envelope.DRIVE_LOAD,
-                                           first=model_alone, wires=True, tag=f"alone{pin_dbm:+d}_")
+                                           first=model_alone, wires=True, tag=f"alone{pin_dbm:+d}_",
+                                           final=False)
         print(f"model_alone_vmult{suffix} = {model_alone:.5f}")
         print(f"alone_vmult{suffix} = {settled['vmult']:.5f}")
-        print(f"alone_runs{suffix} = {len(made) + 1}")
+        print(f"alone_runs{suffix} = {len(made)}")
         print(f"alone_agree_pct{suffix} = {envelope.agreement_pct(model_alone, settled['vmult']):.4g}")
-    simulator = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + simulator.ru_utime + simulator.ru_stime:.1f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

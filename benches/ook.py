@@ -16,8 +16,9 @@ def main():
     code = measure.pick_trim(codes, rails)
     print(f"code = {code}")
 
-    first = chain.first_preset(ook.PIN_DBM, env["process"])
-    _, settled = chain.settle(env, folder, ook.PIN_DBM, ook.ILOAD, code, first=first)
+    first, step = chain.chain_start(ook.PIN_DBM, ook.ILOAD, env["process"])
+    _, settled = chain.settle(env, folder, ook.PIN_DBM, ook.ILOAD, code, first=first, step=step,
+                              final=False)
     preset = settled["vmult"]
     print(f"vmult = {preset:.5f}")
 

@@ -24,8 +24,9 @@ def main():
     for pin_dbm, iload in POINTS:
         tag = f"p{pin_dbm:+d}_i{iload * 1e6:g}".replace("+", "p").replace("-", "m")
         sub = Path(folder) / tag
-        made, settled = chain.settle(env, sub, pin_dbm, iload, code,
-                                     first=chain.first_preset(pin_dbm, env["process"]))
+        first, step = chain.chain_start(pin_dbm, iload, env["process"])
+        made, settled = chain.settle(env, sub, pin_dbm, iload, code, first=first, step=step,
+                                     final=False)
         source, resistance = chain.fitted_source(made, settled["vmult"])
         point = chain.regulator_point(env, sub, "rail", code, iload, source, resistance)
         found[(pin_dbm, iload)] = point["rail"]
@@ -39,6 +40,7 @@ def main():
                                    temp=temp)["vref"] for temp in (0, 27, 70)]
     drift = max(abs(v - vrefs[1]) for v in (vrefs[0], vrefs[2])) / vrefs[1]
     print(f"vref_drift_pct = {100 * drift:.4f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -31,12 +31,15 @@ def main():
     except measure.MeasureError as error:
         junctions, unread = (), error
 
+    first, step = chain.chain_start(pin_dbm, iload, env["process"])
     made, settled = chain.settle(env, folder, pin_dbm, iload, code, junctions=junctions,
-                                 found=print_settled, first=chain.first_preset(pin_dbm, env["process"]))
+                                 found=print_settled, first=first, step=step)
 
     # whole chain, last run of the search
     final = settled["final"]
     print(f"chain_vstore = {final['vstore']:.5f}")
+    # storage still moving in the free run's last window, from the limiter's own loop
+    print(f"chain_drift_mv = {final['drift'] * 1e3:.3f}")
     print(f"chain_rail = {final['rail']:.5f}")
     print(f"chain_pg = {final['pg']:.5f}")
     print(f"lv_gate_max = {final['lv_gate_max']:.5f}")
@@ -56,6 +59,7 @@ def main():
     print(f"rail_method = {method}")
     point = chain.regulator_point(env, folder, "rail", code, iload, source, resistance)
     print(f"rail = {point['rail']:.5f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
     if unread is not None:
         raise unread

@@ -317,6 +317,7 @@ def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=
         "draw": settled["draw"],
         "current": measure.window_mean(t, data["i(vist)"], t0, t1),
         "vstore": measure.window_mean(t, data["v(vstore)"], t0, t1),
+        "drift": window_drift(t, data["v(vstore)"])[1],
         "rail": measure.window_mean(t, data["v(vrail)"], t0, t1),
         "pg": measure.window_mean(t, data["v(pg)"], t0, t1),
         "lv_gate_max": max((float(np.max(data[f"v({g})"])) for g in gates), default=float("nan")),
@@ -461,36 +462,52 @@ def chain_nets(env):
     return gate_nets_01v8(text), stage_nodes(text)
 
 
-def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12, junctions=(), found=None):
-    """Settled multiplier output by secant and bisection steps on the storage preset.
+# The settled output is the zero of the net current into held storage (2 nF), bracketed within
+# 10 mV. A free run on the 20 pF storage would be its own settled point where rout times 20 pF is
+# well under the 100-cycle window, as the local resistance at the limiter's knee suggests (0.1 to
+# 4 kohm, 2 to 80 ns). It is not: the limiter's shunt gate closes a loop that rings near 3 MHz, and
+# free runs started at the settled point still move 1 to 4 mV a window after 400 cycles. So every
+# point is found by held runs, and the knee's steepness sets the step instead. A first step of
+# 0.1 V lands far up the knee and the search halves its way back in four runs, whereas 5 mV from a
+# preset that earlier runs put within 5 mV of the zero brackets it in two. The step doubles while
+# the zero stays unbracketed, as from a power or corner that the table does not hold.
+KNEE_STEP = 0.005
+WIDE_STEP = 0.1
+BRACKET = 0.010
+SLOPE_SPAN = 0.020
 
-    Returns the runs made and the settled point; the last run starts at that point. With
-    junctions given (rf_junctions), every run also watches rf and the junctions on it."""
+
+def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12, junctions=(), found=None,
+           step=KNEE_STEP, final=True):
+    """Settled multiplier output of the whole chain by held runs from a preset near the zero.
+
+    Returns the runs made and the settled point; with final set, a free run from that point
+    gives the whole chain there. With junctions given (rf_junctions), every run also watches
+    rf and the junctions on it."""
     gates, stages = chain_nets(env)
 
     def run(name, preset, hold=True):
         return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold,
                       junctions)
 
-    return search(run, first, runs, f"{pin_dbm} dBm", found)
+    return search(run, first, runs, f"{pin_dbm} dBm", found, step=step, final=final)
 
 
-def search(run, first, runs, where, found=None):
+def search(run, first, runs, where, found=None, step=WIDE_STEP, final=True):
     """Secant and bisection steps on the storage preset until the zero of net current is
-    bracketed within 10 mV; run(name, preset, hold) makes one run.
+    bracketed within 10 mV; run(name, preset, hold) makes one run, and step is the first step.
 
-    Returns the runs made and the settled point; the last run starts at that point.
-    found(vmult, rout, made) is called before that run, so that a bench can print them."""
+    Returns the held runs and the settled point. found(vmult, rout, made) is called before
+    the final free run from that point, so that a bench can print them."""
     made = []
     preset = first
     for k in range(runs):
         made.append(run(f"rf{k}", preset))
         points = [(r["preset"], r["current"]) for r in made]
-        pair = measure.bracket(points, tolerance=0.010)
+        pair = measure.bracket(points, tolerance=BRACKET)
         if pair is not None:
-            # the slope wants runs 20 mV apart or more around the crossing
             near = [p for p in points if abs(p[0] - pair[0][0]) <= 0.060]
-            if max(p[0] for p in near) - min(p[0] for p in near) < 0.020:
+            if max(p[0] for p in near) - min(p[0] for p in near) < SLOPE_SPAN:
                 made.append(run(f"rf{k + 1}", pair[0][0] - 0.030))
                 points = [(r["preset"], r["current"]) for r in made]
             try:
@@ -500,9 +517,9 @@ def search(run, first, runs, where, found=None):
                                               + _listed(points)) from None
             if found is not None:
                 found(vmult, rout, made)
-            final = run("rf_final", vmult, hold=False)
-            return made, {"vmult": vmult, "rout": rout, "final": final}
-        preset = measure.secant_preset(points)
+            last = run("rf_final", vmult, hold=False) if final else None
+            return made, {"vmult": vmult, "rout": rout, "final": last}
+        preset = measure.secant_preset(points, step=min(step * 2 ** k, WIDE_STEP))
         # keep the next preset off a point already run, so the bracket can tighten
         if any(abs(preset - p[0]) < 0.004 for p in points):
             preset += 0.005 if made[-1]["current"] > 0 else -0.005
@@ -562,8 +579,9 @@ def multiplier_run(env, folder, name, pin_dbm, rload, preset, stages, hold=True,
     }
 
 
-def settle_alone(env, folder, pin_dbm, rload, first=1.9, runs=12, wires=False, tag=""):
-    """Settled output of the multiplier alone into rload, by the same search as settle.
+def settle_alone(env, folder, pin_dbm, rload, first=1.9, runs=12, wires=False, tag="",
+                 final=True):
+    """Settled output of the multiplier alone into rload, by held runs in steps of 0.1 V.
 
     wires adds the top cell's wire estimates, and tag names the runs apart from others in
     the same folder."""
@@ -573,7 +591,7 @@ def settle_alone(env, folder, pin_dbm, rload, first=1.9, runs=12, wires=False, t
         return multiplier_run(env, folder, f"{tag}{name}", pin_dbm, rload, preset, stages, hold,
                               wires=wires)
 
-    return search(run, first, runs, f"{pin_dbm} dBm into {rload:g} ohm")
+    return search(run, first, runs, f"{pin_dbm} dBm into {rload:g} ohm", final=final)
 
 
 def fitted_source(made, vmult, span=0.080):
@@ -649,6 +667,27 @@ def first_preset(pin_dbm, process="tt"):
     table = SETTLED.get(process, SETTLED["tt"])
     powers = sorted(table)
     return float(np.interp(pin_dbm, powers, [table[p] for p in powers]))
+
+
+# settled storage of the whole chain by process corner, input power and load (uA), as the search
+# of the CI run of commit 46be0df found it on the extracted multiplier and limiter
+CHAIN_SETTLED = {
+    "ss": {(-10, 0): 3.0518, (-10, 2): 3.0480, (-7, 2): 3.0532, (3, 0): 3.0645, (3, 2): 3.0639},
+    "tt": {(-14, 2): 1.9651, (-10, 0): 2.7971, (-10, 2): 2.7938, (-7, 2): 2.7987, (3, 0): 2.8117,
+           (3, 2): 2.8110},
+    "ff": {(-10, 0): 2.4625, (-10, 2): 2.4594, (-7, 2): 2.4655, (3, 0): 2.4817, (3, 2): 2.4809},
+}
+
+
+def chain_start(pin_dbm, iload, process="tt"):
+    """First preset and first step of the whole chain's search: the settled storage at the
+    nearest load of the table, interpolated in dBm, and the knee's step inside the table's
+    powers or the wide step outside them."""
+    table = CHAIN_SETTLED.get(process, CHAIN_SETTLED["tt"])
+    nearest = min({load for _, load in table}, key=lambda load: abs(load - iload * 1e6))
+    powers = sorted(p for p, load in table if load == nearest)
+    preset = float(np.interp(pin_dbm, powers, [table[(p, nearest)] for p in powers]))
+    return preset, (KNEE_STEP if powers[0] <= pin_dbm <= powers[-1] else WIDE_STEP)
 
 
 CLAMP_CYCLES = 1200

@@ -263,25 +263,59 @@ def law_pair(runs, rload):
 
 # block runs
 
-def multiplier_points(env, folder, stages, powers=LAW_DBM, rload=DRIVE_LOAD):
-    """Net current into held storage at two presets at every fitted power, walking down the
-    ladder until a pair is found. The multiplier runs alone, so no limiter acts on them."""
+# upper rung of each power's pair in the CI run of commit 46be0df, by process corner; the walk
+# starts there and only climbs where that rung already carries the load
+LAW_START = {
+    "ss": {-13: 1.8, -12: 2.2, -8: 3.0, -7: 3.0},
+    "tt": {-13: 2.0, -12: 2.2, -8: 3.0, -7: 3.0},
+    "ff": {-13: 2.0, -12: 2.2, -8: 3.0, -7: 3.0},
+}
+
+
+def ladder_walk(held, ladder, rload, start=0):
+    """The pair of law_pair, walking the ladder from rung start; held(k) runs rung k and gives
+    (preset, net current). Every rung carries the load from the pair down and none above it,
+    so the walk climbs while its rung carries the load and walks down until the pair is found.
+    That is the pair of a walk from the top, with fewer runs."""
+    if not 0 <= start < len(ladder):
+        raise measure.MeasureError(f"no rung {start} on a ladder of {len(ladder)}")
+    runs = {}
+
+    def carries(k):
+        runs[k] = held(k)
+        return runs[k][1] > ladder[k] / rload
+
+    k = start
+    while carries(k) and k > 0:
+        k -= 1
+    for k in range(k + 1, len(ladder)):
+        if k not in runs:
+            carries(k)
+        pair = law_pair([runs[j] for j in sorted(runs)], rload)
+        if pair is not None:
+            return pair
+    raise measure.MeasureError(f"the multiplier holds no preset down to {ladder[-1]} V "
+                               f"against {rload:g} ohm")
+
+
+def multiplier_points(env, folder, stages, powers=LAW_DBM, rload=DRIVE_LOAD, process="tt"):
+    """Net current into held storage at two presets at every fitted power, the pair of the
+    ladder that brackets the load. The multiplier runs alone, so no limiter acts on them."""
     ladder = law_ladder()
     points = {}
     for pin_dbm in powers:
-        runs = []
-        for k, preset in enumerate(ladder):
+        def held(k):
             # the top cell's wire estimate on rf detunes the match, so it is part of the block
-            run = chain.multiplier_run(env, folder, f"law{pin_dbm:+d}_{k}", pin_dbm, 1e12, preset,
-                                       stages, wires=True)
-            runs.append((run["preset"], run["current"]))
-            pair = law_pair(runs, rload)
-            if pair is not None:
-                points[pin_dbm] = list(pair)
-                break
-        else:
-            raise measure.MeasureError(f"at {pin_dbm} dBm the multiplier holds no preset down to "
-                                       f"{ladder[-1]} V against {rload:g} ohm")
+            run = chain.multiplier_run(env, folder, f"law{pin_dbm:+d}_{k}", pin_dbm, 1e12,
+                                       ladder[k], stages, wires=True)
+            return run["preset"], run["current"]
+
+        upper = LAW_START.get(process, {}).get(pin_dbm)
+        start = ladder.index(upper) if upper in ladder else 0
+        try:
+            points[pin_dbm] = list(ladder_walk(held, ladder, rload, start))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"at {pin_dbm} dBm: {error}") from None
     return points
 
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -32,6 +33,13 @@ def environment():
         if not Path(env[key]).is_file():
             raise SimulationError(f"{key} file {env[key]} is missing")
     return env
+
+
+def cpu_seconds():
+    """User and system time of this process and of every simulation it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def header_at(header, temp=None):

@@ -95,10 +95,13 @@ stand in ``signoff/pending`` until they are.
    * - 10
      - One CI run over its CPU budget at 60 to 90 s per RF run.
      - medium
-     - The search's last run is the whole-chain run, and only storage is preset, since the
-       regulator's nodes take their settled values from the operating point at that storage
-       voltage.
-     - The README records the CPU time of one RF run and the wall time of one CI run.
+     - Only storage is preset, since the regulator's nodes take their settled values from the
+       operating point at that storage voltage. Each point is found by held runs from the
+       storage that the same corner, power and load settled to before, with a first step of
+       5 mV on the limiter's knee, and the whole chain's free run at the settled point is made
+       only where a bench reads it (``sense``).
+     - The README records the CPU time and the wall time of one whole CI run, and every RF
+       bench prints its own ``cpu_s``.
    * - R1
      - Regulating at -10 dBm, the carrier steps to +3 dBm and storage rises 1.7 V at 0.3 V/us.
        The Miller capacitor drags the pass gate up and the rail towards 2.6 V.

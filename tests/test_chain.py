@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -165,6 +166,51 @@ def test_search_finds_the_settled_output_from_either_side(first):
     assert all(hold for _, _, hold in calls[:-1])
 
 
+def _knee(v):
+    # as at tt and -10 dBm: the multiplier falls over tens of kohm and the limiter takes tens of
+    # uA within 20 mV above the zero at 2.7938 V, where the slope is about 2.8 kohm
+    return (2.7938 - v) / 30e3 + 2e-6 * (1 - math.exp((v - 2.7938) / 0.006))
+
+
+def _knee_source():
+    calls = []
+
+    def run(name, preset, hold=True):
+        calls.append((name, preset, hold))
+        return {"preset": preset, "current": _knee(preset)}
+
+    return run, calls
+
+
+@pytest.mark.parametrize("offset", [-0.003, 0.003])
+def test_search_brackets_a_clamped_point_in_few_runs(offset):
+    root = 2.7938
+    run, calls = _knee_source()
+    made, settled = chain.search(run, root + offset, 12, "test", step=chain.KNEE_STEP)
+    assert settled["vmult"] == pytest.approx(root, abs=0.5e-3)
+    assert len(made) == 3
+    assert calls[-1] == ("rf_final", settled["vmult"], False)
+
+
+def test_a_wide_first_step_on_the_knee_costs_more_runs():
+    run, _ = _knee_source()
+    wide, _ = chain.search(run, 2.79, 12, "test")
+    narrow, _ = chain.search(run, 2.79, 12, "test", step=chain.KNEE_STEP)
+    assert len(wide) >= len(narrow) + 2
+
+
+@pytest.mark.parametrize("first", [2.30, 2.39])
+def test_search_far_from_the_clamp_with_the_knee_step(first):
+    # the stretch point: storage near 2 V behind 110 kohm, the limiter off
+    run, calls = _source(2.345, 110e3)
+    made, settled = chain.search(run, first, 12, "test", step=chain.KNEE_STEP, final=False)
+    assert settled["vmult"] == pytest.approx(2.345, abs=1e-4)
+    assert settled["rout"] == pytest.approx(110e3, rel=1e-3)
+    assert settled["final"] is None
+    assert all(hold for _, _, hold in calls)
+    assert len(made) <= 6
+
+
 def test_search_without_a_crossing_fails():
     from carvest import ngspice
     run, _ = _source(9.0, 100e3)
@@ -192,6 +238,26 @@ def test_first_preset_follows_the_process_corner_and_power():
     # -7 dBm lies a fifth of the way from -10 to +3 dBm
     assert chain.first_preset(-7, "tt") == pytest.approx(2.79 + 3 / 13 * (2.81 - 2.79))
     assert chain.first_preset(-10, "sf") == chain.first_preset(-10, "tt")
+
+
+def test_chain_start_takes_the_nearest_load_and_interpolates_in_dbm():
+    table = chain.CHAIN_SETTLED["tt"]
+    assert chain.chain_start(-10, 2e-6, "tt") == (pytest.approx(table[(-10, 2)]), chain.KNEE_STEP)
+    assert chain.chain_start(-10, 0.0, "tt")[0] == pytest.approx(table[(-10, 0)])
+    assert chain.chain_start(3, 1.2e-6, "ss")[0] == pytest.approx(chain.CHAIN_SETTLED["ss"][(3, 2)])
+    # -8.5 dBm lies half way from -10 to -7 dBm
+    assert chain.chain_start(-8.5, 2e-6, "ff")[0] == pytest.approx(
+        0.5 * (chain.CHAIN_SETTLED["ff"][(-10, 2)] + chain.CHAIN_SETTLED["ff"][(-7, 2)]))
+    assert chain.chain_start(-10, 2e-6, "sf") == chain.chain_start(-10, 2e-6, "tt")
+
+
+def test_chain_start_steps_wide_outside_the_table():
+    assert chain.chain_start(-14, 2e-6, "tt")[1] == chain.KNEE_STEP
+    assert chain.chain_start(-20, 2e-6, "tt") == (pytest.approx(chain.CHAIN_SETTLED["tt"][(-14, 2)]),
+                                                   chain.WIDE_STEP)
+    # the table holds no -14 dBm point at ss, nor any point above +3 dBm
+    assert chain.chain_start(-14, 2e-6, "ss")[1] == chain.WIDE_STEP
+    assert chain.chain_start(5, 0.0, "tt")[1] == chain.WIDE_STEP
 
 
 def test_settle_alone_tags_its_runs_and_keeps_the_wires(tmp_path, monkeypatch):

@@ -182,6 +182,58 @@ def test_multiplier_points_fail_where_no_preset_holds(monkeypatch):
         envelope.multiplier_points({}, "unused", [1, 2, 3, 4])
 
 
+def _ladder_source(voc, resistance):
+    ladder = envelope.law_ladder()
+    made = []
+
+    def held(k):
+        made.append(k)
+        return ladder[k], (voc - ladder[k]) / resistance
+
+    return ladder, held, made
+
+
+@pytest.mark.parametrize("start", [0, 3, 5, 6, 9])
+def test_ladder_walk_finds_the_pair_of_a_walk_from_the_top(start):
+    # 4 V behind 200 kohm holds 400 kohm at 2.667 V, between the rungs at 2.8 and 2.6 V
+    ladder, held, made = _ladder_source(4.0, 200e3)
+    top = envelope.law_pair([held(k) for k in range(len(ladder))], 400e3)
+    made.clear()
+    assert envelope.ladder_walk(held, ladder, 400e3, start) == top
+    assert top[0][0] == pytest.approx(2.8)
+
+
+def test_ladder_walk_from_the_upper_rung_of_the_pair_runs_two_rungs():
+    ladder, held, made = _ladder_source(4.0, 200e3)
+    pair = envelope.ladder_walk(held, ladder, 400e3, ladder.index(2.8))
+    assert [p for p, _ in pair] == pytest.approx([2.8, 2.6])
+    assert sorted(made) == [1, 2]
+    made.clear()
+    # from below the pair the walk climbs one rung a run
+    envelope.ladder_walk(held, ladder, 400e3, ladder.index(2.0))
+    assert sorted(made) == [1, 2, 3, 4, 5]
+
+
+def test_law_start_rungs_lie_on_the_ladder():
+    ladder = envelope.law_ladder()
+    for process in ("ss", "tt", "ff"):
+        assert sorted(envelope.LAW_START[process]) == sorted(envelope.LAW_DBM)
+        assert all(rung in ladder for rung in envelope.LAW_START[process].values())
+
+
+def test_ladder_walk_where_the_ceiling_carries_the_load():
+    ladder, held, _ = _ladder_source(9.0, 100e3)
+    assert envelope.ladder_walk(held, ladder, 400e3, 4) == (held(0), held(1))
+
+
+def test_ladder_walk_fails_where_no_rung_carries_the_load():
+    ladder, held, _ = _ladder_source(0.1, 100e3)
+    with pytest.raises(MeasureError):
+        envelope.ladder_walk(held, ladder, 400e3, 2)
+    with pytest.raises(MeasureError):
+        envelope.ladder_walk(held, ladder, 400e3, len(ladder))
+
+
 # leakage
 
 def test_leak_law_recovers_power_law():

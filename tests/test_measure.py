@@ -1,10 +1,12 @@
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from carvest import measure
+from carvest import measure, ngspice
 from carvest.ngspice import SimulationError, printed, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -344,6 +346,12 @@ def test_read_table_rejects_a_short_row():
 def test_read_table_rejects_a_missing_file():
     with pytest.raises(SimulationError):
         read_table(CASES / "no_such_table.txt")
+
+
+def test_cpu_seconds_counts_a_finished_simulation():
+    before = ngspice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert ngspice.cpu_seconds() > before >= 0
 
 
 def test_printed_takes_the_last_value_and_fails_when_absent():

@@ -266,11 +266,13 @@ events.
 
 The `model` bench fits every parameter at its own corner and then runs the compiled model. The
 multiplier's law and output resistance come from runs of the multiplier alone, with no limiter and
-with the top cell's wire estimates, at -14, -8, -6 and -4 dBm, and storage is held under the
-limiter's knee in every one of them. At each power the held storage steps down from 2.2 V in 0.2 V
-steps until two neighbouring presets bracket the storage at which the multiplier would hold
-400 kohm (the load of the multiplier's own row), or are the top two where that storage lies above
-2.2 V. The line through their net currents, with the leakage added back, gives the open-circuit
+with the top cell's wire estimates, at -13, -12, -8 and -7 dBm, and storage is held under the
+limiter's knee in every one of them. At each power the held storage takes presets 0.2 V apart
+on a ladder from 3.0 V down, and the two neighbouring presets that bracket the storage at which
+the multiplier would hold 400 kohm (the load of the multiplier's own row), or the top two where
+that storage lies above 3.0 V, are kept. The walk starts at the upper preset of the pair that the
+CI run of commit 46be0df found at the same corner and climbs while its preset already carries
+the load, so it keeps the pair of a walk from the top in two or three runs. The line through their net currents, with the leakage added back, gives the open-circuit
 voltage and resistance at that power, and least squares on relative error fit the law to the four.
 -10 dBm is never a fitted point. Higher powers are left out. Held under the knee, the multiplier
 there delivers several times its load current, where the line's open-circuit voltage no longer

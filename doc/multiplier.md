@@ -80,7 +80,7 @@ The figures are from `signoff run signoff/multiplier.toml --only drc,lvs,pex` an
 
 ## Results
 
-The multiplier alone is judged by the `drive` bench of `signoff/multiplier.toml` on the extracted netlist: the 50 ohm source and the board match drive the multiplier into 20 pF of cap_mim_m3_1 storage and a 400 kohm load at -10 dBm. The settled output is the zero of the mean net storage current over cycles 300 to 400, found by secant and bisection steps on the preset (the same search as `sense`). `nplus_min` is the lowest voltage of any stage node over the last 100 cycles of the final run.
+The multiplier alone is judged by the `drive` bench of `signoff/multiplier.toml` on the extracted netlist: the 50 ohm source and the board match drive the multiplier into 20 pF of cap_mim_m3_1 storage and a 400 kohm load at -10 dBm. The settled output is the zero of the mean net storage current over cycles 300 to 400, found by secant and bisection steps on the held preset (the search of `sense`, with a first step of 0.1 V). `nplus_min` is the lowest voltage of any stage node over the last 100 cycles of the final run.
 
 | Corner | vmult, extracted (V) | rout (kohm) | nplus_min (V) |
 |---|---|---|---|
