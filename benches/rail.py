@@ -21,12 +21,16 @@ def main():
     print(f"step_max_pct = {measure.step_max_pct(codes, rails):.4f}")
 
     found = {}
+    shift = 0.0
     for pin_dbm, iload in POINTS:
         tag = f"p{pin_dbm:+d}_i{iload * 1e6:g}".replace("+", "p").replace("-", "m")
         sub = Path(folder) / tag
         first, step = chain.chain_start(pin_dbm, iload, env["process"])
-        made, settled = chain.settle(env, sub, pin_dbm, iload, code, first=first, step=step,
+        made, settled = chain.settle(env, sub, pin_dbm, iload, code, first=first + shift, step=step,
                                      final=False)
+        # a mismatch sample moves the limiter's knee alike at every point, so the next search
+        # starts off the table by as much as this one settled off it
+        shift = settled["vmult"] - first
         source, resistance = chain.fitted_source(made, settled["vmult"])
         point = chain.regulator_point(env, sub, "rail", code, iload, source, resistance)
         found[(pin_dbm, iload)] = point["rail"]

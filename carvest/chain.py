@@ -465,12 +465,12 @@ def chain_nets(env):
 # The settled output is the zero of the net current into held storage (2 nF), bracketed within
 # 10 mV. A free run on the 20 pF storage would be its own settled point where rout times 20 pF is
 # well under the 100-cycle window, as the local resistance at the limiter's knee suggests (0.1 to
-# 4 kohm, 2 to 80 ns). It is not: the limiter's shunt gate closes a loop that rings near 3 MHz, and
-# free runs started at the settled point still move 1 to 4 mV a window after 400 cycles. So every
-# point is found by held runs, and the knee's steepness sets the step instead. A first step of
-# 0.1 V lands far up the knee and the search halves its way back in four runs, whereas 5 mV from a
-# preset that earlier runs put within 5 mV of the zero brackets it in two. The step doubles while
-# the zero stays unbracketed, as from a power or corner that the table does not hold.
+# 4 kohm, 2 to 80 ns). It is not: storage rings near 3 MHz there, most likely in the limiter's own
+# loop, and free runs started at the settled point still move 1 to 5 mV a window after 400 cycles.
+# So every point is found by held runs, and the knee's steepness sets the step instead. A first
+# step of 0.1 V lands far up the knee and the search halves its way back in four runs, whereas
+# 5 mV from a preset that earlier runs put within 5 mV of the zero brackets it in two. The step
+# doubles while the zero stays unbracketed, as from a power or corner that the table does not hold.
 KNEE_STEP = 0.005
 WIDE_STEP = 0.1
 BRACKET = 0.010

@@ -1,6 +1,6 @@
 # Free runs at the limiter's knee still moving after 400 cycles
 
-Every -10 and +3 dBm point of the whole chain settles on the limiter's knee. The plan took such a point to be settled by one free run, since the storage time constant there is well under the 100-cycle window. The local output resistance at the zero, from the held runs nearest it, is about 2.8 kohm at tt, -10 dBm and 2 uA, and 0.3 to 0.4 kohm at +3 dBm (56 ns and 6 to 8 ns on 20 pF). Yet each free run that `sense` makes from the held zero still moved in its last window (CI run of commit 46be0df, extracted multiplier and limiter):
+Every -10 and +3 dBm point of the whole chain settles on the limiter's knee. The plan took such a point to be settled by one free run, since the storage time constant there is well under the 100-cycle window. The local output resistance at the zero, from the held runs nearest it, is about 2.7 kohm at tt, -10 dBm and 2 uA, and 0.3 to 0.4 kohm at +3 dBm (54 ns and 6 to 8 ns on 20 pF). Yet each free run that `sense` makes from the held zero still moved by 1.2 to 4.9 mV in its last window (CI run of commit 46be0df, extracted multiplier and limiter):
 
 | Point | Held zero (V) | Free run's mean (V) | Last window's drift (mV) |
 |---|---|---|---|
@@ -8,6 +8,7 @@ Every -10 and +3 dBm point of the whole chain settles on the limiter's knee. The
 | ss_cold, -10 dBm, 2 uA | 3.0480 | 3.0449 | +2.6 |
 | ff_hot, -10 dBm, 2 uA | 2.4594 | 2.4624 | +2.3 |
 | tt, +3 dBm, 0 uA | 2.8117 | 2.8098 | -2.7 |
+| ss_cold, +3 dBm, 0 uA | 3.0645 | 3.0621 | -4.9 |
 | ff_hot, +3 dBm, 0 uA | 2.4817 | 2.4805 | -1.2 |
 
 At tt and +3 dBm the storage of the free run swings about 5 mV either side of its mean with a period of about 300 cycles (3 MHz), decaying over microseconds. At -10 dBm it walks 10 mV over the run. The limiter's shunt is driven from two nodes on megohms (the stack's gate on 12 Mohm with 0.2 pF from storage, and the drive on 6 Mohm), so its loop with storage is the likely source; the runs did not save those nodes. A free run's mean therefore lies 1.2 to 3.1 mV from the held zero, more than the 2 mV by which a storage row may move, so no point is settled by a free run alone.
