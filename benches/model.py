@@ -45,8 +45,10 @@ def main():
         if name in figures:
             print(f"{name} = {figures[name]:.4g}")
 
-    # transistors at the same point, by the search of sense from the model's answer
-    made, settled = chain.settle(env, folder, AGREE_DBM, envelope.LOAD, code, first=model["vstore"],
+    # transistors at the same point, by the search of sense from its own start, so that both
+    # benches give the chain one settled output there
+    first, step = chain.chain_start(AGREE_DBM, envelope.LOAD, env["process"])
+    made, settled = chain.settle(env, folder, AGREE_DBM, envelope.LOAD, code, first=first, step=step,
                                  final=False)
     print(f"vmult = {settled['vmult']:.5f}")
     print(f"rf_runs = {len(made)}")

@@ -285,7 +285,7 @@ two power-good trips), three settled points (draw), and the loop bench's double 
 (crossing). The bench then runs the model from discharged capacitors at -6 dBm for the wake, with
 carrier gaps of 2, 5 and 20 us after 300 us, sweeps input power from -14 to +3 dBm at 2 uA, and
 finds the model's storage at -10 dBm and 2 uA. The whole transistor chain at -10 dBm and 2 uA is
-then settled by the search of the sense bench, from the model's answer, for the agreement row.
+then settled by the search of the sense bench, from the same start, for the agreement row.
 Last, the multiplier alone at -10 dBm through the board match into 20 pF and 400 kohm, with the
 wire estimates that its law was fitted with, is settled by the search of the drive bench for the
 agreement row where the limiter is off, and so is -14 dBm at tt. The model's side of that row is
