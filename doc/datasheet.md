@@ -100,7 +100,7 @@ design notes on the reference's sag at low storage (schematic, scratch decks).
 
 ## Results
 
-The rows of the three sign-off configurations in the CI run of commit 3a4b732 (`bash .ci/run` on
+The rows of the three sign-off configurations in the CI run of commit 99b8172 (`bash .ci/run` on
 a clean clone). In `signoff/carvest.toml` the multiplier and limiter are extracted and the
 regulator is schematic, a mixed run that signoff's own status calls "on the schematic". Each worst
 value is over the three corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points that
@@ -108,12 +108,12 @@ its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4594 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4595 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
 | Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1660 V | ff_hot | schematic regulator, source from the extracted chain | met |
-| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1957 V | tt | extracted and schematic | met |
-| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1665 V | ff_hot | extracted and schematic | met |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1665 V | ff_hot | extracted and schematic | met |
-| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0645 V | ss_cold | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1664 V | ff_hot | extracted and schematic | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1664 V | ff_hot | extracted and schematic | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0646 V | ss_cold | extracted and schematic | met |
 | Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.833 % | ff_hot | extracted and schematic | met |
 | Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | extracted and schematic | met |
 | Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.03 mV | ff_hot | extracted and schematic | met |
@@ -133,7 +133,7 @@ its row names.
 | Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.1605 V | ss_cold | extracted and schematic | met (project row) |
 | Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 65.06 us | ss_cold | model | met |
 | Wake at -6 dBm: power-good high | at most 100 us | 63.58 us | ss_cold | model | met |
-| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.277 % | ss_cold | model and extracted chain | met |
+| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.312 % | ss_cold | model and extracted chain | met |
 | Model's multiplier alone against the extracted cell at -10 dBm into 400 kohm | at most 5 % | 6.008 % | ss_cold (5.283 % tt, 4.337 % ff_hot) | model and extracted multiplier | missed (project row, pending) |
 | The same at -14 dBm, typical | at most 5 % | 3.997 % | tt | model and extracted multiplier | met (project row) |
 | Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.5334 V | ff_hot | extracted | met |
@@ -206,18 +206,22 @@ because the injection falls as storage falls.
 
 | Corner, point | vmult (V) | rf_min (V) | isub_ua (uA) | vmult_isub (V) |
 |---|---|---|---|---|
-| tt, -10 dBm, 2 uA | 2.794 | -1.018 | 15.8 | 2.787 |
-| ss_cold, -10 dBm, 2 uA | 3.048 | -1.052 | 23.4 | 2.081 |
-| ff_hot, -10 dBm, 2 uA | 2.459 | -0.959 | 9.2 | 2.315 |
-| tt, +3 dBm, 0 uA | 2.812 | -1.268 | 520 | 2.658 |
-| ss_cold, +3 dBm, 0 uA | 3.065 | -1.281 | 541 | 2.937 |
-| ff_hot, +3 dBm, 0 uA | 2.482 | -1.249 | 500 | 2.276 |
+| tt, -10 dBm, 2 uA | 2.794 | -1.018 | 15.8 | 2.664 |
+| ss_cold, -10 dBm, 2 uA | 3.048 | -1.052 | 23.4 | 2.727 |
+| ff_hot, -10 dBm, 2 uA | 2.460 | -0.959 | 9.2 | 2.402 |
+| tt, +3 dBm, 0 uA | 2.812 | -1.268 | 520 | 2.351 |
+| ss_cold, +3 dBm, 0 uA | 3.065 | -1.281 | 541 | 2.572 |
+| ff_hot, +3 dBm, 0 uA | 2.482 | -1.249 | 500 | 2.026 |
 | tt, -14 dBm, 2 uA | 1.965 | -0.738 | 0.023 | 1.957 |
 
-The figures are from the sense bench in the CI run of commit 3a4b732 (extracted multiplier and
+The figures are from the sense bench in the CI run of commit 99b8172 (extracted multiplier and
 limiter, schematic regulator). At -10 dBm the injection is four to twelve times the load. The
 first-order `vmult_isub` stays above the 1.6 V of the sensitivity row at every corner, and at the
 limiter's knee (tt and +3 dBm) the limiter's shunt current would carry most of the extra draw.
+At the knee `rout_kohm` is the slope of the held runs within 60 mV of the zero, and so depends on
+which side of the knee they lie. Since commit 2eb0957 they lie from 30 mV below the zero to 5 mV
+above it (0.9 to 13.8 kohm at -10 and +3 dBm), where before they reached 50 mV up the steep side
+(0.24 to 41 kohm), so `vmult_isub` there moved by -0.37 to +0.65 V between the two runs.
 
 At tt and 2 uA the injection grows steeply with input power: 0.023 uA at -14 dBm, 2.3 uA at
 -12 dBm, 15.8 uA at -10 dBm, 86 uA at -6 dBm and 520 uA at +3 dBm (`sense-sweep.md`, extracted).
@@ -285,7 +289,8 @@ two power-good trips), three settled points (draw), and the loop bench's double 
 (crossing). The bench then runs the model from discharged capacitors at -6 dBm for the wake, with
 carrier gaps of 2, 5 and 20 us after 300 us, sweeps input power from -14 to +3 dBm at 2 uA, and
 finds the model's storage at -10 dBm and 2 uA. The whole transistor chain at -10 dBm and 2 uA is
-then settled by the search of the sense bench, from the same start, for the agreement row.
+then settled by the search of the sense bench, from the same start, for the agreement row (in the
+CI run of commit 3a4b732 that search started from the model's answer).
 Last, the multiplier alone at -10 dBm through the board match into 20 pF and 400 kohm, with the
 wire estimates that its law was fitted with, is settled by the search of the drive bench for the
 agreement row where the limiter is off, and so is -14 dBm at tt. The model's side of that row is
@@ -329,7 +334,7 @@ fit of the open-circuit voltage over that span rather than a diode drop, and it 
 transistors between the fitted powers: the model's multiplier alone reads 4.3% to 6.0% low at
 -10 dBm, over the 5% of its project row at tt and ss_cold (three attempts in
 `failures/model-law-at-clamp.md`). With the limiter on, storage at -10 dBm sits at the clamp and
-the locked agreement row holds within 0.3%. At -14 dBm at tt the model's multiplier alone gives
+the locked agreement row holds within 0.32% (0.28% in that run). At -14 dBm at tt the model's multiplier alone gives
 1.6434 V against 1.5802 V on transistors. The bench time was taken while the CI run's other
 benches shared the machine.
 
