@@ -38,7 +38,7 @@ def main():
     # whole chain, last run of the search
     final = settled["final"]
     print(f"chain_vstore = {final['vstore']:.5f}")
-    # storage still moving in the free run's last window, from the limiter's own loop
+    # storage still moving in the free run's last window
     print(f"chain_drift_mv = {final['drift'] * 1e3:.3f}")
     print(f"chain_rail = {final['rail']:.5f}")
     print(f"chain_pg = {final['pg']:.5f}")

@@ -506,6 +506,7 @@ def search(run, first, runs, where, found=None, step=WIDE_STEP, final=True):
         points = [(r["preset"], r["current"]) for r in made]
         pair = measure.bracket(points, tolerance=BRACKET)
         if pair is not None:
+            # the slope wants runs 20 mV apart or more around the crossing
             near = [p for p in points if abs(p[0] - pair[0][0]) <= 0.060]
             if max(p[0] for p in near) - min(p[0] for p in near) < SLOPE_SPAN:
                 made.append(run(f"rf{k + 1}", pair[0][0] - 0.030))
