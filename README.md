@@ -25,7 +25,7 @@ comparator's output.
 ## Results
 
 Every figure is from ngspice, as judged by `signoff run` on the three configurations in the CI run
-of commit 3a4b732 (a clean clone, `bash .ci/run` with no HOME). In `signoff/carvest.toml` the
+of commit 99b8172 (a clean clone, `bash .ci/run` with an empty HOME). In `signoff/carvest.toml` the
 multiplier and limiter are simulated from their extracted layouts (capacitance only) and the
 regulator's blocks from their schematics with junction areas and estimated wire loads. Signoff's
 own status column calls such a mixed run "on the schematic". The wake and agreement rows come from
@@ -36,12 +36,12 @@ its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4594 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4595 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
 | Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1660 V | ff_hot | schematic regulator, source from the extracted chain | met |
-| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1957 V | tt | extracted and schematic | met |
-| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1665 V | ff_hot | extracted and schematic | met |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1665 V | ff_hot | extracted and schematic | met |
-| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0645 V | ss_cold | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1664 V | ff_hot | extracted and schematic | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1664 V | ff_hot | extracted and schematic | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0646 V | ss_cold | extracted and schematic | met |
 | Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.833 % | ff_hot | extracted and schematic | met |
 | Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | extracted and schematic | met |
 | Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.03 mV | ff_hot | extracted and schematic | met |
@@ -61,7 +61,7 @@ its row names.
 | Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.1605 V | ss_cold | extracted and schematic | met (project row) |
 | Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 65.06 us | ss_cold | model | met |
 | Wake at -6 dBm: power-good high | at most 100 us | 63.58 us | ss_cold | model | met |
-| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.277 % | ss_cold | model and extracted chain | met |
+| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.312 % | ss_cold | model and extracted chain | met |
 | Model's multiplier alone against the extracted cell at -10 dBm into 400 kohm | at most 5 % | 6.008 % | ss_cold (5.283 % tt, 4.337 % ff_hot) | model and extracted multiplier | missed (project row, pending) |
 | The same at -14 dBm, typical | at most 5 % | 3.997 % | tt | model and extracted multiplier | met (project row) |
 | Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.5334 V | ff_hot | extracted | met |
@@ -78,11 +78,7 @@ slows the rail so that the model's wake row fails) are caught. `signoff/multipli
 `signoff/limiter.toml` end `SIGNOFF PASS`. `signoff/carvest.toml` ends `SIGNOFF OPEN`, because one
 project row, the model's multiplier alone against the extracted cell at -10 dBm, is missed at tt
 and ss_cold and stands in `signoff/pending` after three recorded attempts; every locked row is met.
-That CI run took 39.3 minutes of wall time on 8 cores (2357 s), while `make sweep-sense` ran four
-simulations beside it for its first 15 minutes. The CI run of commit eac1a53, whose circuits and
-benches are those of 3a4b732 and whose tables came out identical, took 29.0 minutes (1742 s) with no
-other run on the machine. The model bench takes 271 to 341 s of one core per
-corner, against a budget of 6 minutes.
+The model bench takes 214 to 234 s of one core per corner, against a budget of 6 minutes.
 
 The sense bench also prints the injection at `rf`, which has no limit: `rf` falls to -0.96 to
 -1.05 V below `vss` at -10 dBm and the junctions on it pass 9.2 to 23.4 uA forward, and at +3 dBm
@@ -102,10 +98,45 @@ are not rows: the power-good falling trip, which lies at about 88% of the rail i
 storage held high, the untrimmed rail, which leaves the 7% band at two resistor crossings, the
 regulator's blocks, which are not drawn yet, the margins that a review of the signed-off design
 found in the regulator, and the crossings, mismatch and keyed records (`doc/crossings.md`,
-`doc/mismatch.md`, `doc/ook.md`), which were made with earlier multipliers and were not run again.
+`doc/mismatch.md`, `doc/ook.md`), which were made with earlier multipliers and were not run again,
+and the CPU time of one CI run, which is over the plan's 100 minutes (below).
 `doc/sense-sweep.md` records the sense bench from -20 to +3 dBm at tt, and each design failure met
 so far has a note in `doc/failures/`. The datasheet, written as a reference manual, is
 `doc/datasheet.md`.
+
+## CI time
+
+CI must end within 120 minutes on a machine of 2 cores. Almost all of its time goes into the RF
+benches, which are series of 400-cycle runs of the whole chain. One such run takes 31 s of an
+otherwise idle core, 33 s with two at once and 35 to 54 s with eight at once (one `sense` deck at
+tt, run by hand), so the CPU time of a run with eight workers overstates that of a 2-core machine.
+The runs below are clean clones with an empty HOME, measured by GNU time (`time -v`, user plus
+system time). `.ci/run` prints the same figure last. Pinned to 2 CPUs by `taskset`, signoff runs
+two workers, as on a 2-core machine.
+
+| Commit | CPUs | Wall time | CPU time | Exit |
+|---|---|---|---|---|
+| 99b8172 | 8 | 37.6 min | 216.2 min | 0 |
+| 99b8172 | 2 | 84.3 min | 156.1 min | 0 |
+| 46be0df, the search before | 8 | 66.1 min | 415.0 min | 0 |
+
+The run of 46be0df had other simulations beside it for its first 45 minutes, so its figures read
+high. Both runs of 99b8172 gave the same figures to the last digit. Each RF bench prints its own
+`cpu_s` (its simulations included). In the 2-CPU run of 99b8172:
+
+| Bench | Folders | Runs in each | CPU of each (s) | CPU in all (min) |
+|---|---|---|---|---|
+| `rail` | 8 (3 corners, 5 mismatch samples at tt) | 15 to 18 held | 544 to 676 | 81 |
+| `carrier` | 3 | 3 held, then the keyed run | 511 to 536 | 26 |
+| `sense` | 7 | 3 held, then the free run | 128 to 166 | 18 |
+| `model`, and its rerun by the Miller fault | 6 | 8 ladder, 3 chain, 6 or 7 alone, all held | 150 to 202 | 17 |
+
+The aim of 100 CPU minutes is not met, and `rail` holds it. Each of its 40 points needs three held
+runs at least: two within 10 mV on either side of the zero and one 30 mV below them, for the 20 mV
+span of the output resistance. It makes 15 to 18 runs a folder, where the search of 46be0df made
+about 35. The keyed run of `carrier` simulates the 5 us gap at the carrier's time step and takes
+most of that bench. Why no free run settles a point by itself is in
+`doc/failures/free-run-limiter-ringing.md`.
 
 ## Set-up and use
 
@@ -139,7 +170,8 @@ and the tests pass with
 
 `.ci/run` installs the Python packages, runs the tests, draws the layout, runs `signoff run` on
 every configuration in `signoff/` (`carvest.toml` of kind models, and `multiplier.toml` and
-`limiter.toml` of kind analog for the drawn cells) and prints `signoff/pending`.
+`limiter.toml` of kind analog for the drawn cells), prints `signoff/pending` and ends with the
+CPU time of the whole run.
 
 ## Layout of the repository
 
