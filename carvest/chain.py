@@ -464,9 +464,10 @@ def chain_nets(env):
 
 # The settled output is the zero of the net current into held storage (2 nF), bracketed within
 # 10 mV. A free run on the 20 pF storage would be its own settled point where rout times 20 pF is
-# well under the 100-cycle window, as the local resistance at the limiter's knee suggests (0.1 to
-# 4 kohm, 2 to 80 ns). It is not: storage rings near 3 MHz there, most likely in the limiter's own
-# loop, and free runs started at the settled point still move 1 to 5 mV a window after 400 cycles.
+# well under the 100-cycle window, as the output resistance at the limiter's knee suggests (0.24
+# to 0.45 kohm, 5 to 9 ns). It is not: storage rings near 3 MHz there, most likely in the limiter's
+# own loop, and free runs started at the settled point still move 1 to 5 mV a window after 400
+# cycles.
 # So every point is found by held runs, and the knee's steepness sets the step instead. A first
 # step of 0.1 V lands far up the knee and the search halves its way back in four runs, whereas
 # 5 mV from a preset that earlier runs put within 5 mV of the zero brackets it in two. The step
@@ -654,8 +655,8 @@ def injected_output(vmult, rout, isub):
     return vmult - isub * rout
 
 
-# settled storage by process corner and input power, from the sense bench
-# on the extracted multiplier and limiter; the search only needs to start near its answer
+# rough settled storage by process corner and input power; the limiter's clamp runs and the drive
+# bench start from it, and the whole chain's search from CHAIN_SETTLED
 SETTLED = {
     "ss": {-14: 1.92, -10: 3.05, 3: 3.06},
     "tt": {-14: 1.97, -10: 2.79, 3: 2.81},

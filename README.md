@@ -108,8 +108,8 @@ so far has a note in `doc/failures/`. The datasheet, written as a reference manu
 
 CI must end within 120 minutes on a machine of 2 cores. Almost all of its time goes into the RF
 benches, which are series of 400-cycle runs of the whole chain. One such run takes 31 s of an
-otherwise idle core, 33 s with two at once and 35 to 54 s with eight at once (one `sense` deck at
-tt, run by hand), so the CPU time of a run with eight workers overstates that of a 2-core machine.
+otherwise idle core, 33 s with two at once and 35 to 54 s with eight at once (the deck `rf0` that
+`sense` wrote at tt in the CI run of 46be0df, run again with ngspice alone and in copies), so the CPU time of a run with eight workers overstates that of a 2-core machine.
 The runs below are clean clones with an empty HOME, measured by GNU time (`time -v`, user plus
 system time). `.ci/run` prints the same figure last. Pinned to 2 CPUs by `taskset`, signoff runs
 two workers, as on a 2-core machine.
