@@ -46,9 +46,11 @@ crossings: build layout
 	$(PYTHON) -m carvest.sweeps crossings build/crossings doc/crossings.md
 
 mismatch: build layout
-	-signoff sim $(CONFIG) startup --corner tt --samples 30 -j $(JOBS) --out build/mismatch/startup > build/mismatch-startup.log 2>&1
-	-signoff sim $(CONFIG) rail --corner tt --samples 30 -j $(JOBS) --out build/mismatch/rail > build/mismatch-rail.log 2>&1
-	$(PYTHON) -m carvest.sweeps mismatch build/mismatch doc/mismatch.md 30
+	-signoff sim $(CONFIG) startup --corner tt --samples 30 -j $(JOBS) --out build/mismatch/startup-tt > build/mismatch-startup-tt.log 2>&1
+	-signoff sim $(CONFIG) startup --corner ss_cold,ff_hot --samples 10 -j $(JOBS) --out build/mismatch/startup-corners > build/mismatch-startup-corners.log 2>&1
+	-signoff sim $(CONFIG) rail --corner tt --samples 30 -j $(JOBS) --out build/mismatch/rail-tt > build/mismatch-rail-tt.log 2>&1
+	-signoff sim $(CONFIG) rail --corner ss_cold,ff_hot --samples 10 -j $(JOBS) --out build/mismatch/rail-corners > build/mismatch-rail-corners.log 2>&1
+	$(PYTHON) -m carvest.sweeps mismatch build/mismatch doc/mismatch.md tt=30,ss_cold=10,ff_hot=10
 
 ook: build layout
 	-signoff sim signoff/carvest.toml model --corner tt --out build/ook-model > build/ook-model.log 2>&1

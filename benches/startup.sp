@@ -4,8 +4,9 @@ carvest start-up and brown-out of the regulator
 .include spice/regulator.spice
 .include benches/loads.spice
 
-* 0 to 1.8 V in 1 us through 10 kohm, held, then a slow fall for the brown-out
-vramp supply 0 pwl(0 0 1u 1.8 80u 1.8 280u 0.8)
+* 0 to 1.8 V in 1 us through 10 kohm, held, a slow fall for the brown-out, then a slow
+* rise that shows the rising trip without the comparator's delay
+vramp supply 0 pwl(0 0 1u 1.8 80u 1.8 280u 0.8 300u 0.8 500u 1.8 540u 1.8)
 rsup supply vstore 10k
 xstore vstore 0 storage20p
 
@@ -20,7 +21,7 @@ rtrim3 trim3 0 10k
 .control
 set num_threads=1
 save v(vstore) v(vrail) v(pg)
-tran 20n 280u 0 100n uic
+tran 20n 540u 0 100n uic
 set wr_vecnames
 set wr_singlescale
 wrdata startup.txt v(vstore) v(vrail) v(pg)

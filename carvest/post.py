@@ -35,7 +35,7 @@ def quiescent(data):
     return figures
 
 
-def startup(data, hold_end=80e-6, fall_start=80e-6):
+def startup(data, hold_end=80e-6, fall_start=80e-6, slow_start=300e-6):
     t = data["time"]
     rail = data["v(vrail)"]
     pg = data["v(pg)"]
@@ -56,6 +56,9 @@ def startup(data, hold_end=80e-6, fall_start=80e-6):
     if fall is not None:
         rail_at_fall = float(_at(t, rail, fall))
         figures["pg_fall_pct"] = 100 * rail_at_fall / final
+    slow = measure.crossing(t, pg, half, "rise", after=slow_start)
+    if slow is not None:
+        figures["pg_rise_slow_pct"] = 100 * float(_at(t, rail, slow)) / final
     # power-good counts only if it waited for the rail and dropped near 87% on the way down
     if (rise is not None and rise <= hold_end and fall is not None
             and figures["pg_rise_pct"] >= 90.0 and 84.0 <= figures["pg_fall_pct"] <= 90.0):

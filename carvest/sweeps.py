@@ -1,10 +1,10 @@
-"""Records of the sweeps outside CI: the range crossings, the 30-sample mismatch run and the
+"""Records of the sweeps outside CI: the range crossings, the mismatch runs and the
 sense bench over input power.
 
-Run as `python3 -m carvest.sweeps crossings RUN OUT`, `... mismatch RUN OUT SAMPLES` or
+Run as `python3 -m carvest.sweeps crossings RUN OUT`, `... mismatch RUN OUT tt=30,ss_cold=10` or
 `... sense RUN OUT POWERS`. For the crossings and the sense sweep RUN is the --out folder of the
-`signoff sim` call of `make crossings` or `make sweep-sense`; for the mismatch it holds one such
-folder a bench (rail, startup), as `make mismatch` leaves them."""
+`signoff sim` call of `make crossings` or `make sweep-sense`; for the mismatch it holds such
+folders for the rail and startup benches, as `make mismatch` leaves them."""
 
 import csv
 import re
@@ -74,25 +74,37 @@ def crossings(run, out):
 
 SAMPLE_FIGURES = {
     "rail": ("command.log", ("code", "untrimmed_pct", "err_pct")),
-    "startup": ("post.log", ("t_rail_us", "t_pg_us", "pg_rise_pct", "pg_fall_pct")),
+    "startup": ("post.log", ("t_rail_us", "t_pg_us", "pg_rise_pct", "pg_rise_slow_pct", "pg_fall_pct")),
 }
 
 
-def _sample_logs(run, bench, log, samples):
+def _sample_logs(run, bench, log, corner, samples):
     found = {}
-    for path in (Path(run) / bench / "spec" / bench).glob(f"tt*_sample_*/{log}"):
-        number = int(re.search(r"_sample_(\d+)$", path.parent.name).group(1))
-        found[number] = path.read_text()
+    for path in Path(run).glob(f"*/spec/{bench}/{corner}*_sample_*/{log}"):
+        match = re.fullmatch(rf"{re.escape(corner)}(?:_.*)?_sample_(\d+)", path.parent.name)
+        if match:
+            found[int(match.group(1))] = path.read_text()
     missing = sorted(set(range(1, samples + 1)) - set(found))
     if missing:
-        raise SimulationError(f"{bench}: no log for samples {missing}")
+        raise SimulationError(f"{bench} at {corner}: no log for samples {missing}")
     return found
 
 
-def mismatch(run, out, samples):
+def parse_counts(text):
+    """Samples by corner from 'tt=30,ss_cold=10'."""
+    counts = {}
+    for item in text.split(","):
+        corner, _, number = item.partition("=")
+        if not corner or not number.isdigit() or int(number) < 1:
+            raise SimulationError(f"no corner and sample count in {item!r}")
+        counts[corner] = int(number)
+    return counts
+
+
+def _corner_tables(run, corner, samples):
     table = {}
     for bench, (log, names) in SAMPLE_FIGURES.items():
-        for number, text in _sample_logs(run, bench, log, samples).items():
+        for number, text in _sample_logs(run, bench, log, corner, samples).items():
             row = table.setdefault(number, {})
             for name in names:
                 try:
@@ -100,21 +112,9 @@ def mismatch(run, out, samples):
                 except SimulationError:
                     row[name] = None
     names = [n for _, group in SAMPLE_FIGURES.values() for n in group]
-    lines = [
-        f"# Mismatch, {samples} samples",
-        "",
-        f"Written by `make mismatch` (`carvest/sweeps.py`) from `signoff sim signoff/carvest.toml BENCH"
-        f" --corner tt --samples {samples}` for the rail and startup benches at commit {_commit()},",
-        "with the multiplier and limiter extracted and the regulator's blocks on their schematics.",
-        "Each sample is one fixed-seed draw of the kit's mismatch at tt and 27 C. The rail bench repeats the trim search in every sample, as",
-        "production trim is done per die; the startup bench runs at code 0 and 2 uA, so its power-good",
-        "trips are untrimmed. A blank cell is a figure that the bench did not print.",
-        "",
-        "## Summary",
-        "",
-        "| Figure | Least | Greatest | Mean | Sigma | Printed |",
-        "|---|---|---|---|---|---|",
-    ]
+    lines = [f"## {corner}, {samples} samples", "",
+             "| Figure | Least | Greatest | Mean | Sigma | Printed |",
+             "|---|---|---|---|---|---|"]
     for name in names:
         values = np.array([table[k][name] for k in sorted(table) if table[k][name] is not None])
         if len(values):
@@ -122,11 +122,27 @@ def mismatch(run, out, samples):
                          f"{values.std(ddof=1) if len(values) > 1 else 0:.3g} | {len(values)} of {samples} |")
         else:
             lines.append(f"| {name} | | | | | 0 of {samples} |")
-    lines += ["", "## Samples", "", "| Sample | " + " | ".join(names) + " |",
-              "|---" * (len(names) + 1) + "|"]
+    lines += ["", "| Sample | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for number in sorted(table):
         cells = ["" if table[number][n] is None else f"{table[number][n]:.4g}" for n in names]
         lines.append(f"| {number} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def mismatch(run, out, counts):
+    where = ", ".join(f"{n} at {c}" for c, n in counts.items())
+    lines = [
+        "# Mismatch",
+        "",
+        f"Written by `make mismatch` (`carvest/sweeps.py`) from `signoff sim signoff/carvest.toml BENCH"
+        f" --corner CORNER --samples N` for the rail and startup benches ({where}) at commit {_commit()},",
+        "with the multiplier and limiter extracted and the regulator's blocks on their schematics.",
+        "Each sample is one fixed-seed draw of the kit's mismatch at the corner. The rail bench repeats the trim",
+        "search in every sample, as production trim is done per die; the startup bench runs at code 0 and 2 uA,",
+        "so its power-good trips are untrimmed. A blank cell is a figure that the bench did not print.",
+    ]
+    for corner, samples in counts.items():
+        lines += [""] + _corner_tables(run, corner, samples)
     Path(out).write_text("\n".join(lines) + "\n")
 
 
@@ -216,11 +232,11 @@ def main(argv):
     if len(argv) == 4 and argv[1] == "crossings":
         crossings(argv[2], argv[3])
     elif len(argv) == 5 and argv[1] == "mismatch":
-        mismatch(argv[2], argv[3], int(argv[4]))
+        mismatch(argv[2], argv[3], parse_counts(argv[4]))
     elif len(argv) == 5 and argv[1] == "sense":
         sense(argv[2], argv[3], argv[4].split(","))
     else:
-        print("usage: python3 -m carvest.sweeps crossings RUN OUT | mismatch RUN OUT SAMPLES"
+        print("usage: python3 -m carvest.sweeps crossings RUN OUT | mismatch RUN OUT CORNER=SAMPLES,..."
               " | sense RUN OUT POWERS", file=sys.stderr)
         return 2
     return 0

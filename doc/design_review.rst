@@ -8,8 +8,6 @@ reading of the plan added the cases R1 to R3. The first circuit was then read as
 waveforms, and a reading of the amended plan followed, which added the cases 11 to 19. Case R1 is
 the same fault as case 11 and is closed with it. A reading of the signed-off design added the cases
 20 to 27, and a reading of the plan amended for the odd-stage multiplier added the cases 28 to 32.
-Cases 21 to 24 and 27 are margins of the regulator that are not yet taken into the design, and
-stand in ``signoff/pending`` until they are.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +23,8 @@ stand in ``signoff/pending`` until they are.
        slews at 2nUT·2πfc/β whatever its bias, so a loop crossing at 25 kHz needs 60 to 140 us.
        The rail pole had been placed at 95 kHz, but bleed and divider current put it near 300 kHz.
      - high
-     - Loop crossing near 100 kHz, a slew aid in the amplifier that is off in regulation, and the
-       pass gate held low until the bias is valid.
+     - Loop crossing near 100 kHz, and the pass gate held low until the bias is valid. The first
+       slew aid left with the amplifier's redesign, and case 22 brings one back.
      - ``startup_rail`` and ``startup_pg`` at every corner and at 0 and 2 uA. ``peak_mv`` is
        printed by the startup bench.
    * - 2
@@ -214,6 +212,58 @@ stand in ``signoff/pending`` until they are.
      - The count in ``spice/multiplier.spice`` and the multiplier's LVS (20 devices). Every RF
        row and the ``output`` row of ``signoff/multiplier.toml`` on the extracted seven-stage
        cell. ``sense`` prints ``rf_min`` and ``isub_ua``.
+   * - 21
+     - Power-good rose at 94.9 to 98.6% of the settled rail at tt over 30 mismatch samples and at
+       up to 98.9% at the range crossings, so a die whose rising trip lies above its own rail would
+       never raise ``pg``.
+     - high
+     - On a slow storage ramp the comparator itself rose at 93%, and the rest was delay on the
+       start-up ramp. The latch's tail is doubled, its output stage and ``od`` pull-up are faster,
+       and two units of ``xm7`` are removed, so the trip is near 91% on the slow ramp and 92 to 93%
+       on the start-up ramp, falling near 87%, whatever the code (the note on power-good rising
+       late on the start-up ramp).
+     - Project rows ``pg_rise`` and ``pg_rise_mismatch`` (at most 95% on a 5 mV/us storage ramp)
+       and ``pg_rise_startup`` and ``pg_rise_startup_mismatch`` (at most 96% on the start-up
+       ramp), at every corner, with 5 mismatch samples at tt, ss_cold and ff_hot. ``make
+       mismatch`` records 30 samples at tt and 10 at ss_cold and ff_hot.
+   * - 22
+     - Start-up at ss_cold took 44.35 us and 53.5 us in one of ten mismatch samples. About 18 us
+       passed before the reference ran, and the pass gate then slewed at about 40 mV/us on the
+       100 nA pull-up, since the slew aid had left with the amplifier's redesign.
+     - high
+     - The reference's kick release is weaker, so the start-up holds until ``nbias`` is near its
+       final value (the note on start-up held back by the reference). A slew aid is back: a pair
+       skewed against the fast pull-down and a dead zone of half its tail feed a mirror of eight
+       diode units into the pass gate, only while ``fb`` is about 75 mV below ``vref``. It copies
+       a tail from ``nbias``, so it cannot follow ``vstore``.
+     - ``startup_rail`` and ``startup_pg`` at every corner and both loads, and the project rows
+       ``startup_rail_mismatch`` and ``startup_pg_mismatch`` with 5 mismatch samples at tt,
+       ss_cold and ff_hot. The storage-step rows, ``quiescent`` and ``phase_margin`` hold with
+       the aid in place.
+   * - 23
+     - No rail row saw storage at 1.6 V, since at -10 dBm storage sits at the limiter's knee
+       (2.45 to 3.05 V). The loop's dc gain at ss_cold, 1.6 V and 2 uA was 18.9 dB at code 0.
+     - medium
+     - A regulator-alone bench at 1.6 V of storage and the corner's code, which prints the
+       pull-up's headroom, the pass device's gate-source voltage and the loop's dc gain.
+     - Project row ``headroom_rail`` (rail at least 1.14 V at 1.6 V of storage, every corner,
+       0 and 2 uA) on the ``headroom`` bench.
+   * - 24
+     - The carrier bench stopped 1.7 us after the carrier returned, inside the loop's first
+       undershoot, and the ff_hot gap minimum had 27 mV of margin.
+     - medium
+     - The watch goes on for 20 us after the return with the regulator alone, fed from the
+       fitted +3 dBm source and preset to the chain's state at the end of the keyed run.
+     - ``carrier_gap`` and ``carrier_return`` judged over the whole watch. The carrier bench
+       prints the time back within 2% and the hold-up time from the settled -10 dBm state.
+   * - 27
+     - Comments that the figures did not support: the divider's switch widths, the limiter's
+       leakage, the amplifier's ``d1`` floor, and a failure note on a slew aid that no longer
+       existed.
+     - low
+     - Mended against the printed figures (the limiter's ``leak`` bench, the startup bench's
+       probes of ``d1``), and the note on the old aid's limit cycle says what the new aid does.
+     - Reading.
    * - 25
      - The model's law was fitted on runs whose storage sat at the limiter's clamp (rms residual
        0.28 to 0.50 V), so ``model_agreement`` at -10 dBm compared two clamps.

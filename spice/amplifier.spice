@@ -33,8 +33,8 @@ xlk pb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 
 * d1 floor
 * in dropout the first stage pulls d1 down until xcl, a copy of xr2, holds it near the gate
-* voltage of a unit sink, about 0.1 V below its working point. a higher floor leaks into d1 in
-* regulation and costs offset and gain
+* voltage of a unit sink, 40 to 50 mV below its working point in the start-up runs. a higher
+* floor leaks into d1 in regulation and costs offset and gain
 xl4 vc pb vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 nA
 xr2 vc vc r vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr1 r r vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode, r near nbias
@@ -63,6 +63,26 @@ xu0 dump dv vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 p
 xk0 dump nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink, trips at half the tail
 xdn out dump vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* slew aid
+* skewed against the fast pull-down, and xad takes the first half of the tail, so the xau
+* mirror lifts the gate only while fb is about 75 mV below vref. it copies the tail, so it cannot
+* follow vstore. the copies repeat the diode's size, since a wider 5 V pfet carries far less
+* than its width ratio
+xsa vstore inn sa vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsb ab vf sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xst0 sa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x unit
+xst1 sa nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xad ab pb vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, half the tail
+xab ab ab vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xau0 out ab vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units of the diode, up to 200 nA
+xau1 out ab vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xau2 out ab vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xau3 out ab vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xau4 out ab vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xau5 out ab vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xau6 out ab vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xau7 out ab vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * gate hold
 * hold sits near vstore until the unit sink outruns the native pull-up, which happens only
 * once nbias is close to its final value. the pull-up is off while nbias is invalid, so xh3
@@ -83,5 +103,7 @@ cw_hold hold vss 2f
 cw_dump dump vss 2f
 cw_sd sd vss 2f
 cw_dv dv vss 2f
+cw_sa sa vss 2f
+cw_ab ab vss 2f
 cw_out out vss 5f
 .ends amplifier

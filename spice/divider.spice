@@ -16,8 +16,7 @@ xrmid pgsense fb vss sky130_fd_pr__res_xhigh_po w=0.35 l={8.58*unit} $ 8.58 unit
 xrbot fb vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={82.5*unit} $ 82.5 units
 
 * trim switches
-* widths scale inversely with the segment, so that each switch costs the same
-* fraction of its segment and the steps stay equal
+* a switch across a shorter segment is wider, since its on-resistance is a larger share of it
 xs8 t8 sign vrail vrail sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xs4 t4 trim2 t8 vrail sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2 t2 trim1 t4 vrail sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -2,7 +2,7 @@
 .subckt follower vstore vrail gate nbias vss
 
 * pass device
-xpa vstore gate vrail vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 4x w=50, vgs under 0.30 V at 2.35 uA at ss and 0 C
+xpa vstore gate vrail vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 4x w=50, vgs 0.30 V at ss and 0 C with 1.6 V of storage and 2 uA drawn
 xpb vstore gate vrail vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpc vstore gate vrail vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xpd vstore gate vrail vss sky130_fd_pr__nfet_05v0_nvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58

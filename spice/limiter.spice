@@ -3,7 +3,7 @@
 
 * sense stack
 * weak pmos diodes with their wells on their own sources, so no body effect adds up along the stack
-xp1 s1 s1 vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ w/l 0.1, under 20 nA at 2.0 V, ff, 70 C
+xp1 s1 s1 vstore vstore sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ w/l 0.1, the limiter draws 21 nA at 2.0 V, ff, 70 C
 xp2 gate gate s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate pull-down

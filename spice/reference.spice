@@ -51,7 +51,7 @@ xn3 vg vg vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 * falling storage and pulled vref down by up to 8 mV at 5 mV/us
 xn4 vstore kick kick vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 to 10 nA over the corners, below I0
 xc1 kick vstore sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ lifts kick with a fast ramp
-xn6 kick nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong release, kick drops early
+xn6 kick nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak release, kick holds until nbias is near its final value
 xn7 pg kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up pull, long to keep it weak
 xn8 pc kick vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb0 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x unit, only while kick is high

@@ -6,35 +6,55 @@ from carvest import sweeps
 from carvest.ngspice import SimulationError
 
 
-def _run(tmp_path, samples, skip=()):
+def _run(tmp_path, samples, skip=(), corner="tt"):
     for number in range(1, samples + 1):
         if number in skip:
             continue
-        rail = tmp_path / "rail" / "spec" / "rail" / f"tt_sample_{number}"
+        rail = tmp_path / f"rail-{corner}" / "spec" / "rail" / f"{corner}_sample_{number}"
         rail.mkdir(parents=True)
         (rail / "command.log").write_text(f"code = {number - 2}\nuntrimmed_pct = {0.5 * number}\n"
                                           f"err_pct = {0.1 * number}\n")
-        start = tmp_path / "startup" / "spec" / "startup" / f"tt_iload_2e-06_sample_{number}"
+        start = tmp_path / f"startup-{corner}" / "spec" / "startup" / f"{corner}_iload_2e-06_sample_{number}"
         start.mkdir(parents=True)
         # the second sample's power-good never rose, so it has no t_pg_us
         pg = "" if number == 2 else f"t_pg_us = {20 + number}\n"
-        (start / "post.log").write_text(f"t_rail_us = {19 + number}\n{pg}pg_rise_pct = 98\n"
-                                        f"pg_fall_pct = {86 + number}\n")
+        (start / "post.log").write_text(f"t_rail_us = {19 + number}\n{pg}pg_rise_pct = 93\n"
+                                        f"pg_rise_slow_pct = 91\npg_fall_pct = {86 + number}\n")
     return tmp_path
 
 
 def test_mismatch_record_summarises_every_sample(tmp_path):
     out = tmp_path / "mismatch.md"
-    sweeps.mismatch(_run(tmp_path / "run", 3), out, 3)
+    sweeps.mismatch(_run(tmp_path / "run", 3), out, {"tt": 3})
     text = out.read_text()
+    assert "## tt, 3 samples" in text
     assert "| untrimmed_pct | 0.5 | 1.5 | 1 | 0.5 | 3 of 3 |" in text
     assert "| t_pg_us | 21 | 23 | 22 | 1.41 | 2 of 3 |" in text
-    assert "| 2 | 0 | 1 | 0.2 | 21 |  | 98 | 88 |" in text
+    assert "| 2 | 0 | 1 | 0.2 | 21 |  | 93 | 91 | 88 |" in text
+
+
+def test_mismatch_record_keeps_corners_apart(tmp_path):
+    run = _run(tmp_path / "run", 3)
+    _run(run, 2, corner="ss_cold")
+    out = tmp_path / "mismatch.md"
+    sweeps.mismatch(run, out, {"tt": 3, "ss_cold": 2})
+    text = out.read_text()
+    assert "## ss_cold, 2 samples" in text
+    assert "| code | -1 | 0 | -0.5 | 0.707 | 2 of 2 |" in text
+    with pytest.raises(SimulationError):
+        sweeps.mismatch(run, out, {"tt": 3, "ff_hot": 1})
+
+
+def test_sample_counts_are_parsed():
+    assert sweeps.parse_counts("tt=30,ss_cold=10") == {"tt": 30, "ss_cold": 10}
+    for text in ("tt", "tt=0", "=3", "tt=x"):
+        with pytest.raises(SimulationError):
+            sweeps.parse_counts(text)
 
 
 def test_mismatch_record_fails_on_a_missing_sample(tmp_path):
     with pytest.raises(SimulationError):
-        sweeps.mismatch(_run(tmp_path / "run", 3, skip=(2,)), tmp_path / "out.md", 3)
+        sweeps.mismatch(_run(tmp_path / "run", 3, skip=(2,)), tmp_path / "out.md", {"tt": 3})
 
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -4,4 +4,4 @@ With the slew aid device at w=1, l=2 (about 1 uA), the regulator at ff and 70 C 
 
 While the rail sat above its target, the output sinks pulled the pass gate down to vss. When the rail finally sagged through its target, the gate had to climb more than 1 V, the aid fired, and the rail passed its target again before the aid and the first stage could turn around.
 
-The aid device is now w=1, l=8. Every corner settles after the start-up overshoot, and the aid stays off in regulation. The cycle depends on the size of the overshoot, so it must be checked again once the reference overshoot is removed.
+The aid device was made w=1, l=8, and every corner then settled. That aid left with the amplifier's redesign. The present aid copies a tail from `nbias` into the pass gate, at most eight units (about 200 nA), and only while `fb` is about 75 mV below `vref`, so it is off once the rail passes about 92% of its target. With it in place the startup bench settles at every corner and in every mismatch sample of the project's rows.
