@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/carvest.toml
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ff_rc_high,ss_rc_low
-CROSSING_BENCHES := reframp startup storage loop quiescent sense
+CROSSING_BENCHES := reframp startup storage loop quiescent headroom sense
 JOBS ?= 8
 SENSE_POWERS := -20,-18,-16,-14,-12,-10,-6,-2,3
 # --schematic here simulates the drawn cells' schematics
