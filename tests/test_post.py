@@ -53,6 +53,23 @@ def test_startup_rail_off_nominal_gives_no_rail_time():
     assert "t_rail_us" not in post.startup(trace)
 
 
+def test_startup_slow_rise_reads_the_trip():
+    trace = _startup_trace()
+    t = np.linspace(280e-6 + 1e-8, 540e-6, 26000)
+    # storage back from 0.8 V at 5 mV/us, the rail 0.25 V below it until it regulates
+    rail = np.clip(np.minimum(0.8 + 5e3 * np.clip(t - 300e-6, 0, None) - 0.25, 1.2), 0, None)
+    pg = np.where(rail >= 0.91 * 1.2, rail, 0.0)
+    trace = {"time": np.concatenate([trace["time"], t]), "v(vrail)": np.concatenate([trace["v(vrail)"], rail]),
+             "v(pg)": np.concatenate([trace["v(pg)"], pg])}
+    figures = post.startup(trace)
+    assert figures["pg_rise_slow_pct"] == pytest.approx(91.0, abs=0.2)
+    assert figures["pg_rise_pct"] == pytest.approx(92.2, abs=0.5)
+
+
+def test_startup_without_a_slow_rise_gives_no_slow_trip():
+    assert "pg_rise_slow_pct" not in post.startup(_startup_trace())
+
+
 def _reframp_trace(slow_starts=True, fast_starts=True):
     t = np.linspace(0, 1.1e-3, 11001)
     fast = np.full_like(t, 1.0 if fast_starts else 0.02)
