@@ -55,11 +55,13 @@ SETTLE = 150e-6  # regulator-alone transients, long enough for the reference and
 TAIL = 10e-6
 
 
-def regulator_deck(env, control, code=0, iload=0.0, supply="dc 2.0", rsource=1.0, temp=None):
+def regulator_deck(env, control, code=0, iload=0.0, supply="dc 2.0", rsource=1.0, temp=None,
+                   preset=""):
     """The regulator alone, fed from a storage source through a source resistance.
 
     Bench parts follow the regulator, so that a mismatch sample draws the same regulator
-    in every deck of one bench run."""
+    in every deck of one bench run. preset is a line of initial conditions (.ic)."""
+    presets = f"{preset}\n" if preset else ""
     return f"""* carvest regulator alone
 {ngspice.header_at(env['header'], temp)}
 {_includes(env)}
@@ -70,7 +72,7 @@ rload vrail 0 {load_resistance(iload):.6g}
 {_mim('cload', 'vrail', '0', LOAD_UNITS)}
 {_mim('cstore', 'vstore', '0', STORAGE_UNITS)}
 {_trim_pins(code)}
-.control
+{presets}.control
 set num_threads=1
 {control}
 .endc
@@ -185,6 +187,30 @@ def nodesets(state, chip="xchip"):
     return ".nodeset " + " ".join(lines) if lines else ""
 
 
+TOP_NODES = ("vstore", "vrail", "pg", "trim0", "trim1", "trim2", "trim3")
+
+
+def regulator_nodes(state, chip="xchip"):
+    """Vector of every regulator and storage node of a regulator-alone state, paired with its
+    name in the chain. Nodes inside the kit's device models (with '#') have no name to preset."""
+    pairs = {}
+    for name in state:
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if not match or "#" in match.group(1):
+            continue
+        node = match.group(1)
+        if node.startswith("xreg."):
+            pairs[name] = f"v({chip}.{node})"
+        elif node in TOP_NODES:
+            pairs[name] = name
+    return pairs
+
+
+def initial_conditions(values):
+    """.ic line from node vectors and their voltages."""
+    return ".ic " + " ".join(f"{name}={value:.12g}" for name, value in values.items())
+
+
 def gate_nets_01v8(netlist_text, top="carvest", path="xchip", ground="vss"):
     """Hierarchical names of every net that drives a 01v8 gate below the top cell."""
     cells = {}
@@ -238,7 +264,7 @@ def _storage(hold):
 
 
 def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", hold=False,
-            envelope=None, stop=None, saved=None, junctions=None):
+            envelope=None, stop=None, saved=None, junctions=None, ends=()):
     """The whole chain from a 50 ohm source through the L-match, storage preset by .ic.
 
     With hold set, the storage is a 2 nF MIM that keeps the preset within a few mV over the
@@ -248,7 +274,8 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
     An envelope, (time, dBm) pairs with None for no carrier, keys the source instead of the
     steady carrier at pin_dbm; stop sets the run's length (400 cycles by default). saved lists
     the vectors to keep in place of storage, rail, power-good, storage current, gates and stages.
-    junctions, from rf_junctions and empty or not, adds rf and the junctions' body currents."""
+    junctions, from rf_junctions and empty or not, adds rf and the junctions' body currents.
+    ends are vectors saved as well, whose values at the last point are printed (end_values)."""
     period = 1 / CARRIER
     step = period / 40
     stop = CYCLES * period if stop is None else stop
@@ -257,6 +284,11 @@ def rf_deck(env, pin_dbm, iload, code, preset, gates, stages, table, guess="", h
         saved = ["v(vstore)", "v(vrail)", "v(pg)", "i(vist)"] + [f"v({g})" for g in gates] + nodes
         if junctions is not None:
             saved += ["v(rf)"] + [j["vector"] for j in junctions]
+    # the ends stay out of the table, where each would add some 5 MB to a keyed run's
+    last = "".join(f"let end{k} = {vector}[last]\nprint end{k}\n" for k, vector in enumerate(ends))
+    if last:
+        last = "let last = length(time) - 1\nset numdgt=12\n" + last
+    kept = " ".join([*saved, *ends])
     saved = " ".join(saved)
     stage_presets = _stage_presets(preset, stages, "xchip.xmult")
     return f"""* carvest whole chain at {pin_dbm} dBm
@@ -274,14 +306,43 @@ rload vrail 0 {load_resistance(iload):.6g}
 {guess}
 .control
 set num_threads=1
-save {saved}
+save {kept}
 tran {step:.6g} {stop:.6g} 0 {step:.6g}
 set wr_vecnames
 set wr_singlescale
 wrdata {table} {saved}
-.endc
+{last}.endc
 .end
 """
+
+
+def end_values(text, ends):
+    """Values of the ends of rf_deck at the run's last point, by vector, from its log."""
+    return {vector: ngspice.printed(text, f"end{k}") for k, vector in enumerate(ends)}
+
+
+WATCH_STEP = 10e-9
+
+
+def regulator_watch(env, folder, name, code, iload, preset, stop, vsource=0.0, rsource=1e12,
+                    step=WATCH_STEP):
+    """Rail, storage and power-good of the regulator alone from preset node voltages.
+
+    The preset holds its nodes in the first operating point, so the run's first point is
+    the preset. uic is not used, since ngspice then writes no point at zero and starts the
+    devices' body nodes at 0 V. Storage is fed from vsource behind rsource, by default from
+    nothing."""
+    control = "\n".join([
+        "save v(vrail) v(vstore) v(pg)",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {name}.txt v(vrail) v(vstore) v(pg)",
+    ])
+    deck = regulator_deck(env, control, code=code, iload=iload, supply=f"dc {vsource:.9g}",
+                          rsource=rsource, preset=initial_conditions(preset))
+    ngspice.run(deck, folder, name)
+    return ngspice.read_table(Path(folder) / f"{name}.txt")
 
 
 def rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=True,
@@ -479,17 +540,17 @@ SLOPE_SPAN = 0.020
 
 
 def settle(env, folder, pin_dbm, iload, code, first=2.0, runs=12, junctions=(), found=None,
-           step=KNEE_STEP, final=True):
+           step=KNEE_STEP, final=True, tag=""):
     """Settled multiplier output of the whole chain by held runs from a preset near the zero.
 
     Returns the runs made and the settled point; with final set, a free run from that point
     gives the whole chain there. With junctions given (rf_junctions), every run also watches
-    rf and the junctions on it."""
+    rf and the junctions on it. tag names the runs apart from others in the same folder."""
     gates, stages = chain_nets(env)
 
     def run(name, preset, hold=True):
-        return rf_run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold,
-                      junctions)
+        return rf_run(env, folder, f"{tag}{name}", pin_dbm, iload, code, preset, gates, stages,
+                      hold, junctions)
 
     return search(run, first, runs, f"{pin_dbm} dBm", found, step=step, final=final)
 

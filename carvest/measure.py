@@ -277,7 +277,7 @@ def keyed_figures(t, rail, vstore, pg, gap, back, band=0.02):
 
     The rail's minimum counts from the gap on, its peak and the storage peak from the return
     on. The time back is the return's settling into a band around the rail before the gap,
-    None if the run ends outside it."""
+    None if the run ends outside it, and the watch is the run's length after the return."""
     t, rail = _trace(t, rail)
     _, vstore = _trace(t, vstore)
     _, pg = _trace(t, pg)
@@ -296,4 +296,53 @@ def keyed_figures(t, rail, vstore, pg, gap, back, band=0.02):
     }
     settled = settle_time(t, rail, before, band * before, after=back)
     figures["t_back_us"] = None if settled is None else (settled - back) * 1e6
+    figures["watch_us"] = (t[-1] - back) * 1e6
     return figures
+
+
+def joined(first, second, names, tolerance=1e-15):
+    """Columns of a run and of its continuation as one trace, and the largest step at the join.
+
+    The continuation's times are on the run's scale and start at the run's last time, so its
+    first point stands for the run's last one and is dropped."""
+    start = np.asarray(first["time"], dtype=float)
+    then = np.asarray(second["time"], dtype=float)
+    if start.size < 2 or then.size < 2:
+        raise MeasureError("a join needs two points or more on either side")
+    if not abs(then[0] - start[-1]) <= tolerance:
+        raise MeasureError(f"the continuation starts at {then[0]:.9g} s, "
+                           f"not where the run ends ({start[-1]:.9g} s)")
+    trace = {"time": np.concatenate((start, then[1:]))}
+    step = 0.0
+    for name in names:
+        before = np.asarray(first[name], dtype=float)
+        after = np.asarray(second[name], dtype=float)
+        if before.shape != start.shape or after.shape != then.shape:
+            raise MeasureError(f"{name} does not match its run's times")
+        trace[name] = np.concatenate((before, after[1:]))
+        step = max(step, abs(float(after[0] - before[-1])))
+    return trace, step
+
+
+def _first_below(t, y, level):
+    below = np.nonzero(y < level)[0]
+    if below.size == 0:
+        return None
+    k = below[0]
+    if k == 0:
+        return float(t[0])
+    frac = (y[k - 1] - level) / (y[k - 1] - y[k])
+    return float(t[k - 1] + frac * (t[k] - t[k - 1]))
+
+
+def holdup(t, rail, pg, floor):
+    """Time from the start until the rail first falls below floor, and until power-good first
+    falls below half the rail, in us; None where the run ends before it."""
+    t, rail = _trace(t, rail)
+    _, pg = _trace(t, pg)
+    low = _first_below(t, rail, floor)
+    down = _first_below(t, pg - 0.5 * rail, 0.0)
+    return {
+        "holdup_us": None if low is None else (low - t[0]) * 1e6,
+        "holdup_pg_us": None if down is None else (down - t[0]) * 1e6,
+    }

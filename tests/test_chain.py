@@ -449,3 +449,92 @@ def test_search_without_an_output_resistance_fails_plainly():
 
     with pytest.raises(ngspice.SimulationError, match="no settled output"):
         chain.search(run, 1.45, 12, "test")
+
+
+# carrier watch
+
+STATE = {"time": 1.5e-4, "dc_rail": 0.0, "i(vsup)": -2.8e-6, "v(supply)": 2.794,
+         "v(m.xreg.xamp.xev.msky130_fd_pr__pfet_g5v0d10v5#body)": 2.794,
+         "v(vstore)": 2.794, "v(vrail)": 1.1953, "v(pg)": 1.1955, "v(trim0)": 3e-7,
+         "v(xreg.vref)": 0.9916, "v(xreg.xamp.d1)": 0.91515193221885}
+
+
+def test_regulator_nodes_pair_the_alone_and_chain_names():
+    assert chain.regulator_nodes(STATE) == {
+        "v(vstore)": "v(vstore)", "v(vrail)": "v(vrail)", "v(pg)": "v(pg)", "v(trim0)": "v(trim0)",
+        "v(xreg.vref)": "v(xchip.xreg.vref)", "v(xreg.xamp.d1)": "v(xchip.xreg.xamp.d1)"}
+
+
+def test_initial_conditions_keep_the_full_precision():
+    line = chain.initial_conditions({"v(xreg.xamp.d1)": 0.91515193221885, "v(vrail)": 1.2})
+    assert line == ".ic v(xreg.xamp.d1)=0.915151932219 v(vrail)=1.2"
+
+
+def _env(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    return {"header": str(header), "netlist": "/x/cells.spice"}
+
+
+def test_rf_deck_prints_the_ends_and_keeps_them_out_of_the_table(tmp_path):
+    env = _env(tmp_path)
+    ends = ["v(xchip.xreg.vref)", "v(vrail)"]
+    deck = chain.rf_deck(env, -10.0, 2e-6, 0, 2.0, [], [1, 2], "t.txt", ends=ends).splitlines()
+    saved = next(row for row in deck if row.startswith("save ")).split()
+    written = next(row for row in deck if row.startswith("wrdata t.txt ")).split()
+    assert "v(xchip.xreg.vref)" in saved and "v(xchip.xreg.vref)" not in written
+    assert written.count("v(vrail)") == 1
+    assert "let end0 = v(xchip.xreg.vref)[last]" in deck and "print end1" in deck
+    assert deck.index("let last = length(time) - 1") > deck.index(" ".join(written))
+    plain = chain.rf_deck(env, -10.0, 2e-6, 0, 2.0, [], [1, 2], "t.txt")
+    assert "let last" not in plain and "\nwrdata t.txt " in plain and "\n.endc" in plain
+
+
+def test_end_values_read_the_printed_ends():
+    text = "end0 = 9.915998351062e-01\nend1 = 1.195342577318e+00\nend10 = 3.0\n"
+    assert chain.end_values(text, ["v(xchip.xreg.vref)", "v(vrail)"]) == {
+        "v(xchip.xreg.vref)": pytest.approx(0.9915998351062), "v(vrail)": pytest.approx(1.195342577318)}
+    with pytest.raises(ngspice.SimulationError):
+        chain.end_values(text, ["a", "b", "c"])
+
+
+def test_regulator_deck_takes_a_preset_line(tmp_path):
+    env = _env(tmp_path)
+    plain = chain.regulator_deck(env, "tran 1n 1u")
+    preset = chain.regulator_deck(env, "tran 1n 1u", preset=".ic v(vrail)=1.2")
+    assert preset.replace(".ic v(vrail)=1.2\n", "") == plain
+    assert preset.index(".ic v(vrail)=1.2") < preset.index(".control")
+
+
+def test_regulator_watch_holds_the_preset_without_uic(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append((deck, name))
+        return ""
+
+    def table(path):
+        return {"time": np.array([0.0, 1e-8]), "v(vrail)": np.array([1.2, 1.2])}
+
+    monkeypatch.setattr(ngspice, "run", run)
+    monkeypatch.setattr(ngspice, "read_table", table)
+    chain.regulator_watch(_env(tmp_path), tmp_path, "holdup", 0, 2e-6, {"v(vrail)": 1.19}, 60e-6)
+    deck, name = decks[0]
+    assert name == "holdup"
+    assert ".ic v(vrail)=1.19" in deck and "uic" not in deck
+    assert "vsup supply 0 dc 0" in deck and "rsup supply vstore 1e+12" in deck
+    assert "tran 1e-08 6e-05 0 1e-08" in deck and "wrdata holdup.txt " in deck
+
+
+def test_settle_tags_its_runs(tmp_path, monkeypatch):
+    calls = []
+
+    def run(env, folder, name, pin_dbm, iload, code, preset, gates, stages, hold=True, junctions=()):
+        calls.append(name)
+        return {"preset": preset, "current": (2.811 - preset) / 300.0}
+
+    monkeypatch.setattr(chain, "chain_nets", lambda env: ([], [1]))
+    monkeypatch.setattr(chain, "rf_run", run)
+    _, settled = chain.settle({}, tmp_path, 3, 2e-6, 0, first=2.80, final=False, tag="return_")
+    assert settled["vmult"] == pytest.approx(2.811, abs=1e-4)
+    assert calls and all(name.startswith("return_rf") for name in calls)

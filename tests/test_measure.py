@@ -407,3 +407,121 @@ def test_keyed_figures_need_the_gap_inside_the_run():
     rail[50] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.keyed_figures(t, rail, vstore, pg, gap, back)
+
+
+def test_keyed_figures_give_the_watch_after_the_return():
+    assert measure.keyed_figures(*_keyed())["watch_us"] == pytest.approx(4.0)
+
+
+# keyed run joined to the regulator alone
+
+def _watch(offset=0.0):
+    # keyed run to 8 us with the return at 6 us, then the regulator alone for 20 us
+    t = np.linspace(0, 8e-6, 8001)
+    gap, back = 1e-6, 6e-6
+    rail = np.full_like(t, 1.20)
+    rail[(t > gap) & (t < back)] -= 0.02
+    rail[t >= back] += 0.05 * np.cos(2 * np.pi * (t[t >= back] - back) / 10e-6)
+    keyed = {"time": t, "v(vrail)": rail, "v(vstore)": np.where(t < back, 2.5, 2.9),
+             "v(pg)": np.full_like(t, 1.2)}
+    # the loop's undershoot of 60 mV over the first 10 us, then the rail before the gap
+    later = np.linspace(0, 20e-6, 2001)
+    sag = 0.06 * np.sin(np.pi * later / 10e-6) * (later < 10e-6)
+    rest = 1.20 + (rail[-1] - 1.20) * np.exp(-later / 1e-6) - sag - offset * (later > 0)
+    watch = {"time": later + t[-1], "v(vrail)": rest, "v(vstore)": np.full_like(later, 2.9),
+             "v(pg)": np.full_like(later, 1.2)}
+    return keyed, watch, gap, back
+
+
+def _joined_figures(keyed, watch, gap, back):
+    trace, _ = measure.joined(keyed, watch, ("v(vrail)", "v(vstore)", "v(pg)"))
+    return measure.keyed_figures(trace["time"], trace["v(vrail)"], trace["v(vstore)"],
+                                 trace["v(pg)"], gap, back)
+
+
+def test_joined_trace_is_one_run_without_the_repeated_point():
+    keyed, watch, _, _ = _watch()
+    trace, jump = measure.joined(keyed, watch, ("v(vrail)", "v(pg)"))
+    assert len(trace["time"]) == 8001 + 2000
+    assert np.all(np.diff(trace["time"]) > 0)
+    assert jump == 0.0
+    assert set(trace) == {"time", "v(vrail)", "v(pg)"}
+    watch["v(vrail)"][0] += 0.003
+    assert measure.joined(keyed, watch, ("v(vrail)",))[1] == pytest.approx(0.003)
+
+
+def test_joined_figures_take_the_minimum_inside_the_continuation():
+    keyed, watch, gap, back = _watch()
+    figures = _joined_figures(keyed, watch, gap, back)
+    assert figures["rail_min"] == pytest.approx(1.14, abs=1e-3)
+    assert figures["watch_us"] == pytest.approx(22.0)
+
+
+def test_joined_figures_take_the_peak_in_the_keyed_part():
+    keyed, watch, gap, back = _watch()
+    figures = _joined_figures(keyed, watch, gap, back)
+    assert figures["rail_peak"] == pytest.approx(1.25)
+    assert figures["vstore_peak"] == pytest.approx(2.9)
+
+
+def test_joined_figures_settle_only_in_the_continuation():
+    keyed, watch, gap, back = _watch()
+    figures = _joined_figures(keyed, watch, gap, back)
+    # the rail is inside 2% of 1.20 V at the keyed run's end, and leaves it in the undershoot
+    # until sin(pi t / 10 us) falls back to 0.4
+    end = 10e-6 * (math.pi - math.asin(0.4)) / math.pi
+    assert figures["t_back_us"] == pytest.approx(2.0 + end * 1e6, abs=0.02)
+
+
+def test_joined_figures_give_no_time_back_when_the_rail_never_settles():
+    keyed, watch, gap, back = _watch(offset=0.03)
+    assert _joined_figures(keyed, watch, gap, back)["t_back_us"] is None
+
+
+@pytest.mark.parametrize("shift", [-1e-9, 1e-9, -8e-6])
+def test_join_rejects_a_continuation_that_does_not_start_at_the_run_end(shift):
+    keyed, watch, _, _ = _watch()
+    watch["time"] = watch["time"] + shift
+    with pytest.raises(measure.MeasureError):
+        measure.joined(keyed, watch, ("v(vrail)",))
+
+
+def test_join_rejects_columns_that_do_not_match_their_times():
+    keyed, watch, _, _ = _watch()
+    watch["v(vrail)"] = watch["v(vrail)"][:-1]
+    with pytest.raises(measure.MeasureError):
+        measure.joined(keyed, watch, ("v(vrail)",))
+    with pytest.raises(measure.MeasureError):
+        measure.joined(keyed, {"time": watch["time"][:1], "v(vrail)": [1.2]}, ("v(vrail)",))
+
+
+# hold-up
+
+def test_holdup_of_a_draining_rail():
+    t = np.linspace(0, 60e-6, 6001)
+    # rail holds 1.20 V to 10 us, then falls 0.1 V/us; power-good follows it and drops at 14 us
+    rail = np.where(t < 10e-6, 1.20, 1.20 - 0.1e6 * (t - 10e-6))
+    pg = np.where(t < 14e-6, rail, 0.0)
+    figures = measure.holdup(t, rail, pg, 1.116)
+    assert figures["holdup_us"] == pytest.approx(10.84, abs=1e-6)
+    assert figures["holdup_pg_us"] == pytest.approx(14.0, abs=0.011)
+
+
+def test_holdup_counts_from_the_run_start():
+    t = np.linspace(5e-6, 65e-6, 6001)
+    rail = 1.20 - 0.01e6 * (t - 5e-6)
+    figures = measure.holdup(t, rail, rail, 1.116)
+    assert figures["holdup_us"] == pytest.approx(8.4)
+    # power-good equal to the rail never falls below half of it
+    assert figures["holdup_pg_us"] is None
+
+
+def test_holdup_none_when_the_rail_stays_up_and_zero_when_it_starts_low():
+    t = np.linspace(0, 60e-6, 601)
+    up = np.full_like(t, 1.19)
+    assert measure.holdup(t, up, up, 1.116) == {"holdup_us": None, "holdup_pg_us": None}
+    low = measure.holdup(t, np.full_like(t, 1.0), np.zeros_like(t), 1.116)
+    assert low == {"holdup_us": 0.0, "holdup_pg_us": 0.0}
+    up[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.holdup(t, up, up, 1.116)
