@@ -13,26 +13,13 @@ STORAGE = 1.6
 
 
 def headroom_deck(env, code, iload):
-    lines = DECK.read_text().splitlines()
-    body = "\n".join(lines[1:])
-
     # a set trim bit ties its pin to the rail
-    swaps = []
-    for bit, value in enumerate(chain.trim_bits(code)):
-        if value:
-            swaps.append((f"rtrim{bit} trim{bit} 0 10k", f"rtrim{bit} trim{bit} vrail 10k"))
+    swaps = [(f"rtrim{bit} trim{bit} 0 10k", f"rtrim{bit} trim{bit} vrail 10k")
+             for bit, value in enumerate(chain.trim_bits(code)) if value]
     swaps += [(".include benches/loads.spice", f".include {ngspice.ROOT / 'benches' / 'loads.spice'}"),
               (".param vdd=2.0 iload=0", f".param vdd={STORAGE:g} iload={iload:g}"),
               ("print v(fb) v(inn) v(vrail)", "print v(fb) v(inn) v(vrail) v(vstore) v(gate)")]
-    for old, new in swaps:
-        if old not in body:
-            raise ngspice.SimulationError(f"{DECK.name} has no line '{old}'")
-        body = body.replace(old, new)
-    return f"""{lines[0]}
-{ngspice.header_at(env['header'])}
-.include {env['netlist']}
-{body}
-"""
+    return chain.deck_with(env, DECK, swaps)
 
 
 def main():

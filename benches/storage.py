@@ -13,30 +13,16 @@ CASES = ("rise", "drop", "fall", "start")
 
 
 def storage_deck(env, code, iload):
-    lines = DECK.read_text().splitlines()
-    body = "\n".join(lines[1:])
-
     # a set trim bit ties that case's pin to its own rail, as the rail-domain logic would
+    swaps = []
     for case in CASES:
         for bit, value in enumerate(chain.trim_bits(code)):
             low = f"r{case}trim{bit} {case}trim{bit} 0 10k"
-            if low not in body:
-                raise ngspice.SimulationError(f"{DECK.name} has no line '{low}'")
-            if value:
-                body = body.replace(low, f"r{case}trim{bit} {case}trim{bit} {case}rail 10k")
-
-    swaps = [(f".include {name}", f".include {ngspice.ROOT / name}")
-             for name in ("spice/regulator.spice", "benches/loads.spice")]
+            swaps.append((low, f"r{case}trim{bit} {case}trim{bit} {case}rail 10k" if value else low))
+    swaps += [(f".include {name}", f".include {ngspice.ROOT / name}")
+              for name in ("spice/regulator.spice", "benches/loads.spice")]
     swaps.append((".param vdd=2.0 iload=0", f".param vdd={env['vdd']:g} iload={iload:g}"))
-    for old, new in swaps:
-        if old not in body:
-            raise ngspice.SimulationError(f"{DECK.name} has no line '{old}'")
-        body = body.replace(old, new)
-    return f"""{lines[0]}
-{ngspice.header_at(env['header'])}
-.include {env['netlist']}
-{body}
-"""
+    return chain.deck_with(env, DECK, swaps)
 
 
 def main():

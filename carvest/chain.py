@@ -80,6 +80,22 @@ set num_threads=1
 """
 
 
+def deck_with(env, path, swaps):
+    """A plain deck of the project, run by a command bench: each (old, new) line pair swapped, and
+    the corner's header and the cells' netlist put in after the title."""
+    lines = Path(path).read_text().splitlines()
+    body = "\n".join(lines[1:])
+    for old, new in swaps:
+        if old not in body:
+            raise ngspice.SimulationError(f"{Path(path).name} has no line '{old}'")
+        body = body.replace(old, new)
+    return f"""{lines[0]}
+{ngspice.header_at(env['header'])}
+.include {env['netlist']}
+{body}
+"""
+
+
 def _ramp(volts, rise="1u"):
     return f"pwl(0 0 {rise} {volts:.6g})"
 
