@@ -101,9 +101,13 @@ def parse_counts(text):
     return counts
 
 
-def _corner_tables(run, corner, samples):
-    table = {}
+def _corner_tables(run, corner, samples, skipped=()):
+    table = {number: {} for number in range(1, samples + 1)}
     for bench, (log, names) in SAMPLE_FIGURES.items():
+        if bench in skipped:
+            for row in table.values():
+                row.update({name: None for name in names})
+            continue
         for number, text in _sample_logs(run, bench, log, corner, samples).items():
             row = table.setdefault(number, {})
             for name in names:
@@ -112,9 +116,11 @@ def _corner_tables(run, corner, samples):
                 except SimulationError:
                     row[name] = None
     names = [n for _, group in SAMPLE_FIGURES.values() for n in group]
-    lines = [f"## {corner}, {samples} samples", "",
-             "| Figure | Least | Greatest | Mean | Sigma | Printed |",
-             "|---|---|---|---|---|---|"]
+    lines = [f"## {corner}, {samples} samples", ""]
+    if skipped:
+        lines += [f"The {' and '.join(skipped)} bench was not run at this corner for this record, so its"
+                  " cells are blank.", ""]
+    lines += ["| Figure | Least | Greatest | Mean | Sigma | Printed |", "|---|---|---|---|---|---|"]
     for name in names:
         values = np.array([table[k][name] for k in sorted(table) if table[k][name] is not None])
         if len(values):
@@ -129,7 +135,8 @@ def _corner_tables(run, corner, samples):
     return lines
 
 
-def mismatch(run, out, counts):
+def mismatch(run, out, counts, skipped=()):
+    """skipped holds (bench, corner) pairs that were not run, which the record names."""
     where = ", ".join(f"{n} at {c}" for c, n in counts.items())
     lines = [
         "# Mismatch",
@@ -142,7 +149,8 @@ def mismatch(run, out, counts):
         "so its power-good trips are untrimmed. A blank cell is a figure that the bench did not print.",
     ]
     for corner, samples in counts.items():
-        lines += [""] + _corner_tables(run, corner, samples)
+        lines += [""] + _corner_tables(run, corner, samples,
+                                       [bench for bench, where in skipped if where == corner])
     Path(out).write_text("\n".join(lines) + "\n")
 
 
@@ -231,12 +239,13 @@ def sense(run, out, powers):
 def main(argv):
     if len(argv) == 4 and argv[1] == "crossings":
         crossings(argv[2], argv[3])
-    elif len(argv) == 5 and argv[1] == "mismatch":
-        mismatch(argv[2], argv[3], parse_counts(argv[4]))
+    elif len(argv) in (5, 6) and argv[1] == "mismatch":
+        skipped = [tuple(item.split("@")) for item in argv[5].split(",")] if len(argv) == 6 else ()
+        mismatch(argv[2], argv[3], parse_counts(argv[4]), skipped)
     elif len(argv) == 5 and argv[1] == "sense":
         sense(argv[2], argv[3], argv[4].split(","))
     else:
-        print("usage: python3 -m carvest.sweeps crossings RUN OUT | mismatch RUN OUT CORNER=SAMPLES,..."
+        print("usage: python3 -m carvest.sweeps crossings RUN OUT | mismatch RUN OUT CORNER=SAMPLES,... [BENCH@CORNER,...]"
               " | sense RUN OUT POWERS", file=sys.stderr)
         return 2
     return 0

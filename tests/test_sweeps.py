@@ -45,6 +45,19 @@ def test_mismatch_record_keeps_corners_apart(tmp_path):
         sweeps.mismatch(run, out, {"tt": 3, "ff_hot": 1})
 
 
+def test_mismatch_record_names_a_bench_not_run(tmp_path):
+    run = _run(tmp_path / "run", 3)
+    _run(run, 2, corner="ss_cold")
+    for folder in (run / "rail-ss_cold").rglob("command.log"):
+        folder.unlink()
+    out = tmp_path / "mismatch.md"
+    sweeps.mismatch(run, out, {"tt": 3, "ss_cold": 2}, [("rail", "ss_cold")])
+    text = out.read_text()
+    assert "The rail bench was not run at this corner" in text
+    assert "| code | | | | | 0 of 2 |" in text
+    assert "| t_rail_us | 20 | 21 |" in text
+
+
 def test_sample_counts_are_parsed():
     assert sweeps.parse_counts("tt=30,ss_cold=10") == {"tt": 30, "ss_cold": 10}
     for text in ("tt", "tt=0", "=3", "tt=x"):
