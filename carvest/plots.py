@@ -30,7 +30,7 @@ def startup(run, out):
     axes[0].plot(t, data["v(vstore)"], color="grey", linewidth=0.8, label="vstore (ff_hot)")
     axes[0].legend(fontsize=7, loc="lower right")
     _finish(fig, axes, ("vrail (V)", "pg (V)", "time (us)"),
-            "Start-up and brown-out, 2 uA load, schematic", out / "startup.png")
+            "Start-up, brown-out and slow rise, 2 uA load, schematic", out / "startup.png")
 
 
 def _finish(fig, axes, labels, title, path):

@@ -25,7 +25,7 @@ comparator's output.
 ## Results
 
 Every figure is from ngspice, as judged by `signoff run` on the three configurations in the CI run
-of commit 99b8172 (a clean clone, `bash .ci/run` with an empty HOME). In `signoff/carvest.toml` the
+of commit 9e98ec3 (a clean clone, `bash .ci/run` with an empty HOME). In `signoff/carvest.toml` the
 multiplier and limiter are simulated from their extracted layouts (capacitance only) and the
 regulator's blocks from their schematics with junction areas and estimated wire loads. Signoff's
 own status column calls such a mixed run "on the schematic". The wake and agreement rows come from
@@ -36,40 +36,46 @@ its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4595 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
-| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1660 V | ff_hot | schematic regulator, source from the extracted chain | met |
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4589 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
+| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1661 V | ff_hot | schematic regulator, source from the extracted chain | met |
 | Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | extracted and schematic | met |
-| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1664 V | ff_hot | extracted and schematic | met |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1664 V | ff_hot | extracted and schematic | met |
-| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0646 V | ss_cold | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1665 V | ff_hot | extracted and schematic | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1665 V | ff_hot | extracted and schematic | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0645 V | ss_cold | extracted and schematic | met |
 | Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.833 % | ff_hot | extracted and schematic | met |
-| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | extracted and schematic | met |
-| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.03 mV | ff_hot | extracted and schematic | met |
+| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.473 % | tt sample 2 | extracted and schematic | met |
+| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.03 mV | every corner | extracted and schematic | met |
 | Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | schematic | measured |
-| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | schematic | met |
-| Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | schematic | met |
-| Power-good high after the same ramp | at most 50 us | 44.17 us | ss_cold, 2 uA | schematic | met |
-| Power-good high after the same ramp, 5 mismatch samples | at most 50 us | 37.47 us | tt sample 1 | schematic | met (project row) |
+| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 1.068 uA | tt, 3.3 V | schematic | met |
+| Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 33.07 us | ss_cold, 2 uA | schematic | met |
+| Power-good high after the same ramp | at most 50 us | 30.70 us | ss_cold, 2 uA | schematic | met |
+| Power-good high after the same ramp, 5 mismatch samples at each corner | at most 50 us | 34.36 us | ss_cold sample 1 | schematic | met (project row) |
+| Rail within 2% after the same ramp, 5 mismatch samples at each corner | at most 50 us | 36.13 us | ss_cold sample 1 | schematic | met (project row) |
+| Power-good rising trip on a 5 mV/us storage ramp, % of the settled rail | at most 95 % | 91.14 % | ss_cold, 2 uA | schematic | met (project row) |
+| The same, 5 mismatch samples at each corner | at most 95 % | 92.65 % | ss_cold sample 1 | schematic | met (project row) |
+| Rail at which power-good rises on the start-up ramp, % of the settled rail | at most 96 % | 93.34 % | ss_cold, 0 uA | schematic | met (project row) |
+| The same, 5 mismatch samples at each corner | at most 96 % | 94.89 % | ss_cold sample 1 | schematic | met (project row) |
+| Rail with storage held at 1.6 V, regulator alone at the corner's code | at least 1.14 V | 1.1677 V | ff_hot, 2 uA | schematic | met (project row) |
 | Reference within 2% after a 1 ms supply ramp ends | at most 50 us | 0 us | every corner | schematic | met |
-| Loop phase margin by double injection, worst crossing | at least 45 deg | 53.89 deg | ff_hot, 0 uA | schematic | met |
-| Rail peak, storage 1.6 to 3.3 V with a 1 us edge | at most 1.284 V | 1.2590 V | ss_cold, 2 uA | schematic | met (project row) |
-| Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | schematic | met (project row) |
-| Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | schematic | met (project row) |
+| Loop phase margin by double injection, worst crossing | at least 45 deg | 52.74 deg | ff_hot, 0 uA | schematic | met |
+| Rail peak, storage 1.6 to 3.3 V with a 1 us edge | at most 1.284 V | 1.2638 V | ss_cold, 2 uA | schematic | met (project row) |
+| Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2611 V | ff_hot, 2 uA | schematic | met (project row) |
+| Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1514 V | ff_hot, 0 uA | schematic | met (project row) |
 | Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | schematic | met (project row) |
-| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 1.1433 V | ff_hot | extracted and schematic | met (project row) |
-| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2490 V | ss_cold | extracted and schematic | met (project row) |
-| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.1605 V | ss_cold | extracted and schematic | met (project row) |
-| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 65.06 us | ss_cold | model | met |
-| Wake at -6 dBm: power-good high | at most 100 us | 63.58 us | ss_cold | model | met |
-| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.312 % | ss_cold | model and extracted chain | met |
+| Rail through a 5 us carrier gap and 21.7 us after the return, whole chain from -10 dBm | at least 1.116 V | 1.1378 V | ff_hot | extracted and schematic | met (project row) |
+| Rail peak when the carrier returns at +3 dBm, over the same watch | at most 1.284 V | 1.2548 V | ss_cold | extracted and schematic | met (project row) |
+| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.1579 V | ss_cold | extracted and schematic | met (project row) |
+| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 44.66 us | ss_cold | model | met |
+| Wake at -6 dBm: power-good high | at most 100 us | 39.69 us | ss_cold | model | met |
+| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.666 % | ss_cold | model and extracted chain | met |
 | Model's multiplier alone against the extracted cell at -10 dBm into 400 kohm | at most 5 % | 6.008 % | ss_cold (5.283 % tt, 4.337 % ff_hot) | model and extracted multiplier | missed (project row, pending) |
 | The same at -14 dBm, typical | at most 5 % | 3.997 % | tt | model and extracted multiplier | met (project row) |
 | Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.5334 V | ff_hot | extracted | met |
 | Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0663 V | ss_cold | extracted | met |
 | Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.1671 V | ss_cold | extracted | met (project row) |
 | Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | extracted | met (project row) |
-| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.9651 V | tt | extracted and schematic | met (stretch) |
-| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1970 V | tt | extracted and schematic | met (stretch) |
+| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.8959 V | tt | extracted and schematic | met (stretch) |
+| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1972 V | tt | extracted and schematic | met (stretch) |
 
 Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the same run. The planted
 layout fault (the last coupling capacitor's strap to `rf` left out) and the two planted circuit
@@ -78,15 +84,20 @@ slows the rail so that the model's wake row fails) are caught. `signoff/multipli
 `signoff/limiter.toml` end `SIGNOFF PASS`. `signoff/carvest.toml` ends `SIGNOFF OPEN`, because one
 project row, the model's multiplier alone against the extracted cell at -10 dBm, is missed at tt
 and ss_cold and stands in `signoff/pending` after three recorded attempts; every locked row is met.
-The model bench takes 214 to 234 s of one core per corner, against a budget of 6 minutes.
+The model bench takes 247 to 290 s of one core per corner, against a budget of 6 minutes.
 
 The sense bench also prints the injection at `rf`, which has no limit: `rf` falls to -0.96 to
 -1.05 V below `vss` at -10 dBm and the junctions on it pass 9.2 to 23.4 uA forward, and at +3 dBm
 -1.25 to -1.28 V and 500 to 541 uA (same run, extracted). No substrate is simulated; the datasheet
 says how the layout collects the injected electrons.
 
-`signoff run --release` was not run on this design, because `signoff/carvest.toml` has an open
-row. The last release verdicts were those of the six-stage multiplier, which the odd pump replaced.
+`signoff run --release` was run once on each configuration outside CI, from clean clones.
+`signoff/multiplier.toml` and `signoff/limiter.toml` end `SIGNOFF PASS` at commit cc0e44d, whose
+cells are those of this release. The release run of `signoff/carvest.toml` at cc0e44d ended
+`SIGNOFF FAIL`, but on time-outs alone: it shared the machine with a CI run and the record sweeps,
+so its model, carrier and rail benches passed their time-outs, and the Miller fault was then judged
+against a row without a value. That verdict says nothing of the design, and the run was made again
+at 9e98ec3 with the machine to itself.
 
 The IP has no logic: the trim pins are static straps and power-good is the comparator's own output.
 So no logic bench, Icarus reset test, OpenROAD flow or logic fault applies, and none is run.
@@ -94,15 +105,14 @@ So no logic bench, Icarus reset test, OpenROAD flow or logic fault applies, and 
 The list `signoff/pending`, which CI prints, holds what is not settled. One row of
 `signoff/carvest.toml` is missed and listed there after three recorded attempts: the model's
 multiplier alone against the extracted cell at -10 dBm into 400 kohm (at most 5%). The other items
-are not rows: the power-good falling trip, which lies at about 88% of the rail instead of 87% with
-storage held high, the untrimmed rail, which leaves the 7% band at two resistor crossings, the
-regulator's blocks, which are not drawn yet, the margins that a review of the signed-off design
-found in the regulator, and the crossings, mismatch and keyed records (`doc/crossings.md`,
-`doc/mismatch.md`, `doc/ook.md`), which were made with earlier multipliers and were not run again,
-and the CPU time of one CI run, which is over the plan's 100 minutes (below).
-`doc/sense-sweep.md` records the sense bench from -20 to +3 dBm at tt, and each design failure met
-so far has a note in `doc/failures/`. The datasheet, written as a reference manual, is
-`doc/datasheet.md`.
+are not rows: the power-good falling trip, which lies within about a point of the planned 87%,
+power-good's late fall when storage runs down in a long carrier gap, the untrimmed rail, which
+leaves the 7% band at two resistor crossings, the regulator's blocks, which are not drawn yet, the
+rail bench's mismatch record and the keyed record, which were not completed on this design, and the
+CPU time of one CI run, which is over the plan's 100 minutes (below). `doc/crossings.md` and the
+startup bench's part of `doc/mismatch.md` come from this design. `doc/sense-sweep.md` records the
+sense bench from -20 to +3 dBm at tt on an earlier regulator, and each design failure met so far
+has a note in `doc/failures/`. The datasheet, written as a reference manual, is `doc/datasheet.md`.
 
 ## CI time
 
@@ -116,12 +126,20 @@ two workers, as on a 2-core machine.
 
 | Commit | CPUs | Wall time | CPU time | Exit |
 |---|---|---|---|---|
+| 9e98ec3, this release | 8 | 46.8 min | 273.2 min | 0 |
 | 99b8172 | 8 | 37.6 min | 216.2 min | 0 |
 | 99b8172 | 2 | 84.3 min | 156.1 min | 0 |
 | 46be0df, the search before | 8 | 66.1 min | 415.0 min | 0 |
 
-The run of 46be0df had other simulations beside it for its first 45 minutes, so its figures read
-high. Both runs of 99b8172 gave the same figures to the last digit. Each RF bench prints its own
+The run of 9e98ec3 had one niced transistor run of the keyed record beside it throughout, and it
+adds work over 99b8172: the carrier bench settles the chain at +3 dBm as well (three more held runs
+a folder) and watches 20 us more, and the startup rows run 5 mismatch samples at each corner. Its
+RF benches printed `cpu_s` of 996 to 1199 s a folder for `rail`, 911 to 956 s for `carrier`, 267
+to 362 s for `sense` and 247 to 290 s for `model`. It was not run on 2 CPUs, so the 2-core time of
+this release is not measured. A first CI run of the same design, started beside the sweeps of the
+records, ran past signoff's 60-minute time-out of the rail bench and failed, so the run above was
+made with only the keyed record beside it. The run of 46be0df had other simulations beside it for its first 45 minutes,
+so its figures read high. Both runs of 99b8172 gave the same figures to the last digit. Each RF bench prints its own
 `cpu_s` (its simulations included). In the 2-CPU run of 99b8172:
 
 | Bench | Folders | Runs in each | CPU of each (s) | CPU in all (min) |
@@ -163,7 +181,7 @@ and the tests pass with
 | `make signoff` | `signoff run signoff/carvest.toml`, every bench at every corner, the model, the mismatch samples and the planted faults |
 | `make fit` | sweeps of the odd chain alone at tt for n = 3 to 9, the fit of Vd in Vn = n(Vi - Vd) at each known n with the free slope beside it, and the law's choice of n (`doc/multiplier.md` gives the count's reasons) |
 | `make crossings` | each block's shortest benches at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
-| `make mismatch` | the rail and startup benches over 30 fixed-seed mismatch samples at tt, recorded in `doc/mismatch.md` |
+| `make mismatch` | the rail and startup benches over 30 fixed-seed mismatch samples at tt and 10 at ss_cold and ff_hot, recorded in `doc/mismatch.md` |
 | `make ook` | the model bench at tt, then the whole transistor chain at tt through a short on-off-keyed pattern from -6 dBm and 2 uA (gaps of 2 and 5 us), recorded against the model in `doc/ook.md` |
 | `make sweep-sense` | the `sense` bench at tt and 2 uA from -20 to +3 dBm, recorded in `doc/sense-sweep.md` (`SWEEP_FLAGS=--schematic` simulates the drawn cells' schematics) |
 | `make plots` | the datasheet's curves from the run folder of a `make signoff` |
@@ -180,7 +198,7 @@ CPU time of the whole run.
 | `spice/` | one subcircuit a block, and the `regulator` and `carvest` levels above them |
 | `model/` | the Verilog-A envelope model |
 | `layout/` | one gdstk script a drawn cell (`multiplier.py`, `limiter.py`) |
-| `benches/` | ngspice decks (`quiescent`, `startup`, `reframp`, `loop`, `storage`, `leak`) and the command benches (`sense`, `rail`, `carrier`, `storage`, `model`, `drive`, `clamp`, `rise`, `ook`) |
+| `benches/` | ngspice decks (`quiescent`, `startup`, `reframp`, `loop`, `storage`, `leak`) and the command benches (`sense`, `rail`, `carrier`, `storage`, `headroom`, `model`, `drive`, `clamp`, `rise`, `ook`) |
 | `carvest/` | measurement code, the RF chain searches, the L-match, the multiplier law fit, the envelope model's fit and decks, plots, the sweep records and the on-off-keyed comparison |
 | `signoff/` | the three sign-off configurations, the locked limits they include, and the pending list |
 | `sweeps/` | the configurations of the range crossings and the on-off-keyed pattern, run outside CI |

@@ -27,7 +27,7 @@ whether it comes from the model, the schematic or an extracted layout.
 | `vss` | supply | ground and substrate |
 | `vstore` | output | multiplier output and regulator supply, 20 pF of storage on the board side of the pin |
 | `vrail` | output | regulated 1.20 V rail, 5 pF and up to 2 uA of load |
-| `pg` | output | power-good in the rail domain, high once the rail passes 95% to 97% of its trimmed value, low again below 86% to 87% |
+| `pg` | output | power-good in the rail domain, high once the rail passes about 91% of its value (92% to 93% on the 1 us start-up ramp), low again below about 87% |
 | `trim0` to `trim3` | input | rail trim code, two's complement with `trim3` as the sign, static, tied in the rail domain |
 
 The IP contains no logic. The trim pins are static straps and power-good is the comparator's own
@@ -41,10 +41,10 @@ logic bench, Icarus reset test, OpenROAD flow or logic fault applies to Carvest.
 | multiplier | seven diodes, each a stacked pair of nfet_03v3_nvt (w=4, l=0.9) with both gates on the anode, three holding and three coupling 0.5 pF cap_mim_m3_1 | odd AC/DC charge pump, `rf` on the first diode, `n1` held, Vn = n(Vi - Vd) with n = 7 |
 | limiter | two pfet_g5v0d10v5 diodes, 12 Mohm res_xhigh_po, 6 um nfet_g5v0d10v5 trip, 6 Mohm pull-up, 12 um pfet_g5v0d10v5 shunt, 0.2 pF feed-forward | the stack trips a small device that turns a pfet shunt fully on near 2.5 to 3.1 V |
 | reference | g5v0d10v5 beta multiplier, res_high_po, cascoded mirror, start-up | I0 = 25 nA (PTAT) on `nbias`, vref = Vgs + PTAT drop = 0.99 V at tt |
-| amplifier | g5v0d10v5, 0.5 pF Miller capacitor with a 1 Mohm zero resistor, 3 Mohm and 1 pF on its vref input | NMOS pair with a PMOS mirror, NMOS common-source output against a 100 nA pull-up mirrored from a bias diode on `vstore`, a floor on the first stage's output, a fast pull-down and a gate hold until `nbias` is valid |
+| amplifier | g5v0d10v5, 0.5 pF Miller capacitor with a 1 Mohm zero resistor, 3 Mohm and 1 pF on its vref input | NMOS pair with a PMOS mirror, NMOS common-source output against a 100 nA pull-up mirrored from a bias diode on `vstore`, a floor on the first stage's output, a fast pull-down, a slew aid and a gate hold until `nbias` is valid |
 | follower | four nfet_05v0_nvt (w=50, l=1), four unit sinks | native source follower, 100 nA bleed |
 | divider | res_xhigh_po, about 8 Mohm, pfet_01v8 trim switches | trim segments of 1, 2, 4 and 8% at the top, then `pgsense`, then `fb` |
-| comparator | g5v0d10v5 latch, open drain, 20 nA pull-up, two 01v8 inverters | rises at 95% to 97% and, with storage held high, falls at about 88% of the trimmed rail |
+| comparator | g5v0d10v5 latch on a 200 nA tail, open drain, pull-up of about 100 nA while `pg` is low, two 01v8 inverters | rises at about 91% and falls at about 87% of the rail on a slow storage ramp |
 
 Every current sink in the regulator is the unit device (nfet_g5v0d10v5, w=1, l=8) on `nbias`,
 repeated as separate instances for ratios. Two nanoampere pull-ups, in the reference's start-up and
@@ -54,53 +54,72 @@ storage voltage.
 
 ## Operating modes
 
-**Wake.** From discharged capacitors the carrier charges storage. The gate hold keeps the pass
-gate at `vss` until the reference's `nbias` is valid, so the rail cannot follow storage up. Once
-the reference runs, the rail steps to about a third of its value and then slews at 0.03 to
-0.07 V/us to regulation, and power-good rises at 95% to 97% of the rail. At -6 dBm and 2 uA the
-model puts the rail within 2% after 32.6 us at tt, 65.1 us at ss_cold and 17.0 us at ff_hot, with
-power-good high 31.6, 63.6 and 15.6 us after the carrier starts. On the regulator's own start-up
-ramp (storage 0 to 1.8 V in 1 us through 10 kohm, transistors) the rail is within 2% after 28.8 to
-44.3 us and power-good rises after 24.9 to 44.2 us. On a ramp to 3.3 V the rail peaks at 1.165 to
-1.216 V.
+**Wake.** From discharged capacitors the carrier charges storage. The reference's start-up holds
+until `nbias` is near its final value, and the gate hold keeps the pass gate at `vss` until then,
+so the rail cannot follow storage up. The rail then follows the amplifier's filtered `vref`, and
+while `fb` is more than about 75 mV below `vref` the slew aid adds up to eight units of its tail
+current (about 200 nA) to the 100 nA pull-up on the pass gate. Power-good rises at 92% to 93% of
+the rail on the start-up ramp. At -6 dBm and 2 uA the model puts the rail within 2% after 23.5 us
+at tt, 44.7 us at ss_cold and 13.9 us at ff_hot, with power-good high 20.8, 39.7 and 12.0 us after
+the carrier starts. On the regulator's own start-up ramp (storage 0 to 1.8 V in 1 us through
+10 kohm, transistors) the rail is within 2% after 20.2 to 33.1 us and power-good rises after 15.4
+to 30.7 us. Over 5 fixed-seed mismatch samples at each corner the rail takes at most 36.1 us and
+power-good at most 34.4 us (ss_cold), and over 10 samples at ss_cold at most 37.8 and 35.5 us
+(`mismatch.md`). On a ramp to 3.3 V the rail peaks at 1.165 to 1.216 V.
 
-**Regulation.** The rail is 1.20 V after trim, within 0.40% at tt, 1.39% at ss_cold and 2.84% at
-ff_hot over -10 to +3 dBm and 0 to 2 uA, and it moves by under 0.05 mV from -7 to +3 dBm. The
-regulator draws 0.83 to 0.87 uA at tt from 1.6 to 3.3 V of storage. At -10 dBm and 2 uA storage
-settles at 2.79 V at tt, 3.05 V at ss_cold and 2.45 V at ff_hot, each within a few tens of
-millivolts of the limiter's clamp at that corner. The loop crosses unity at 42 to 110 kHz with 53.9 to 83.7 degrees of
-phase margin, measured by voltage and current injection at `fb` and judged over every crossing up
-to 1 GHz. At ss_cold with storage at 1.6 V and 2 uA of load the pull-up of the amplifier's output
-stage has only about 30 mV of headroom, so the loop's dc gain falls to 19 dB there, and the rail
-still regulates.
+**Regulation.** The rail is 1.20 V after trim, within 0.39% at tt, 1.39% at ss_cold and 2.83% at ff_hot over -10 to +3 dBm and 0 to 2 uA, and it moves by under 0.05 mV
+from -7 to +3 dBm. The regulator draws 1.02 to 1.07 uA at tt from 1.6 to 3.3 V of storage. At
+-10 dBm and 2 uA storage settles at 2.79 V at tt, 3.05 V at ss_cold and 2.46 V at ff_hot, each within a few tens of millivolts of the limiter's
+clamp at that corner. The loop crosses unity at 41 to 109 kHz with 52.7 to 83.0 degrees of phase
+margin, measured by voltage and current injection at `fb` and judged over every crossing up to
+1 GHz.
+
+**Headroom.** The binding case for the pass device is storage at 1.6 V with 2 uA drawn. The
+headroom bench holds storage there with the regulator alone at the corner's code and gives a rail
+of 1.1677 V (ff_hot) to 1.2198 V (ss_cold). At ss_cold and 2 uA the pass device's gate-source
+voltage is 300 mV and the amplifier's pull-up keeps 81 mV across it, under 4 UT, so the loop's dc
+gain falls to 32.3 dB (50.8 to 58.4 dB at the other points). At code 0 the loop bench reads 18.9 dB at the
+same point. The rail still regulates.
 
 **Carrier gaps and returns.** The current that lifts the pass gate is a mirror of `nbias`, so the
 rail does not follow a moving storage. A storage step from 1.6 to 3.3 V with a 1 us edge lifts the
-rail to at most 1.259 V, the same step from dropout at 1.3 V to 1.257 V, and a fall from 3.3 to
-1.6 V at 0.15 V/us lowers it to no less than 1.152 V. With the whole chain settled at -10 dBm and
-2 uA, a 5 us carrier gap leaves the rail at no less than 1.179 V at tt, 1.205 V at ss_cold and
-1.143 V at ff_hot, and the return at +3 dBm lifts the rail to at most 1.249 V and storage to at most
-3.161 V. At ff_hot storage falls from 2.46 to 1.56 V in the gap, and the lowest rail comes in the
-loop's undershoot after the return. Each chain diode is a stacked pair because at ff and 70 C the
-native diodes' reverse current from storage would otherwise empty it (the note on the carrier gap
-at ff and 70 C). In the model at -6 dBm, gaps of 2 and 5 us leave the rail in regulation at every
-corner. A 20 us gap empties storage below the reference's start voltage at every corner, and the
-model's rail comes back through a new start-up with its full delay. That restart was not run on
-transistors, whose reference may hold `vref` longer on its own capacitors.
+rail to at most 1.264 V, the same step from dropout at 1.3 V to 1.261 V, and a fall from 3.3 to
+1.6 V at 0.15 V/us lowers it to no less than 1.151 V. With the whole chain settled at -10 dBm and
+2 uA, the carrier bench keys a 5 us gap and a return at +3 dBm on transistors, then watches the
+regulator alone for 20 us more, fed from the fitted +3 dBm source and preset to the chain's last
+point. The gap leaves the rail at no less than 1.1749 V at tt, 1.2012 V at ss_cold and 1.1378 V at ff_hot, the return lifts the rail to at most
+1.2548 V and storage to at most 3.158 V, and the rail is back within 2% of its level before the
+gap 0.67 us (tt), 0.70 us (ss_cold) and 2.20 us (ff_hot) after the return. At ff_hot storage falls from 2.46 to 1.50 V in the gap, and the lowest
+rail comes in the loop's first undershoot after the return. Each chain diode is a stacked pair
+because at ff and 70 C the native diodes' reverse current from storage would otherwise empty it
+(the note on the carrier gap at ff and 70 C).
+
+A 5 us gap stands for one low pulse of a UHF reader's pulse-interval encoding (EPC UHF Gen2, ISO/IEC
+18000-63). There the pulse width is at least 0.265 Tari and 2 us and at most 0.525 Tari, with Tari
+from 6.25 to 25 us, so pulses run from 2 to 13.1 us and 5 us is the pulse of a Tari of about 10 to
+19 us. With the carrier gone at the settled -10 dBm point and 2 uA drawn, storage alone holds the
+rail above 1.116 V for 10.5 us at tt, 14.0 us at ss_cold and 7.0 us at ff_hot, which bounds the longest pulse that the rail rides through at
+that corner. At ff_hot a pulse longer than 7 us, which a Tari above about 13 us allows, takes the
+rail out of its band. Power-good falls later still (12.6, 16.0 and 9.3 us), so it does not mark the rail's exit from
+its band in a long gap (listed in `signoff/pending`). In the model at -6 dBm, gaps of 2 and 5 us
+leave the rail in regulation at every corner. A 20 us gap empties storage below the reference's
+start voltage at every corner, and the model's rail comes back through a new start-up with its
+full delay. That restart was not run on transistors, whose reference may hold `vref` longer on its
+own capacitors.
 
 **Brown-out.** As storage falls slowly below the regulator's dropout, the rail follows storage
-down at 0.10 V (ff_hot) to 0.25 V (ss_cold) below it, and power-good falls at 86.1% to 87.4% of
-the rail. With storage held high and the rail pulled down by its load, it falls at about 88% of the
-rail, because the falling trip sits about 29 mV below `vref` to allow for `vref`'s sag at low
-storage. The reference leaves its band once storage is below 0.90 to 1.03 V.
+down, and on the startup bench's 5 mV/us fall power-good falls at 86.7% to 87.9% of the rail
+(84.7% to 89.8% over the mismatch samples of `mismatch.md`). On the same bench's slow rise it comes
+back at 90.3% to 91.1%. With storage held high and the rail pulled down by its load it fell at
+about 88% of the rail before the comparator's tail was doubled, which was not run again. The
+reference leaves its band once storage is below 0.90 to 1.03 V.
 
-The figures of this section are from the CI run of commit 3a4b732 (startup, storage, carrier,
-rail, quiescent, loop and model benches), except the held-storage trip, which comes from the
-design notes on the reference's sag at low storage (schematic, scratch decks).
+The figures of this section are from the CI run of commit 9e98ec3 (startup, storage, headroom,
+carrier, rail, quiescent, loop and model benches), except where a record or note is named.
 
 ## Results
 
-The rows of the three sign-off configurations in the CI run of commit 99b8172 (`bash .ci/run` on
+The rows of the three sign-off configurations in the CI run of commit 9e98ec3 (`bash .ci/run` on
 a clean clone). In `signoff/carvest.toml` the multiplier and limiter are extracted and the
 regulator is schematic, a mixed run that signoff's own status calls "on the schematic". Each worst
 value is over the three corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points that
@@ -108,40 +127,46 @@ its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4595 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
-| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1660 V | ff_hot | schematic regulator, source from the extracted chain | met |
+| Multiplier output at -10 dBm, 2 uA plus the regulator's draw | at least 1.6 V | 2.4589 V | ff_hot | extracted multiplier and limiter, schematic regulator | met |
+| Rail at -10 dBm and 2 uA, regulator fed through the fitted source | at least 1.14 V | 1.1661 V | ff_hot | schematic regulator, source from the extracted chain | met |
 | Whole chain at -10 dBm and 2 uA, typical corner | 1.116 to 1.284 V | 1.1956 V | tt | extracted and schematic | met |
-| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1664 V | ff_hot | extracted and schematic | met |
-| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1664 V | ff_hot | extracted and schematic | met |
-| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0646 V | ss_cold | extracted and schematic | met |
+| Whole chain at -10 dBm and 2 uA | 1.116 to 1.284 V | 1.1665 V | ff_hot | extracted and schematic | met |
+| Power-good level of the whole chain at -10 dBm and 2 uA | at least 1 V | 1.1665 V | ff_hot | extracted and schematic | met |
+| Multiplier output at +3 dBm unloaded | at most 3.3 V | 3.0645 V | ss_cold | extracted and schematic | met |
 | Rail error over -10 to +3 dBm and 0 to 2 uA, after trim | at most 7 % | 2.833 % | ff_hot | extracted and schematic | met |
-| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.606 % | tt sample 2 | extracted and schematic | met |
-| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.03 mV | ff_hot | extracted and schematic | met |
+| Rail error after trim, 5 fixed-seed mismatch samples | at most 7 % | 0.473 % | tt sample 2 | extracted and schematic | met |
+| Rail change from -7 to +3 dBm at 2 uA | at most 25 mV | 0.03 mV | every corner | extracted and schematic | met |
 | Untrimmed rail error at code 0 | reported | -2.38 to +2.07 % | over the corners | schematic | measured |
-| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 0.865 uA | tt, 3.3 V | schematic | met |
-| Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 44.35 us | ss_cold, 2 uA | schematic | met |
-| Power-good high after the same ramp | at most 50 us | 44.17 us | ss_cold, 2 uA | schematic | met |
-| Power-good high after the same ramp, 5 mismatch samples | at most 50 us | 37.47 us | tt sample 1 | schematic | met (project row) |
+| Reference, amplifier, divider, bleed and comparator current | at most 2 uA | 1.068 uA | tt, 3.3 V | schematic | met |
+| Rail within 2% after storage ramps 0 to 1.8 V in 1 us | at most 50 us | 33.07 us | ss_cold, 2 uA | schematic | met |
+| Power-good high after the same ramp | at most 50 us | 30.70 us | ss_cold, 2 uA | schematic | met |
+| Power-good high after the same ramp, 5 mismatch samples at each corner | at most 50 us | 34.36 us | ss_cold sample 1 | schematic | met (project row) |
+| Rail within 2% after the same ramp, 5 mismatch samples at each corner | at most 50 us | 36.13 us | ss_cold sample 1 | schematic | met (project row) |
+| Power-good rising trip on a 5 mV/us storage ramp, % of the settled rail | at most 95 % | 91.14 % | ss_cold, 2 uA | schematic | met (project row) |
+| The same, 5 mismatch samples at each corner | at most 95 % | 92.65 % | ss_cold sample 1 | schematic | met (project row) |
+| Rail at which power-good rises on the start-up ramp, % of the settled rail | at most 96 % | 93.34 % | ss_cold, 0 uA | schematic | met (project row) |
+| The same, 5 mismatch samples at each corner | at most 96 % | 94.89 % | ss_cold sample 1 | schematic | met (project row) |
+| Rail with storage held at 1.6 V, regulator alone at the corner's code | at least 1.14 V | 1.1677 V | ff_hot, 2 uA | schematic | met (project row) |
 | Reference within 2% after a 1 ms supply ramp ends | at most 50 us | 0 us | every corner | schematic | met |
-| Loop phase margin by double injection, worst crossing | at least 45 deg | 53.89 deg | ff_hot, 0 uA | schematic | met |
-| Rail peak, storage 1.6 to 3.3 V with a 1 us edge | at most 1.284 V | 1.2590 V | ss_cold, 2 uA | schematic | met (project row) |
-| Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2569 V | ff_hot, 2 uA | schematic | met (project row) |
-| Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1519 V | ff_hot, 0 uA | schematic | met (project row) |
+| Loop phase margin by double injection, worst crossing | at least 45 deg | 52.74 deg | ff_hot, 0 uA | schematic | met |
+| Rail peak, storage 1.6 to 3.3 V with a 1 us edge | at most 1.284 V | 1.2638 V | ss_cold, 2 uA | schematic | met (project row) |
+| Rail peak, storage 1.3 V (dropout) to 3.3 V | at most 1.284 V | 1.2611 V | ff_hot, 2 uA | schematic | met (project row) |
+| Rail minimum, storage 3.3 to 1.6 V at 0.15 V/us | at least 1.116 V | 1.1514 V | ff_hot, 0 uA | schematic | met (project row) |
 | Rail peak, storage 0 to 3.3 V in 1 us | at most 1.284 V | 1.2162 V | ss_cold, 2 uA | schematic | met (project row) |
-| Rail through a 5 us carrier gap, whole chain from -10 dBm | at least 1.116 V | 1.1433 V | ff_hot | extracted and schematic | met (project row) |
-| Rail peak when the carrier returns at +3 dBm | at most 1.284 V | 1.2490 V | ss_cold | extracted and schematic | met (project row) |
-| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.1605 V | ss_cold | extracted and schematic | met (project row) |
-| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 65.06 us | ss_cold | model | met |
-| Wake at -6 dBm: power-good high | at most 100 us | 63.58 us | ss_cold | model | met |
-| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.312 % | ss_cold | model and extracted chain | met |
+| Rail through a 5 us carrier gap and 21.7 us after the return, whole chain from -10 dBm | at least 1.116 V | 1.1378 V | ff_hot | extracted and schematic | met (project row) |
+| Rail peak when the carrier returns at +3 dBm, over the same watch | at most 1.284 V | 1.2548 V | ss_cold | extracted and schematic | met (project row) |
+| Storage peak when the carrier returns at +3 dBm | at most 3.3 V | 3.1579 V | ss_cold | extracted and schematic | met (project row) |
+| Wake at -6 dBm from discharged capacitors: rail within 2% | at most 100 us | 44.66 us | ss_cold | model | met |
+| Wake at -6 dBm: power-good high | at most 100 us | 39.69 us | ss_cold | model | met |
+| Model against the transistors at -10 dBm and 2 uA | at most 5 % | 0.666 % | ss_cold | model and extracted chain | met |
 | Model's multiplier alone against the extracted cell at -10 dBm into 400 kohm | at most 5 % | 6.008 % | ss_cold (5.283 % tt, 4.337 % ff_hot) | model and extracted multiplier | missed (project row, pending) |
 | The same at -14 dBm, typical | at most 5 % | 3.997 % | tt | model and extracted multiplier | met (project row) |
 | Multiplier alone at -10 dBm into 20 pF and 400 kohm | at least 1.6 V | 2.5334 V | ff_hot | extracted | met |
 | Limiter alone at +3 dBm, no load, multiplier's schematic as source | at most 3.3 V | 3.0663 V | ss_cold | extracted | met |
 | Limiter, storage peak on a carrier step to +3 dBm from 2.5 V | at most 3.3 V | 3.1671 V | ss_cold | extracted | met (project row) |
 | Limiter current at 2.0 V | at most 50 nA | 20.56 nA | ff_hot | extracted | met (project row) |
-| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.9651 V | tt | extracted and schematic | met (stretch) |
-| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1970 V | tt | extracted and schematic | met (stretch) |
+| Stretch: multiplier output at -14 dBm and 2 uA, typical | at least 1.6 V | 1.8959 V | tt | extracted and schematic | met (stretch) |
+| Stretch: rail at -14 dBm and 2 uA, typical | at least 1.14 V | 1.1972 V | tt | extracted and schematic | met (stretch) |
 
 Both drawn cells pass Magic's full DRC, KLayout's DRC and netgen's LVS in the same run. Three
 planted faults are caught: the reference's start-up device removed (the reference's slow-start row
@@ -157,12 +182,12 @@ The code is chosen per process corner at 27 C from the regulator alone at the co
 voltage and 1 uA of load, as the code whose rail lies nearest 1.20 V. The rail is linear in the code,
 from -8% to +7% in steps of 0.97% to 1.01% (`step_max_pct`). Code 0 (all pins low) is the centre.
 Untrimmed, the rail lies -2.38% (ff_hot) to +2.07% (ss_cold) from 1.20 V, and over the five
-mismatch samples at tt -3.17% to +2.03%, where the codes are -2 to 3 (rail bench, CI run of commit
-27bb5f5, schematic). Over 30 samples at tt (`mismatch.md`, `make mismatch` at commit 24bd49d) the
-untrimmed rail spans -5.25% to +3.97%, the codes -4 to 6, and the trimmed error is at most 0.61%.
-Untrimmed, power-good rises at 94.9% to 98.6% and falls at 85.1% to 89.7% of the rail, and it is
-high 28.8 to 40.1 us after the start-up ramp. At the resistor crossings outside the corners the
-untrimmed rail reaches -7.8% and +6.3% (`crossings.md`).
+mismatch samples at tt -3.36% to +1.94%, where the codes are -2 to 4 (rail bench, CI run of commit
+9e98ec3, schematic). The 30-sample rail record of the earlier multipliers was not run again on
+this design (`signoff/pending`). Untrimmed, over 30 samples at tt (`mismatch.md`), power-good rises
+at 90.5% to 94.4% of the rail on the start-up ramp and at 88.7% to 93.7% on a slow rise, falls at
+85.3% to 89.6%, and is high 19.8 to 25.5 us after the start-up ramp. At the resistor crossings
+outside the corners the untrimmed rail reaches -7.8% and +6.3% (`crossings.md`).
 
 ![Rail against trim code](trim.png)
 
@@ -306,25 +331,25 @@ parameter is 0 by default and is never fitted).
 | ileak, mleak | 0.20, 0.024 | 0.046, 0.020 | 0.76, 0.033 | uA, 1 |
 | vclamp, vsoft | 2.811, 6.3 | 3.066, 5.0 | 2.478, 9.1 | V, mV |
 | vrail | 1.197 | 1.218 | 1.164 | V |
-| tref | 10.6 | 29.2 | 2.9 | us |
-| srate | 0.045 | 0.031 | 0.070 | V/us |
-| fc | 84.0 | 41.6 | 110.1 | kHz |
-| vdo | 0.186 | 0.250 | 0.097 | V |
-| vstart | 0.963 | 1.025 | 0.902 | V |
-| pgon, pgoff | 0.967, 0.869 | 0.974, 0.874 | 0.951, 0.861 | of vrail |
-| iq0 at vq | 0.84 at 2.0 | 0.69 at 1.6 | 1.10 at 3.3 | uA at V |
+| tref | 4.1 | 13.0 | 1.2 | us |
+| srate | 0.051 | 0.034 | 0.079 | V/us |
+| fc | 84.0 | 41.5 | 109.8 | kHz |
+| vdo | 0.185 | 0.250 | 0.098 | V |
+| vstart | 0.962 | 1.025 | 0.902 | V |
+| pgon, pgoff | 0.924, 0.874 | 0.931, 0.879 | 0.930, 0.866 | of vrail |
+| iq0 at vq | 1.03 at 2.0 | 0.85 at 1.6 | 1.36 at 3.3 | uA at V |
 | law rms residual | 0.108 | 0.145 | 0.091 | V |
 | output resistance rms residual | 4.1 | 6.1 | 3.2 | % |
-| model storage at -10 dBm, 2 uA | 2.7918 | 3.0388 | 2.4565 | V |
-| transistor storage, same point | 2.7938 | 3.0473 | 2.4591 | V |
-| agreement, whole chain | 0.07 | 0.28 | 0.10 | % |
+| model storage at -10 dBm, 2 uA | 2.7909 | 3.0276 | 2.4557 | V |
+| transistor storage, same point | 2.7940 | 3.0479 | 2.4589 | V |
+| agreement, whole chain | 0.11 | 0.67 | 0.13 | % |
 | model, multiplier alone at -10 dBm into 400 kohm | 2.4239 | 2.3885 | 2.4198 | V |
 | transistors, same point | 2.5591 | 2.5412 | 2.5295 | V |
 | agreement, multiplier alone | 5.28 | 6.01 | 4.34 | % |
 | agreement, multiplier alone at -14 dBm | 4.00 | not run | not run | % |
-| model bench, one core | 341 | 323 | 271 | s |
+| model bench, one core | 290 | 247 | 286 | s |
 
-The parameters are those of the model bench in the CI run of commit 3a4b732, with the seven-stage
+The parameters are those of the model bench in the CI run of commit 9e98ec3, with the seven-stage
 multiplier and the limiter extracted. The law is fitted from runs of the multiplier alone with
 storage held on a ladder from 3.0 V down in 0.2 V steps, at -13, -12, -8 and -7 dBm, never at
 -10 dBm. At each power the ladder stops at the two presets that bracket the storage at which the
@@ -334,15 +359,15 @@ fit of the open-circuit voltage over that span rather than a diode drop, and it 
 transistors between the fitted powers: the model's multiplier alone reads 4.3% to 6.0% low at
 -10 dBm, over the 5% of its project row at tt and ss_cold (three attempts in
 `failures/model-law-at-clamp.md`). With the limiter on, storage at -10 dBm sits at the clamp and
-the locked agreement row holds within 0.32% (0.28% in that run). At -14 dBm at tt the model's multiplier alone gives
+the locked agreement row holds within 0.67% (CI run of 9e98ec3). At -14 dBm at tt the model's multiplier alone gives
 1.6434 V against 1.5802 V on transistors. The bench time was taken while the CI run's other
 benches shared the machine.
 
-![Start-up and brown-out](startup.png)
+![Start-up, brown-out and slow rise](startup.png)
 
 ![Loop gain](loop.png)
 
-The plots are drawn by `make plots` from the run folders of the CI run of commit 3a4b732. The
+The plots are drawn by `make plots` from the run folders of the CI run of commit 9e98ec3. The
 start-up, loop and trim plots are of the schematic regulator, the power plot of the model (lines)
 and the extracted chain (points), and the wake and keyed plots of the model.
 
@@ -382,10 +407,8 @@ III.C). Both were designed in 0.35 um CMOS. The changes for SKY130 are these:
 The items that are not settled are listed in `signoff/pending`, which CI prints. One is a row of
 `signoff/carvest.toml`: the model's multiplier alone reads 4.3% to 6.0% low against the extracted
 cell at -10 dBm into 400 kohm, against 5% (three recorded attempts in
-`failures/model-law-at-clamp.md`). The others are not rows: the power-good falling trip (about 88%
-with storage held high against the planned 87%), the untrimmed rail at the resistor crossings
-(`crossings.md`), the regulator's blocks not yet drawn, the margins that the review of the
-signed-off design found in the regulator (power-good's rising trip over mismatch, start-up at
-ss_cold, headroom at 1.6 V of storage and the carrier watch), and the crossings, mismatch and keyed
-records, which were made with earlier multipliers and were not run again with the seven-stage cell.
-Notes on each design failure met so far are in `doc/failures/`.
+`failures/model-law-at-clamp.md`). The others are not rows: the power-good falling trip, which lies
+within about a point of the planned 87%, power-good's late fall when storage runs down in a long
+carrier gap, the untrimmed rail at the resistor crossings (`crossings.md`), the regulator's blocks
+not yet drawn, the rail bench's mismatch record, which was not run again on this design, and the CPU
+time of one CI run. Notes on each design failure met so far are in `doc/failures/`.
