@@ -97,7 +97,9 @@ cells are those of this release. The release run of `signoff/carvest.toml` at cc
 `SIGNOFF FAIL`, but on time-outs alone: it shared the machine with a CI run and the record sweeps,
 so its model, carrier and rail benches passed their time-outs, and the Miller fault was then judged
 against a row without a value. That verdict says nothing of the design, and the run was made again
-at 9e98ec3 with the machine to itself.
+at 9e98ec3 with the machine to itself: `SIGNOFF FAIL`, 32 of 33 rows met and both faults caught, on the
+one open row alone (the model's multiplier alone at -10 dBm, 6.01% at ss_cold), as a release allows
+no open row.
 
 The IP has no logic: the trim pins are static straps and power-good is the comparator's own output.
 So no logic bench, Icarus reset test, OpenROAD flow or logic fault applies, and none is run.
