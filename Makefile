@@ -7,7 +7,7 @@ SENSE_POWERS := -20,-18,-16,-14,-12,-10,-6,-2,3
 # --schematic here simulates the drawn cells' schematics
 SWEEP_FLAGS ?=
 
-.PHONY: setup build test typical signoff fit plots clean layout crossings mismatch ook sweep-sense
+.PHONY: setup build test typical signoff fit plots layout-plots clean layout crossings mismatch ook sweep-sense
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -34,7 +34,7 @@ signoff: build layout
 fit: build
 	$(PYTHON) -m carvest.fit --out doc
 
-layout: build/gds/multiplier.gds build/gds/limiter.gds
+layout: $(foreach cell,multiplier limiter reference amplifier follower divider comparator,build/gds/$(cell).gds)
 
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
@@ -66,3 +66,9 @@ clean:
 
 plots:
 	$(PYTHON) -m carvest.plots
+
+# layout pictures of the drawn blocks
+layout-plots: layout
+	for cell in multiplier reference amplifier follower divider comparator; do \
+		$(PYTHON) -m carvest.plots layout build/gds/$$cell.gds || exit 1; done
+	$(PYTHON) layout/limiter.py doc/limiter_layout.png

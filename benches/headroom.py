@@ -36,7 +36,7 @@ def main():
     gate = ngspice.printed(text, "v(gate)")
     vstore = ngspice.printed(text, "v(vstore)")
     chain.plausible_rail(rail, vstore, ngspice.printed(text, "v(fb)"))
-    print(f"rail_v = {rail:.5f}")
+    print(f"rail = {rail:.5f}")
     # the gate pull-up's drain-source voltage, and the pass device's gate-source voltage
     print(f"pullup_mv = {(vstore - gate) * 1e3:.2f}")
     print(f"pass_vgs_mv = {(gate - rail) * 1e3:.2f}")

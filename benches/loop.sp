@@ -1,6 +1,11 @@
 carvest regulator loop gain, voltage and current injection at fb
 .param vdd=2.0 iload=0
 .param rload={iload > 0 ? 1.2/iload : 1e12}
+.include spice/reference.spice
+.include spice/amplifier.spice
+.include spice/follower.spice
+.include spice/divider.spice
+.include spice/comparator.spice
 .include benches/loads.spice
 
 vsup vstore 0 dc {vdd}

@@ -1,6 +1,11 @@
 carvest quiescent current of the regulator
 .param vdd=2.0
 .include spice/regulator.spice
+.include spice/reference.spice
+.include spice/amplifier.spice
+.include spice/follower.spice
+.include spice/divider.spice
+.include spice/comparator.spice
 .include benches/loads.spice
 
 * storage ramped from the source

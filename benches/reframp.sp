@@ -1,6 +1,11 @@
 carvest reference start-up on a slow supply ramp
 .param vdd=2.0
 .include spice/regulator.spice
+.include spice/reference.spice
+.include spice/amplifier.spice
+.include spice/follower.spice
+.include spice/divider.spice
+.include spice/comparator.spice
 .include benches/loads.spice
 
 * the same regulator on a 1 us ramp and on a 1 ms ramp

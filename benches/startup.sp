@@ -2,6 +2,11 @@ carvest start-up and brown-out of the regulator
 .param vdd=2.0 iload=0
 .param rload={iload > 0 ? 1.2/iload : 1e12}
 .include spice/regulator.spice
+.include spice/reference.spice
+.include spice/amplifier.spice
+.include spice/follower.spice
+.include spice/divider.spice
+.include spice/comparator.spice
 .include benches/loads.spice
 
 * 0 to 1.8 V in 1 us through 10 kohm, held, a slow fall for the brown-out, then a slow

@@ -2,6 +2,11 @@ carvest regulator through storage steps
 .param vdd=2.0 iload=0
 .param rload={iload > 0 ? 1.2/iload : 1e12}
 .include spice/regulator.spice
+.include spice/reference.spice
+.include spice/amplifier.spice
+.include spice/follower.spice
+.include spice/divider.spice
+.include spice/comparator.spice
 .include benches/loads.spice
 
 * every source drives its 20 pF storage through 10 kohm, and each case has its own regulator.

@@ -44,10 +44,28 @@ def _trim_pins(code, rail="vrail"):
     return "\n".join(lines)
 
 
+REGULATOR_BLOCKS = ("reference", "amplifier", "follower", "divider", "comparator")
+
+
+def schematic_includes(netlist_text):
+    """Include lines of the regulator's blocks that the cells' netlist leaves out.
+
+    A configuration that judges one drawn block gives the others on their schematics."""
+    return [f".include {ROOT / 'spice' / f'{block}.spice'}" for block in REGULATOR_BLOCKS
+            if not re.search(rf"(?im)^\.subckt\s+{block}\b", netlist_text)]
+
+
+def _netlist_text(env):
+    # a missing netlist fails in ngspice, on its own include line
+    path = Path(env["netlist"])
+    return path.read_text() if path.is_file() else ""
+
+
 def _includes(env):
     return "\n".join([
         f".include {env['netlist']}",
         f".include {ROOT / 'spice' / 'regulator.spice'}",
+        *schematic_includes(_netlist_text(env)),
     ])
 
 
@@ -89,6 +107,13 @@ def deck_with(env, path, swaps):
         if old not in body:
             raise ngspice.SimulationError(f"{Path(path).name} has no line '{old}'")
         body = body.replace(old, new)
+
+    # the deck's block schematics give way to the cells' netlist, as signoff does for a deck
+    wanted = schematic_includes(_netlist_text(env))
+    for block in REGULATOR_BLOCKS:
+        line = f".include spice/{block}.spice"
+        absolute = f".include {ROOT / 'spice' / f'{block}.spice'}"
+        body = body.replace(line, absolute if absolute in wanted else f"* {block} from the cells' netlist")
     return f"""{lines[0]}
 {ngspice.header_at(env['header'])}
 .include {env['netlist']}

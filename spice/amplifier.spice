@@ -92,18 +92,4 @@ xh2 hold nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2
 xch hold vstore sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ lifts hold with a fast ramp, small so hold falls soon after nbias
 xh3 out hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire estimates
-cw_d1 d1 vss 3f
-cw_m m vss 3f
-cw_tail tail vss 2f
-cw_pb pb vss 2f
-cw_vc vc vss 2f
-cw_r r vss 2f
-cw_hold hold vss 2f
-cw_dump dump vss 2f
-cw_sd sd vss 2f
-cw_dv dv vss 2f
-cw_sa sa vss 2f
-cw_ab ab vss 2f
-cw_out out vss 5f
 .ends amplifier

@@ -59,11 +59,4 @@ xm17 odb od vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xm18 pg odb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm19 pg odb vrail vrail sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimates
-cw_da da vss 2f
-cw_db db vss 2f
-cw_tail tail vss 2f
-cw_gate gate vss 2f
-cw_od od vss 2f
-cw_pg pg vss 2f
 .ends comparator

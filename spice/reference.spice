@@ -60,12 +60,4 @@ xb2 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=
 xb3 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbs pg kick boost vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch above the sinks
 
-* wire estimates
-cw_pg pg vss 5f
-cw_pc pc vss 5f
-cw_nbias nbias vss 5f
-cw_vref vref vss 3f
-cw_kick kick vss 2f
-cw_pv pv vss 3f
-cw_boost boost vss 2f
 .ends reference

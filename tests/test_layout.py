@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import gdstk
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -75,3 +76,46 @@ def test_multiplier_rings_the_first_diode_apart_from_the_vstore_well(tmp_path):
     (gx0, gy0), (gx1, gy1) = first
     (ox0, oy0), (ox1, oy1) = outer
     assert min(gx0 - ox0, gy0 - oy0, ox1 - gx1, oy1 - gy1) > 10.0
+
+
+REGULATOR = ("reference", "amplifier", "follower", "divider", "comparator")
+METAL_LABELS = {(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)}
+
+
+def _ports(name):
+    text = (ROOT / "spice" / f"{name}.spice").read_text()
+    line = next(raw for raw in text.splitlines() if raw.lower().startswith(f".subckt {name}"))
+    return set(line.split()[2:])
+
+
+@pytest.mark.parametrize("name", REGULATOR)
+def test_regulator_block_is_one_cell_with_every_port_on_metal(tmp_path, name):
+    library = _drawn(tmp_path, name)
+    assert [cell.name for cell in library.top_level()] == [name]
+    labels = library.top_level()[0].labels
+    assert {label.text for label in labels} == _ports(name)
+    assert all((label.layer, label.texttype) in METAL_LABELS for label in labels)
+
+
+# a listed miss: the comparator's tap is in two pieces, one round its lower part and one round
+# its upper part, and neither spans the cell
+RINGS = [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="tap ring in two pieces"))
+         if name == "comparator" else name for name in REGULATOR]
+
+
+@pytest.mark.parametrize("name", RINGS)
+def test_regulator_block_is_ringed_by_a_substrate_tap(tmp_path, name):
+    cell = _drawn(tmp_path, name).top_level()[0]
+    ptaps = [p for p in cell.polygons if (p.layer, p.datatype) == (65, 44)]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    # one joined piece of tap whose outline spans the cell, within a micron of each side
+    pieces = [piece.bounding_box() for piece in gdstk.boolean(ptaps, [], "or")]
+    assert any(px0 - x0 < 1.0 and x1 - px1 < 1.0 and py0 - y0 < 1.0 and y1 - py1 < 1.0
+               for (px0, py0), (px1, py1) in pieces)
+
+
+# the divider's first cut is not yet clean, so its schematic keeps its wire estimates
+@pytest.mark.parametrize("name", [name for name in REGULATOR if name != "divider"])
+def test_regulator_block_schematic_has_no_ideal_wire_loads(name):
+    text = (ROOT / "spice" / f"{name}.spice").read_text()
+    assert not [raw for raw in text.splitlines() if raw.lower().startswith("cw_")]
