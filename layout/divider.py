@@ -29,12 +29,15 @@ RING = 0.41
 TRACK_WIDTH = 0.4
 TRACK_PITCH = 0.8
 
-# resistor legs: half a schematic unit of 10.9 um each, shortened for the share of each bend
-# that Magic adds to the length
+# resistor legs, all of one length. Magic adds pitch - WIDTH for each bend, and LVS holds every
+# length to 1%, so each segment's pitch is set from its schematic length. Whole legs of a simple
+# fraction of the unit cannot give xrtop's 0.92 units within that
 WIDTH = 0.35
-PITCH = 0.56
-LEG = 5.25
+LEG = 4.9
 SLOT = 2.08
+UNIT = 10.9
+LENGTH = {"xrt8": 8 * UNIT, "xrt4": 4 * UNIT, "xrt2": 2 * UNIT, "xrt1": UNIT, "xrtop": 0.92 * UNIT,
+          "xrmid": 8.58 * UNIT, "xrbot": 82.5 * UNIT}
 
 tracks = {}
 reach = {}
@@ -88,43 +91,45 @@ def slot(x, y0, top):
     return span
 
 
+def pitch(length, legs):
+    """Leg pitch that gives a serpentine of legs the length Magic extracts for it."""
+    return snap(WIDTH + (length - legs * LEG) / (legs - 1))
+
+
 class Array:
     """One row of res_xhigh_po legs of LEG, drawn from the left as serpentines."""
 
     def __init__(self, x0, y0):
-        self.x0, self.y0, self.legs = x0, y0, 0
+        self.x0, self.y0, self.last = x0, y0, None
         self.body = y0 + SLOT
-        self.ends = []
 
-    def leg_x(self, k):
-        return self.x0 + k * PITCH
-
-    def serpentine(self, legs, first, last, start_low=True):
-        """A segment of legs from net first to net last; returns both contacts as (x, low, net)."""
+    def serpentine(self, legs, first, last, spacing, start_low=True, gap=None):
+        """A segment of legs from net first to net last; returns both contacts as (x, span, net)."""
+        start = self.x0 if self.last is None else self.last + (gap or spacing)
+        xs = [snap(start + k * spacing) for k in range(legs)]
         points = []
-        for k in range(legs):
-            x = self.leg_x(self.legs + k) + WIDTH / 2
+        for k, x in enumerate(xs):
             up = (k % 2 == 0) == start_low
             low, high = self.body, self.body + LEG
-            points += [(x, low), (x, high)] if up else [(x, high), (x, low)]
+            centre = x + WIDTH / 2
+            points += [(centre, low), (centre, high)] if up else [(centre, high), (centre, low)]
         path = gdstk.FlexPath(points, WIDTH, layer=POLYRES[0], datatype=POLYRES[1], joins="natural")
         CELL.add(path)
         CELL.add(*gdstk.boolean(path.to_polygons(), [], "or", layer=POLY[0], datatype=POLY[1]))
         end_low = start_low == (legs % 2 == 0)
         contacts = []
-        for k, net, low in ((0, first, start_low), (legs - 1, last, end_low)):
-            x = self.leg_x(self.legs + k)
+        for x, net, low in ((xs[0], first, start_low), (xs[-1], last, end_low)):
             span = slot(x, self.y0 if low else self.body + LEG, not low)
             contacts.append((x + WIDTH / 2, span, net))
-        self.legs += legs
+        self.last = xs[-1]
         return contacts
 
-    def dummy(self, low):
+    def dummy(self, low, spacing):
         """Two legs tied to vss at both ends, contacts on one side."""
-        return self.serpentine(2, "vss", "vss", start_low=low)
+        return self.serpentine(2, "vss", "vss", spacing, start_low=low)
 
     def marks(self):
-        right = self.leg_x(self.legs - 1) + WIDTH
+        right = self.last + WIDTH
         top = self.body + LEG + SLOT
         box(URPM, self.x0 - 0.46, self.y0 - 0.2, right + 0.46, top + 0.2)
         box(PSDM, self.x0 - 0.11, self.y0 - 0.11, right + 0.11, top + 0.11)
@@ -179,23 +184,26 @@ def ring(x0, y0, x1, y1, ntype, metal):
                 cuts(MCON, sx0 + 0.12, sy0 + RING + 0.12, sx1 - 0.12, sy1 - RING - 0.12, CUT, 0.5)
 
 
-# lower array: the fb to vss leg of the fixed string, 165 legs
+# lower array: the fb to vss leg of the fixed string
 X0 = RING + 1.0 + 0.46
+BOTTOM = pitch(LENGTH["xrbot"], 175)
 lower = Array(X0, RING + 1.0)
-dummy_left = lower.dummy(low=True)
-fb_low, vss_end = lower.serpentine(165, "fb", "vss")
-dummy_right = lower.dummy(low=False)
+dummy_left = lower.dummy(True, BOTTOM)
+fb_low, vss_end = lower.serpentine(175, "fb", "vss", BOTTOM)
+lower.dummy(False, BOTTOM)
 lower_right, lower_top = lower.marks()
 
-# upper array: the rest of the fixed string, then the trim string, binary weighted
-upper = Array(X0, lower_top + 1.2)
-dummy_upper = upper.dummy(low=True)
-fb_high, pgsense_a = upper.serpentine(17, "fb", "pgsense")
+# upper array: the rest of the fixed string, then the trim string, its first leg above the
+# first of the lower array
+MIDDLE = pitch(LENGTH["xrmid"], 17)
+upper = Array(fb_low[0] - WIDTH / 2 - 2 * MIDDLE, lower_top + 1.5)
+dummy_upper = upper.dummy(True, MIDDLE)
+fb_high, pgsense_a = upper.serpentine(17, "fb", "pgsense", MIDDLE)
 contacts = [pgsense_a]
-for legs, first, last in ((2, "pgsense", "t1"), (2, "t1", "t2"), (4, "t2", "t4"), (8, "t4", "t8"),
-                          (16, "t8", "vrail")):
-    contacts += upper.serpentine(legs, first, last, start_low=False)
-contacts += upper.dummy(low=False)
+for name, legs, first, last in (("xrtop", 2, "pgsense", "t1"), ("xrt1", 2, "t1", "t2"), ("xrt2", 4, "t2", "t4"),
+                                ("xrt4", 8, "t4", "t8"), ("xrt8", 16, "t8", "vrail")):
+    contacts += upper.serpentine(legs, first, last, pitch(LENGTH[name], legs), start_low=False, gap=0.56)
+contacts += upper.dummy(False, pitch(LENGTH["xrt8"], 16))
 upper_right, upper_top = upper.marks()
 
 # tracks above the upper array
@@ -216,9 +224,9 @@ for group in (dummy_left, dummy_upper):
     far = max(x for x, _, _ in group)
     span = group[0][1]
     box(MET1, 0.0, span[0] + 0.6, far + 0.125, span[0] + 1.1)
-well_y = upper.y0
 
 # trim switches and the sign inverter in a vrail well right of the upper array
+well_y = upper.y0
 SWITCH_Y = well_y + 0.33 + RING + 0.6
 islands = []
 x = upper_right + 2.5 + 0.33 + RING + 0.6
@@ -233,9 +241,9 @@ well_x1 = x + 0.6 + RING + 0.33
 well_top = SWITCH_Y + 2.5 + GATE_GAP + CUT + 0.08 + 0.3 + RING + 0.33
 ring(well_x0 + 0.33, well_y + 0.33, well_x1 - 0.33, well_top - 0.33, ntype=True, metal=False)
 box(NWELL, well_x0, well_y, well_x1, well_top)
-corner = well_x0 + 0.33 + RING / 2
-box(MCON, corner - CUT / 2, well_top - 0.33 - RING / 2 - CUT / 2, corner + CUT / 2, well_top - 0.33 - RING / 2 + CUT / 2)
-riser("vrail", corner, well_top - 0.33 - RING / 2 - 0.145)
+corner, side = well_x0 + 0.33 + RING / 2, well_top - 0.33 - RING / 2
+box(MCON, corner - CUT / 2, side - CUT / 2, corner + CUT / 2, side + CUT / 2)
+riser("vrail", corner, side - 0.145)
 nmos = []
 x = switch(well_x1 + 0.8, SWITCH_Y, 0.42, ["vss", "sign"], "trim3", False, nmos)
 box(NSDM, nmos[0][0] - 0.125, SWITCH_Y - 0.125, nmos[0][2] + 0.125, SWITCH_Y + 0.42 + 0.125)
@@ -246,6 +254,8 @@ top = tracks[nets[-1]] + 0.8 + RING
 ring(0.0, 0.0, right, top, ntype=False, metal=True)
 reach["vss"].append(RING / 2)
 box(VIA, RING / 2 - 0.075, tracks["vss"] - 0.075, RING / 2 + 0.075, tracks["vss"] + 0.075)
+
+# end of the lower array and its dummy strapped to the ring
 span = vss_end[1]
 box(MET1, vss_end[0] - 0.125, span[0] + 0.6, right, span[0] + 1.1)
 

@@ -8,7 +8,9 @@ once the rail is usable. An odd-stage multiplier of seven stacked pairs of nfet_
 subthreshold reference, a two-stage Miller error amplifier with an NMOS output stage, a native
 source-follower pass device, a trimmed res_xhigh_po divider and a hysteretic comparator) makes
 `vrail` and `pg`. The multiplier and limiter are drawn in gdstk and simulated from their extracted
-netlists. An envelope model in Verilog-A, compiled by OpenVAF and fitted from block runs at each
+netlists. The reference, amplifier, follower and comparator are drawn too, each judged on its
+extracted layout by a configuration of its own, while the whole chain still simulates them from
+their schematics (see the open items). The divider is drawn and clean but not adopted yet. An envelope model in Verilog-A, compiled by OpenVAF and fitted from block runs at each
 corner, takes input power to storage, rail and power-good for patterns too long for transistors.
 Nothing is clocked, and the IP has no logic: the trim pins are static and power-good is the
 comparator's output.
@@ -27,7 +29,8 @@ comparator's output.
 Every figure is from ngspice, as judged by `signoff run` on the three configurations in the CI run
 of commit 9e98ec3 (a clean clone, `bash .ci/run` with an empty HOME). In `signoff/carvest.toml` the
 multiplier and limiter are simulated from their extracted layouts (capacitance only) and the
-regulator's blocks from their schematics with junction areas and estimated wire loads. Signoff's
+regulator's blocks from their schematics with junction areas (the drawn four without wire
+estimates, the divider with them). Signoff's
 own status column calls such a mixed run "on the schematic". The wake and agreement rows come from
 the envelope model, whose parameters the model bench fits from block runs at the same corner. The
 rows of `signoff/multiplier.toml` and `signoff/limiter.toml` are on the extracted cell alone. Each
@@ -109,10 +112,12 @@ The list `signoff/pending`, which CI prints, holds what is not settled. One row 
 multiplier alone against the extracted cell at -10 dBm into 400 kohm (at most 5%). The other items
 are not rows: the power-good falling trip, which lies within about a point of the planned 87%,
 power-good's late fall when storage runs down in a long carrier gap, the untrimmed rail, which
-leaves the 7% band at two resistor crossings, the regulator's blocks, which are not drawn yet, the
-rail bench's mismatch record and the keyed record, which were not completed on this design, and the
-CPU time of one CI run, which is over the plan's 100 minutes (below). `doc/crossings.md` and the
-startup bench's part of `doc/mismatch.md` come from this design. `doc/sense-sweep.md` records the
+leaves the 7% band at two resistor crossings, the regulator's drawn blocks, which the whole chain
+does not simulate yet because its storage rows miss with them, the divider's layout, which is not
+adopted yet, the comparator's tap ring, and the CPU time of one CI run, which is over the plan's
+100 minutes (below). `doc/crossings.md` (commit 9b1e1d8), `doc/ook.md` (commit 9b1e1d8) and
+`doc/mismatch.md` (both benches, commit 1923112) come from the regulator on its schematics with wire
+estimates, as it stood before the blocks were drawn. `doc/sense-sweep.md` records the
 sense bench from -20 to +3 dBm at tt on an earlier regulator, and each design failure met so far
 has a note in `doc/failures/`. The datasheet, written as a reference manual, is `doc/datasheet.md`.
 
@@ -177,7 +182,8 @@ and the tests pass with
 | Target | What it does |
 |---|---|
 | `make build` | checks the tools and compiles the envelope model `model/carvest.va` with OpenVAF into `build/carvest.osdi` |
-| `make layout` | draws the multiplier and limiter with their gdstk scripts into `build/gds/` |
+| `make layout` | draws every block that has a gdstk script into `build/gds/` |
+| `make layout-plots` | the layout pictures in `doc/` from the drawn blocks |
 | `make typical` | the `sense` bench at tt on the extracted cells: trim search, settled multiplier output at -10, +3 and -14 dBm, whole-chain rail and power-good |
 | `make test` | unit tests of the measurement, search, fit, model and layout code (pytest) |
 | `make signoff` | `signoff run signoff/carvest.toml`, every bench at every corner, the model, the mismatch samples and the planted faults |
@@ -189,8 +195,9 @@ and the tests pass with
 | `make plots` | the datasheet's curves from the run folder of a `make signoff` |
 
 `.ci/run` installs the Python packages, runs the tests, draws the layout, runs `signoff run` on
-every configuration in `signoff/` (`carvest.toml` of kind models, and `multiplier.toml` and
-`limiter.toml` of kind analog for the drawn cells), prints `signoff/pending` and ends with the
+every configuration in `signoff/` (`carvest.toml` of kind models, and `multiplier.toml`,
+`limiter.toml`, `reference.toml`, `amplifier.toml`, `follower.toml` and `comparator.toml` of kind
+analog for the drawn blocks), prints `signoff/pending` and ends with the
 CPU time of the whole run.
 
 ## Layout of the repository
@@ -199,7 +206,7 @@ CPU time of the whole run.
 |---|---|
 | `spice/` | one subcircuit a block, and the `regulator` and `carvest` levels above them |
 | `model/` | the Verilog-A envelope model |
-| `layout/` | one gdstk script a drawn cell (`multiplier.py`, `limiter.py`) |
+| `layout/` | one gdstk script a drawn block (`multiplier.py`, `limiter.py`, `reference.py`, `amplifier.py`, `follower.py`, `comparator.py`, and the divider's first cut `divider.py`, which is not yet clean) |
 | `benches/` | ngspice decks (`quiescent`, `startup`, `reframp`, `loop`, `storage`, `leak`) and the command benches (`sense`, `rail`, `carrier`, `storage`, `headroom`, `model`, `drive`, `clamp`, `rise`, `ook`) |
 | `carvest/` | measurement code, the RF chain searches, the L-match, the multiplier law fit, the envelope model's fit and decks, plots, the sweep records and the on-off-keyed comparison |
 | `signoff/` | the three sign-off configurations, the locked limits they include, and the pending list |
