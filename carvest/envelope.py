@@ -422,15 +422,9 @@ def regulator_run(env, folder, code):
 
 
 def loop_deck(env, iload=LOAD):
-    text = (ROOT / "benches" / "loop.sp").read_text()
-    title, body = text.split("\n", 1)
-    replacements = {".param vdd=2.0 iload=0": f".param vdd={env['vdd']:.6g} iload={iload:.6g}",
-                    ".include benches/loads.spice": f".include {ROOT / 'benches' / 'loads.spice'}"}
-    for old, new in replacements.items():
-        if old not in body:
-            raise ngspice.SimulationError(f"benches/loop.sp has no line {old!r}")
-        body = body.replace(old, new)
-    return "\n".join([title, ngspice.header_at(env["header"]), f".include {env['netlist']}", body])
+    swaps = [(".param vdd=2.0 iload=0", f".param vdd={env['vdd']:.6g} iload={iload:.6g}"),
+             (".include benches/loads.spice", f".include {ROOT / 'benches' / 'loads.spice'}")]
+    return chain.deck_with(env, ROOT / "benches" / "loop.sp", swaps)
 
 
 def crossing_frequency(env, folder):
