@@ -121,6 +121,14 @@ estimates, as it stood before the blocks were drawn. `doc/sense-sweep.md` record
 sense bench from -20 to +3 dBm at tt on an earlier regulator, and each design failure met so far
 has a note in `doc/failures/`. The datasheet, written as a reference manual, is `doc/datasheet.md`.
 
+The last CI run, of commit 5e071d6 on a clean clone with 8 cores, took 49.5 minutes and ended with
+exit 1: the envelope model's loop deck could not find the block schematics that `benches/loop.sp`
+now includes, so the model rows and the Miller fault had no value and `signoff/carvest.toml` ended
+`SIGNOFF FAIL`. Every other row of it was met, and `amplifier.toml`, `comparator.toml`,
+`follower.toml`, `reference.toml`, `limiter.toml` and `multiplier.toml` ended `SIGNOFF PASS`. The
+deck is mended in commit a71f3b4, where the model bench alone at tt gave every model row's value
+(`signoff sim signoff/carvest.toml model --corner tt`); no whole CI run has been made of it.
+
 ## CI time
 
 CI must end within 120 minutes on a machine of 2 cores. Almost all of its time goes into the RF
