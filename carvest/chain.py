@@ -47,12 +47,16 @@ def _trim_pins(code, rail="vrail"):
 REGULATOR_BLOCKS = ("reference", "amplifier", "follower", "divider", "comparator")
 
 
-def schematic_includes(netlist_text):
-    """Include lines of the regulator's blocks that the cells' netlist leaves out.
+def missing_blocks(netlist_text):
+    """The regulator's blocks that the cells' netlist leaves out, to be taken from their schematics.
 
     A configuration that judges one drawn block gives the others on their schematics."""
-    return [f".include {ROOT / 'spice' / f'{block}.spice'}" for block in REGULATOR_BLOCKS
+    return [block for block in REGULATOR_BLOCKS
             if not re.search(rf"(?im)^\.subckt\s+{block}\b", netlist_text)]
+
+
+def _schematic(block):
+    return f".include {ROOT / 'spice' / f'{block}.spice'}"
 
 
 def _netlist_text(env):
@@ -65,7 +69,7 @@ def _includes(env):
     return "\n".join([
         f".include {env['netlist']}",
         f".include {ROOT / 'spice' / 'regulator.spice'}",
-        *schematic_includes(_netlist_text(env)),
+        *map(_schematic, missing_blocks(_netlist_text(env))),
     ])
 
 
@@ -109,11 +113,10 @@ def deck_with(env, path, swaps):
         body = body.replace(old, new)
 
     # the deck's block schematics give way to the cells' netlist, as signoff does for a deck
-    wanted = schematic_includes(_netlist_text(env))
+    missing = missing_blocks(_netlist_text(env))
     for block in REGULATOR_BLOCKS:
-        line = f".include spice/{block}.spice"
-        absolute = f".include {ROOT / 'spice' / f'{block}.spice'}"
-        body = body.replace(line, absolute if absolute in wanted else f"* {block} from the cells' netlist")
+        kept = _schematic(block) if block in missing else f"* {block} from the cells' netlist"
+        body = body.replace(f".include spice/{block}.spice", kept)
     return f"""{lines[0]}
 {ngspice.header_at(env['header'])}
 .include {env['netlist']}
