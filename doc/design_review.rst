@@ -7,7 +7,8 @@ case, its severity, the fix taken into the design and the row or run that covers
 reading of the plan added the cases R1 to R3. The first circuit was then read as netlists and
 waveforms, and a reading of the amended plan followed, which added the cases 11 to 19. Case R1 is
 the same fault as case 11 and is closed with it. A reading of the signed-off design added the cases
-20 to 27, and a reading of the plan amended for the odd-stage multiplier added the cases 28 to 32.
+20 to 27, a reading of the plan amended for the odd-stage multiplier added the cases 28 to 32, and
+runs of the regulator alone on its drawn blocks added case 33.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +321,9 @@ the same fault as case 11 and is closed with it. A reading of the signed-off des
      - ``n1`` held, even nodes coupled, storage last and held. The count is read from the netlist
        and LVS. Vd is fitted at each known odd n and the free slope printed beside it.
      - The netlist's diode count between ``rf`` and ``vstore``, and ``make fit``.
+   * - 33
+     - With the drawn blocks, ``pg`` falls on a carrier loss only once the rail nears half its
+       value at ss_cold. A 0 to 2 uA load step drops the rail below 1.116 V at ff_hot.
+     - medium
+     - None yet.
+     - ``signoff/pending`` only.

@@ -29,13 +29,13 @@ comparator's output.
 Every figure is from ngspice, as judged by `signoff run` on the three configurations in the CI run
 of commit 9e98ec3 (a clean clone, `bash .ci/run` with an empty HOME). In `signoff/carvest.toml` the
 multiplier and limiter are simulated from their extracted layouts (capacitance only) and the
-regulator's blocks from their schematics with junction areas (the drawn four without wire
-estimates, the divider with them). Signoff's
-own status column calls such a mixed run "on the schematic". The wake and agreement rows come from
-the envelope model, whose parameters the model bench fits from block runs at the same corner. The
-rows of `signoff/multiplier.toml` and `signoff/limiter.toml` are on the extracted cell alone. Each
-worst value is over the three corners (tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points
-its row names.
+regulator's blocks from their schematics with junction areas and, in that run, estimated wire loads.
+The configuration now leaves the estimates out of the drawn four and keeps them on the divider and
+on the nets between the regulator's blocks. Signoff's own status column calls such a mixed run "on
+the schematic". The wake and agreement rows come from the envelope model, whose parameters the model
+bench fits from block runs at the same corner. The rows of `signoff/multiplier.toml` and
+`signoff/limiter.toml` are on the extracted cell alone. Each worst value is over the three corners
+(tt at 27 C, ss_cold at 0 C, ff_hot at 70 C) and the points its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -111,15 +111,16 @@ The list `signoff/pending`, which CI prints, holds what is not settled. One row 
 `signoff/carvest.toml` is missed and listed there after three recorded attempts: the model's
 multiplier alone against the extracted cell at -10 dBm into 400 kohm (at most 5%). The other items
 are not rows: the power-good falling trip, which lies within about a point of the planned 87%,
-power-good's late fall when storage runs down in a long carrier gap, the untrimmed rail, which
-leaves the 7% band at two resistor crossings, the regulator's drawn blocks, which the whole chain
-does not simulate yet because its storage rows miss with them, the divider's layout, which is not
-adopted yet, the comparator's tap ring, and the CPU time of one CI run, which is over the plan's
-100 minutes (below). `doc/crossings.md` (commit 9b1e1d8), `doc/ook.md` (commit 9b1e1d8) and
-`doc/mismatch.md` (both benches, commit 1923112) come from the regulator on its schematics with wire
-estimates, as it stood before the blocks were drawn. `doc/sense-sweep.md` records the
-sense bench from -20 to +3 dBm at tt on an earlier regulator, and each design failure met so far
-has a note in `doc/failures/`. The datasheet, written as a reference manual, is `doc/datasheet.md`.
+power-good's late fall when the carrier stops, the rail's dip below its band when the load steps
+from 0 to 2 uA at ff_hot, the untrimmed rail, which leaves the 7% band at two resistor crossings,
+the regulator's drawn blocks, which the whole chain does not simulate yet because its storage rows
+miss with them, the divider's layout, which is not adopted yet, the comparator's tap ring, and the
+CPU time of one CI run, which is over the plan's 100 minutes (below). `doc/crossings.md` (commit
+9b1e1d8), `doc/ook.md` (commit 9b1e1d8) and `doc/mismatch.md` (both benches, commit 1923112) come
+from the regulator on its schematics with wire estimates, as it stood before the blocks were drawn.
+`doc/sense-sweep.md` records the sense bench from -20 to +3 dBm at tt on an earlier regulator, and
+each design failure met so far has a note in `doc/failures/`. The datasheet, written as a reference
+manual, is `doc/datasheet.md`.
 
 The last CI run, of commit 5e071d6 on a clean clone with 8 cores, took 49.5 minutes and ended with
 exit 1: the envelope model's loop deck could not find the block schematics that `benches/loop.sp`

@@ -1,14 +1,18 @@
 # Carvest datasheet
 
-Carvest is the power section of a battery-free 900 MHz sensor patch on SKY130. It takes the
-reader's carrier from a 50 ohm antenna through an off-chip L-match, multiplies it into the storage
-node `vstore`, clamps storage below 3.3 V, and regulates it down to a trimmed 1.20 V rail `vrail`
-with power-good on `pg`. It works from -10 dBm of available power and wakes within 100 us at
--6 dBm. The multiplier and limiter are drawn (gdstk) and every figure of theirs below comes from
-their extracted netlists with capacitance only. The regulator's blocks are simulated from their
-schematics with junction areas and estimated wire loads. An envelope model in Verilog-A stands in
-for the whole chain where a transistor run would be too long. Every figure names its run and says
-whether it comes from the model, the schematic or an extracted layout.
+Carvest is the power section of a battery-free 900 MHz sensor patch on SKY130. It takes the reader's
+carrier from a 50 ohm antenna through an off-chip L-match, multiplies it into the storage node
+`vstore`, clamps storage below 3.3 V, and regulates it down to a trimmed 1.20 V rail `vrail` with
+power-good on `pg`. It works from -10 dBm of available power and wakes within 100 us at -6 dBm. The
+multiplier and limiter are drawn (gdstk) and every figure of theirs below comes from their extracted
+netlists with capacitance only. The reference, amplifier, follower and comparator are drawn too, and
+each is judged on its extraction by a configuration of its own, but the whole chain still simulates
+every regulator block from its schematic with junction areas. There the drawn four carry no wire
+estimates, while the divider, whose drawing is not adopted yet, and the nets between the regulator's
+blocks keep estimated wire loads. Every regulator figure below comes from runs made before the four
+were drawn, when every regulator block still carried its estimates. An envelope model in Verilog-A
+stands in for the whole chain where a transistor run would be too long. Every figure names its run
+and says whether it comes from the model, the schematic or an extracted layout.
 
 ```
  50 ohm  L-match        +------------+  vstore  +------------------- regulator -------------------+
@@ -27,7 +31,7 @@ whether it comes from the model, the schematic or an extracted layout.
 | `vss` | supply | ground and substrate |
 | `vstore` | output | multiplier output and regulator supply, 20 pF of storage on the board side of the pin |
 | `vrail` | output | regulated 1.20 V rail, 5 pF and up to 2 uA of load |
-| `pg` | output | power-good in the rail domain, high once the rail passes about 91% of its value (92% to 93% on the 1 us start-up ramp), low again below about 87% |
+| `pg` | output | power-good in the rail domain, high once the rail passes about 91% of its value (92% to 93% on the 1 us start-up ramp), low again below about 87% of the rail on a slow fall of storage, and on a carrier loss only well after the rail has left its band (see `signoff/pending`) |
 | `trim0` to `trim3` | input | rail trim code, two's complement with `trim3` as the sign, static, tied in the rail domain |
 
 The IP contains no logic. The trim pins are static straps and power-good is the comparator's own
@@ -67,12 +71,15 @@ to 30.7 us. Over 5 fixed-seed mismatch samples at each corner the rail takes at 
 power-good at most 34.4 us (ss_cold), and over 10 samples at ss_cold at most 37.8 and 35.5 us
 (`mismatch.md`). On a ramp to 3.3 V the rail peaks at 1.165 to 1.216 V.
 
-**Regulation.** The rail is 1.20 V after trim, within 0.39% at tt, 1.39% at ss_cold and 2.83% at ff_hot over -10 to +3 dBm and 0 to 2 uA, and it moves by under 0.05 mV
-from -7 to +3 dBm. The regulator draws 1.02 to 1.07 uA at tt from 1.6 to 3.3 V of storage. At
--10 dBm and 2 uA storage settles at 2.79 V at tt, 3.05 V at ss_cold and 2.46 V at ff_hot, each within a few tens of millivolts of the limiter's
-clamp at that corner. The loop crosses unity at 41 to 109 kHz with 52.7 to 83.0 degrees of phase
-margin, measured by voltage and current injection at `fb` and judged over every crossing up to
-1 GHz.
+**Regulation.** The rail is 1.20 V after trim, within 0.39% at tt, 1.39% at ss_cold and 2.83% at
+ff_hot over -10 to +3 dBm and 0 to 2 uA, and it moves by under 0.05 mV from -7 to +3 dBm. That band
+holds for a steady load. A step of the load from 0 to 2 uA takes the rail below 1.116 V for a few
+microseconds at ff_hot, where the trimmed rail sits lowest, and that case fails (listed in
+`signoff/pending`). The regulator draws 1.02 to 1.07 uA at tt from 1.6 to 3.3 V of storage. At -10
+dBm and 2 uA storage settles at 2.79 V at tt, 3.05 V at ss_cold and 2.46 V at ff_hot, each within a
+few tens of millivolts of the limiter's clamp at that corner. The loop crosses unity at 41 to 109
+kHz with 52.7 to 83.0 degrees of phase margin, measured by voltage and current injection at `fb` and
+judged over every crossing up to 1 GHz.
 
 **Headroom.** The binding case for the pass device is storage at 1.6 V with 2 uA drawn. The
 headroom bench holds storage there with the regulator alone at the corner's code and gives a rail
@@ -98,14 +105,16 @@ A 5 us gap stands for one low pulse of a UHF reader's pulse-interval encoding (E
 18000-63). There the pulse width is at least 0.265 Tari and 2 us and at most 0.525 Tari, with Tari
 from 6.25 to 25 us, so pulses run from 2 to 13.1 us and 5 us is the pulse of a Tari of about 10 to
 19 us. With the carrier gone at the settled -10 dBm point and 2 uA drawn, storage alone holds the
-rail above 1.116 V for 10.5 us at tt, 14.0 us at ss_cold and 7.0 us at ff_hot, which bounds the longest pulse that the rail rides through at
-that corner. At ff_hot a pulse longer than 7 us, which a Tari above about 13 us allows, takes the
-rail out of its band. Power-good falls later still (12.6, 16.0 and 9.3 us), so it does not mark the rail's exit from
-its band in a long gap (listed in `signoff/pending`). In the model at -6 dBm, gaps of 2 and 5 us
-leave the rail in regulation at every corner. A 20 us gap empties storage below the reference's
-start voltage at every corner, and the model's rail comes back through a new start-up with its
-full delay. That restart was not run on transistors, whose reference may hold `vref` longer on its
-own capacitors.
+rail above 1.116 V for 10.5 us at tt, 14.0 us at ss_cold and 7.0 us at ff_hot, which bounds the
+longest pulse that the rail rides through at that corner. At ff_hot a pulse longer than 7 us, which
+a Tari above about 13 us allows, takes the rail out of its band. Power-good falls after that (12.6,
+16.0 and 9.3 us, regulator on its schematics), so it does not mark the rail's exit from its band in
+a long gap. With the drawn reference, amplifier, follower, divider and comparator from their
+extracted layouts, power-good falls later still, with the rail near half its value at ss_cold, and
+that case fails (listed in `signoff/pending`). In the model at -6 dBm, gaps of 2 and 5 us leave the
+rail in regulation at every corner. A 20 us gap empties storage below the reference's start voltage
+at every corner, and the model's rail comes back through a new start-up with its full delay. That
+restart was not run on transistors, whose reference may hold `vref` longer on its own capacitors.
 
 **Brown-out.** As storage falls slowly below the regulator's dropout, the rail follows storage
 down, and on the startup bench's 5 mV/us fall power-good falls at 86.7% to 87.9% of the rail
@@ -408,7 +417,8 @@ The items that are not settled are listed in `signoff/pending`, which CI prints.
 `signoff/carvest.toml`: the model's multiplier alone reads 4.3% to 6.0% low against the extracted
 cell at -10 dBm into 400 kohm, against 5% (three recorded attempts in
 `failures/model-law-at-clamp.md`). The others are not rows: the power-good falling trip, which lies
-within about a point of the planned 87%, power-good's late fall when storage runs down in a long
-carrier gap, the untrimmed rail at the resistor crossings (`crossings.md`), the regulator's blocks
-not yet drawn, the rail bench's mismatch record, which was not run again on this design, and the CPU
-time of one CI run. Notes on each design failure met so far are in `doc/failures/`.
+within about a point of the planned 87%, power-good's late fall when the carrier stops, the rail's
+dip below its band when the load steps from 0 to 2 uA at ff_hot, the untrimmed rail at the resistor
+crossings (`crossings.md`), the drawn regulator blocks, which the whole chain does not simulate yet,
+the divider's drawing, which is not adopted yet, the comparator's tap ring, and the CPU time of one
+CI run. Notes on each design failure met so far are in `doc/failures/`.
