@@ -122,13 +122,11 @@ from the regulator on its schematics with wire estimates, as it stood before the
 each design failure met so far has a note in `doc/failures/`. The datasheet, written as a reference
 manual, is `doc/datasheet.md`.
 
-The last CI run, of commit 5e071d6 on a clean clone with 8 cores, took 49.5 minutes and ended with
-exit 1: the envelope model's loop deck could not find the block schematics that `benches/loop.sp`
-now includes, so the model rows and the Miller fault had no value and `signoff/carvest.toml` ended
-`SIGNOFF FAIL`. Every other row of it was met, and `amplifier.toml`, `comparator.toml`,
-`follower.toml`, `reference.toml`, `limiter.toml` and `multiplier.toml` ended `SIGNOFF PASS`. The
-deck is mended in commit a71f3b4, where the model bench alone at tt gave every model row's value
-(`signoff sim signoff/carvest.toml model --corner tt`); no whole CI run has been made of it.
+The last CI run, of commit fbb1170 on a clean clone with 8 cores and nothing else running, took 26.9
+minutes and ended with exit 0. `signoff/carvest.toml` ended `SIGNOFF OPEN` on its one open row (the
+model's multiplier alone, 6.008% at ss_cold), with both circuit faults caught, and `amplifier.toml`,
+`comparator.toml`, `follower.toml`, `limiter.toml`, `multiplier.toml` and `reference.toml` ended
+`SIGNOFF PASS`. The results table above keeps the figures of 9e98ec3.
 
 ## CI time
 
@@ -142,21 +140,25 @@ two workers, as on a 2-core machine.
 
 | Commit | CPUs | Wall time | CPU time | Exit |
 |---|---|---|---|---|
+| fbb1170 | 8 | 26.9 min | 149.0 min | 0 |
 | 9e98ec3, this release | 8 | 46.8 min | 273.2 min | 0 |
 | 99b8172 | 8 | 37.6 min | 216.2 min | 0 |
 | 99b8172 | 2 | 84.3 min | 156.1 min | 0 |
 | 46be0df, the search before | 8 | 66.1 min | 415.0 min | 0 |
 
-The run of 9e98ec3 had one niced transistor run of the keyed record beside it throughout, and it
-adds work over 99b8172: the carrier bench settles the chain at +3 dBm as well (three more held runs
-a folder) and watches 20 us more, and the startup rows run 5 mismatch samples at each corner. Its
-RF benches printed `cpu_s` of 996 to 1199 s a folder for `rail`, 911 to 956 s for `carrier`, 267
-to 362 s for `sense` and 247 to 290 s for `model`. It was not run on 2 CPUs, so the 2-core time of
-this release is not measured. A first CI run of the same design, started beside the sweeps of the
-records, ran past signoff's 60-minute time-out of the rail bench and failed, so the run above was
-made with only the keyed record beside it. The run of 46be0df had other simulations beside it for its first 45 minutes,
-so its figures read high. Both runs of 99b8172 gave the same figures to the last digit. Each RF bench prints its own
-`cpu_s` (its simulations included). In the 2-CPU run of 99b8172:
+The run of fbb1170 had the machine to itself. Its RF benches printed `cpu_s` of 450 to 596 s a
+folder for `rail`, 529 to 547 s for `carrier`, 122 to 225 s for `sense` and 160 to 178 s for
+`model`, 35 to 55% below those of 9e98ec3. It was not run on 2 CPUs either. The run of 9e98ec3 had
+one niced transistor run of the keyed record beside it throughout, and it adds work over 99b8172:
+the carrier bench settles the chain at +3 dBm as well (three more held runs a folder) and watches 20
+us more, and the startup rows run 5 mismatch samples at each corner. Its RF benches printed `cpu_s`
+of 996 to 1199 s a folder for `rail`, 911 to 956 s for `carrier`, 267 to 362 s for `sense` and 247
+to 290 s for `model`. It was not run on 2 CPUs, so the 2-core time of this release is not measured.
+A first CI run of the same design, started beside the sweeps of the records, ran past signoff's
+60-minute time-out of the rail bench and failed, so the run above was made with only the keyed
+record beside it. The run of 46be0df had other simulations beside it for its first 45 minutes, so
+its figures read high. Both runs of 99b8172 gave the same figures to the last digit. Each RF bench
+prints its own `cpu_s` (its simulations included). In the 2-CPU run of 99b8172:
 
 | Bench | Folders | Runs in each | CPU of each (s) | CPU in all (min) |
 |---|---|---|---|---|
