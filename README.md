@@ -122,11 +122,12 @@ from the regulator on its schematics with wire estimates, as it stood before the
 each design failure met so far has a note in `doc/failures/`. The datasheet, written as a reference
 manual, is `doc/datasheet.md`.
 
-The last CI run, of commit fbb1170 on a clean clone with 8 cores and nothing else running, took 26.9
-minutes and ended with exit 0. `signoff/carvest.toml` ended `SIGNOFF OPEN` on its one open row (the
-model's multiplier alone, 6.008% at ss_cold), with both circuit faults caught, and `amplifier.toml`,
-`comparator.toml`, `follower.toml`, `limiter.toml`, `multiplier.toml` and `reference.toml` ended
-`SIGNOFF PASS`. The results table above keeps the figures of 9e98ec3.
+The last CI run, of commit c479cea on a clean clone with the shared documents beside it, 8 cores and
+nothing else running, took 25.5 minutes and ended with exit 0. Every configuration passed its lock
+check. `signoff/carvest.toml` ended `SIGNOFF OPEN` on its one open row (the model's multiplier
+alone, 6.008% at ss_cold), with both circuit faults caught, and `amplifier.toml`, `comparator.toml`,
+`follower.toml`, `limiter.toml`, `multiplier.toml` and `reference.toml` ended `SIGNOFF PASS`. The
+results table above keeps the figures of 9e98ec3.
 
 ## CI time
 
@@ -140,25 +141,28 @@ two workers, as on a 2-core machine.
 
 | Commit | CPUs | Wall time | CPU time | Exit |
 |---|---|---|---|---|
+| c479cea | 8 | 25.5 min | 143.4 min | 0 |
 | fbb1170 | 8 | 26.9 min | 149.0 min | 0 |
 | 9e98ec3, this release | 8 | 46.8 min | 273.2 min | 0 |
 | 99b8172 | 8 | 37.6 min | 216.2 min | 0 |
 | 99b8172 | 2 | 84.3 min | 156.1 min | 0 |
 | 46be0df, the search before | 8 | 66.1 min | 415.0 min | 0 |
 
-The run of fbb1170 had the machine to itself. Its RF benches printed `cpu_s` of 450 to 596 s a
-folder for `rail`, 529 to 547 s for `carrier`, 122 to 225 s for `sense` and 160 to 178 s for
-`model`, 35 to 55% below those of 9e98ec3. It was not run on 2 CPUs either. The run of 9e98ec3 had
-one niced transistor run of the keyed record beside it throughout, and it adds work over 99b8172:
-the carrier bench settles the chain at +3 dBm as well (three more held runs a folder) and watches 20
-us more, and the startup rows run 5 mismatch samples at each corner. Its RF benches printed `cpu_s`
-of 996 to 1199 s a folder for `rail`, 911 to 956 s for `carrier`, 267 to 362 s for `sense` and 247
-to 290 s for `model`. It was not run on 2 CPUs, so the 2-core time of this release is not measured.
-A first CI run of the same design, started beside the sweeps of the records, ran past signoff's
-60-minute time-out of the rail bench and failed, so the run above was made with only the keyed
-record beside it. The run of 46be0df had other simulations beside it for its first 45 minutes, so
-its figures read high. Both runs of 99b8172 gave the same figures to the last digit. Each RF bench
-prints its own `cpu_s` (its simulations included). In the 2-CPU run of 99b8172:
+The runs of c479cea and fbb1170 each had the machine to itself, and the run of fbb1170 had no shared
+documents beside it, so its lock check had nothing to compare. The RF benches of fbb1170 printed
+`cpu_s` of 450 to 596 s a folder for `rail`, 529 to 547 s for `carrier`, 122 to 225 s for `sense`
+and 160 to 178 s for `model`, 35 to 55% below those of 9e98ec3. Neither run was made on 2 CPUs. The
+run of 9e98ec3 had one niced transistor run of the keyed record beside it throughout, and it adds
+work over 99b8172: the carrier bench settles the chain at +3 dBm as well (three more held runs a
+folder) and watches 20 us more, and the startup rows run 5 mismatch samples at each corner. Its RF
+benches printed `cpu_s` of 996 to 1199 s a folder for `rail`, 911 to 956 s for `carrier`, 267 to 362
+s for `sense` and 247 to 290 s for `model`. It was not run on 2 CPUs, so the 2-core time of this
+release is not measured. A first CI run of the same design, started beside the sweeps of the
+records, ran past signoff's 60-minute time-out of the rail bench and failed, so the run above was
+made with only the keyed record beside it. The run of 46be0df had other simulations beside it for
+its first 45 minutes, so its figures read high. Both runs of 99b8172 gave the same figures to the
+last digit. Each RF bench prints its own `cpu_s` (its simulations included). In the 2-CPU run of
+99b8172:
 
 | Bench | Folders | Runs in each | CPU of each (s) | CPU in all (min) |
 |---|---|---|---|---|
